@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all cells rtl test ctrl sweep signoff clean
+all: cells rtl
+
+# XSCHEM NETLISTS
+# HOME may be empty in CI, and xschem can exit without a netlist when HOME has no .xschem folder.
+cells: $(CELL_NETLISTS)
+
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/cells $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(BUILD)/cells -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# CONTROLLER FOR D_COSIM
+rtl: $(BUILD)/rtl/tsense_ctrl.vvp
+
+$(BUILD)/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,126 @@
+import pytest
+
+from tsense import reference
+from tsense.reference import Inputs
+
+START = 1  # cycle whose rising edge sees the START edge
+FIRST = START + 2  # cycle whose rising edge begins sample 1
+
+
+def conversion(n=128, k=38, y_by_cycle=None, extra=4, **fields):
+    """Inputs for one conversion, with y given per cycle (default 0)."""
+    y_by_cycle = y_by_cycle or {}
+    nsel = 1 if n == 512 else 0
+    total = FIRST + n + extra
+    cycles = []
+    for cycle in range(total):
+        cycles.append(Inputs(rst_n=1, start=1 if START <= cycle < START + 2 else 0, nsel=nsel,
+                             k=k, y=y_by_cycle.get(cycle, 0), **fields))
+    return cycles
+
+
+def field(records, cycle, phase, name):
+    index = 2 + reference.OUTPUTS.index(name)
+    (record,) = [r for r in records if r[0] == cycle and r[1] == phase]
+    return record[index]
+
+
+def test_outputs_known_after_reset():
+    controller = reference.Controller()
+    assert controller.outputs() == (0, 0, 0, 0, 0, 1, 0)
+
+
+def test_reset_clocks_and_rsti():
+    records = reference.simulate(conversion())
+    assert field(records, FIRST - 1, "B", "rsti") == 1
+    assert field(records, FIRST, "B", "rsti") == 0
+    assert field(records, FIRST + 127, "C", "rsti") == 0
+    assert field(records, FIRST + 128, "B", "rsti") == 1
+
+
+def test_done_for_one_clock():
+    records = reference.simulate(conversion())
+    dones = [(r[0], r[1]) for r in records if r[3] == 1]
+    assert dones == [(FIRST + 128, "B"), (FIRST + 128, "C"), (FIRST + 129, "A")]
+
+
+def test_first_selection_is_zero():
+    everything_high = {cycle: 1 for cycle in range(200)}
+    records = reference.simulate(conversion(y_by_cycle=everything_high))
+    assert field(records, FIRST, "C", "s") == 0
+    assert field(records, FIRST + 1, "C", "s") == 1
+    # s(1) = 0 and s(n) = 1 after it: D = 0 + 1 + ... + 127.
+    assert reference.conversion_codes(records) == [127 * 128 // 2]
+
+
+def test_selection_is_previous_decision():
+    # y latched at the edge that begins sample 5 is decision 4, so it is s(5), weight 128 - 5 + 1.
+    records = reference.simulate(conversion(y_by_cycle={FIRST + 4: 1}))
+    assert field(records, FIRST + 4, "B", "s") == 0
+    assert field(records, FIRST + 4, "C", "s") == 1
+    assert field(records, FIRST + 5, "C", "s") == 0
+    assert reference.conversion_codes(records) == [124]
+
+
+def test_decisions_outside_samples_are_ignored():
+    noise = {cycle: 1 for cycle in range(FIRST + 1)}
+    noise[FIRST + 128] = 1
+    noise[FIRST + 129] = 1
+    records = reference.simulate(conversion(y_by_cycle=noise))
+    assert reference.conversion_codes(records) == [0]
+    assert all(r[5] == 0 for r in records if r[0] > FIRST + 128 and r[1] == "C")
+
+
+@pytest.mark.parametrize("n, k, kerr, first_chopped", [
+    (128, 5, 0, 6), (128, 38, 0, 39), (128, 0, 1, 2), (128, 127, 0, 128),
+    (128, 128, 1, 128), (128, 511, 1, 128), (512, 0, 1, 2), (512, 150, 0, 151), (512, 511, 0, 512)])
+def test_chop_position_and_clamp(n, k, kerr, first_chopped):
+    records = reference.simulate(conversion(n=n, k=k))
+    chop = [field(records, FIRST + sample - 1, "B", "chop") for sample in range(1, n + 1)]
+    assert chop == [0] * (first_chopped - 1) + [1] * (n - first_chopped + 1)
+    assert field(records, FIRST + n, "B", "chop") == 0
+    assert field(records, FIRST + n, "B", "kerr") == kerr
+
+
+def test_start_while_busy_and_start_held_at_reset():
+    cycles = conversion()
+    for cycle in (20, 21, 60, FIRST + 128):
+        cycles[cycle].start = 1
+    cycles = [Inputs(start=1) for _ in range(3)] + cycles
+    records = reference.simulate(cycles)
+    assert len(reference.conversion_codes(records)) == 1
+    rises = [r[0] for r in records if r[1] == "B" and r[7] == 0 and field(records, r[0] - 1, "B", "rsti") == 1]
+    assert rises == [FIRST + 3]
+
+
+def test_settings_latched_at_start():
+    cycles = conversion(n=128, k=38, test=1)
+    for cycle in range(START + 2, len(cycles)):
+        cycles[cycle].nsel = 1
+        cycles[cycle].k = 0
+        cycles[cycle].test = 0
+    records = reference.simulate(cycles)
+    assert field(records, FIRST + 128, "B", "done") == 1
+    assert field(records, FIRST + 128, "B", "kerr") == 0
+    assert field(records, FIRST + 38, "B", "chop") == 1
+    assert field(records, FIRST + 37, "B", "chop") == 0
+    assert field(records, FIRST + 100, "B", "testq") == 1
+
+
+def test_asynchronous_reset_mid_conversion():
+    cycles = conversion(y_by_cycle={cycle: 1 for cycle in range(200)})
+    cycles[70].rst_n = 0
+    records = reference.simulate(cycles)
+    assert field(records, 69, "C", "s") == 1
+    assert [field(records, 70, "A", name) for name in reference.OUTPUTS] == [0, 0, 0, 0, 0, 1, 0]
+    assert reference.conversion_codes(records) == []
+
+
+def test_code_is_held_until_next_done():
+    first = conversion(y_by_cycle={FIRST + 4: 1})
+    second = conversion(y_by_cycle={FIRST + 9: 1})
+    records = reference.simulate(first + second)
+    offset = len(first)
+    assert field(records, offset + FIRST + 127, "C", "d") == 124
+    assert field(records, offset + FIRST + 128, "B", "d") == 119
+    assert reference.conversion_codes(records) == [124, 119]
