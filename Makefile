@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl test ctrl sweep signoff clean
+.PHONY: all cells rtl test ctrl sweep calibration convert signoff clean
 all: cells rtl
 
 # XSCHEM NETLISTS
@@ -29,6 +29,20 @@ $(BUILD)/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+
+ctrl: rtl
+	$(PYTHON) -m tsense.ctrl_bench
+
+# IDEAL-LOOP SWEEP AND FRONT-END FIT
+sweep:
+	$(PYTHON) -m tsense.sweep
+
+calibration: cells
+	$(PYTHON) -m tsense.frontend_fit
+
+# ONE CONVERSION AT TT
+convert: all
+	signoff sim signoff/tsense.toml convert --corner tt
 
 signoff: all
 	for config in signoff/*.toml; do \

@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=IB}
 T {four 2.5 uA units} 40 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=2 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l6 lab=VDDA}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=IB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l8 lab=TAIL}
-T {tail 20 uA, Vdsat near 0.2 V} 340 40 0 0 0.2 0.2 {}
+T {tail 30 uA, Vdsat near 0.15 V} 340 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDA}
@@ -68,23 +68,23 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l26 lab=VDDA}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=BPC}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=BPC}
-T {narrow diode leaves about 0.2 V on M2, M3} 1840 40 0 0 0.2 0.2 {}
+T {narrow diode keeps M2, M3 out of triode at ss_cold} 1840 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=6 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=6 W=3.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l29 lab=BN}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l30 lab=BN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l32 lab=VSSA}
-T {sink replica, 1/5 of M12} 1240 640 0 0 0.2 0.2 {}
+T {sink replica at the current density of M12} 1240 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l33 lab=BNC}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l34 lab=BNC}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l36 lab=VSSA}
-T {long diode, folding nodes near 0.45 V} 1540 640 0 0 0.2 0.2 {}
+T {long diode, folding nodes near 0.3 V at tt} 1540 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=6 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=6 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l37 lab=BPC}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l38 lab=BN}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l39 lab=VSSA}
@@ -92,14 +92,14 @@ C {devices/lab_pin.sym} 1820 630 0 0 {name=l40 lab=VSSA}
 T {half of M6, 1.25 uA} 1840 640 0 0 0.2 0.2 {}
 
 T {FOLDED CASCODE} 300 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l42 lab=VDDA}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l43 lab=GP}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l44 lab=FN}
-T {LVT with body on TAIL keeps the tail saturated at ss_cold} 340 340 0 0 0.2 0.2 {}
+T {LVT keeps the tail saturated at ss_cold, body on VDDA keeps drain headroom at ff_hot} 340 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l46 lab=VDDA}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l47 lab=GN}
@@ -132,14 +132,14 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l62 lab=BNC}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l64 lab=FP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=6 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=6 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l65 lab=FN}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=CMC}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l68 lab=VSSA}
-T {folding sink 12.5 uA, long L keeps its offset share small} 340 940 0 0 0.2 0.2 {}
+T {folding sink 17.5 uA, long L keeps its offset share small} 340 940 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=6 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=6 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l69 lab=FP}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=CMC}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l71 lab=VSSA}
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 3320 2130 0 0 {name=l232 lab=BCN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 0 0 {name=l233 lab=AOP}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l234 lab=ACP}
-T {0.15 pF, CM sense gain near 0.5 against the sink gates} 20 2440 0 0 0.2 0.2 {}
+T {0.15 pF, CM sense gain about 0.15 against the sink gates, CM crossover near 1 MHz} 20 2440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2400 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2370 0 0 {name=l235 lab=AON}

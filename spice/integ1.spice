@@ -94,10 +94,14 @@ xcin7 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin8 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * RESET
-xrpn INP RST OUTN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrpp INP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrnn INN RST OUTP VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrnp INN RSTB OUTP VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The outputs are shorted together and both inputs go to VCMI, which empties Cint and keeps the
+* input pair at its working common mode. Shorting each Cint instead would put the inputs at VCMO.
+xrpn INP RST VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpp INP RSTB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnn INN RST VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnp INN RSTB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xron OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrop OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE-LOAD ESTIMATES
 cwtp TOPP VSSA 150f

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import tsense
 from tsense import measure, reference
 
 CASES = Path(__file__).parent / "cases"
@@ -29,6 +30,7 @@ def test_default_calibration_is_read_lazily(monkeypatch):
     module = types.ModuleType("tsense.calibration")
     module.A, module.B, module.ALPHA = 700.0, -280.0, 14
     monkeypatch.setitem(sys.modules, "tsense.calibration", module)
+    monkeypatch.setattr(tsense, "calibration", module, raising=False)
     assert measure.reading_c(4128, 128) == pytest.approx(70.0)
     assert measure.reading_c(4128, 128, a=600.0) == pytest.approx(20.0)
 

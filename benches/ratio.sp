@@ -1,0 +1,54 @@
+Front-end 1:5 current ratio
+.param xhigh_temp = 27
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+.param code = 16
+
+* SUPPLY AND TRIM
+VDD VDDA 0 {vdd}
+VT4 T4S 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+VT3 T3S 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+VT2 T2S 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VT1 T1S 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VT0 T0S 0 {vdd*(code - 2*floor(code/2))}
+RT4 T4S TRIM4 1k
+RT3 T3S TRIM3 1k
+RT2 T2S TRIM2 1k
+RT1 T1S TRIM1 1k
+RT0 T0S TRIM0 1k
+
+* DEVICES UNDER TEST
+XBIAS VDDA 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPF VBCF IB1 IB2 VCMI VCMO bias
+XFE VDDA 0 VBPF VBCF VBE1 VBE2 frontend
+
+* OTA BIAS PINS
+VIB1 VDDA IB1S 0
+XLB1 IB1 IB1 IB1S IB1S sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+VIB2 VDDA IB2S 0
+XLB2 IB2 IB2 IB2S IB2S sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* UNIT CURRENT PROBE
+* The second run holds each VBE node 0.2 V below its own operating point. The
+* cascoded units keep their current there, while the PNPs take under 0.1 % of it.
+RPB1 VBE1 PB1 1e12
+VPB1 PB1 0 0
+RPB2 VBE2 PB2 1e12
+VPB2 PB2 0 0
+
+.control
+save v(VBE1) v(VBE2) i(VPB1) i(VPB2)
+alterparam xhigh_temp = $temp
+reset
+op
+let force1 = v(VBE1) - 0.2
+let force2 = v(VBE2) - 0.2
+alter VPB1 dc = $&force1
+alter VPB2 dc = $&force2
+alter RPB1 = 1
+alter RPB2 = 1
+op
+let i1_ua = 1e6*i(VPB1)
+let i2_ua = 1e6*i(VPB2)
+let error_pct = 100*(i2_ua/(5*i1_ua) - 1)
+print i1_ua i2_ua error_pct
+.endc
+.end

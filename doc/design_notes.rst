@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each note is a failure met while building the first cut, with its cause and the fix. Figures
+come from schematic runs at tt unless a note names another corner.
+
+Bias and front end
+------------------
+
+Unit source headroom at ss_cold
+   With standard-threshold cascodes the cascode gate would have had to sit below ground at
+   ss_cold, 1.62 V, because |VGS| of pfet_01v8 reaches about 1.5 V there. The cascodes are now
+   pfet_01v8_lvt, and the trim DAC was moved off VBPF behind an NMOS follower.
+
+Bias current moved 4.5 % over the supply range
+   Drain-induced barrier lowering in the weak-inversion NMOS of the beta multiplier and in the
+   DAC sinks. NMOS cascodes on a shared gate brought it to 0.46 % from 1.62 to 1.98 V.
+
+Start-up took 28 us
+   The follower's 0.5 uA pull-down slewed the 12 pF of unit-source gates. A 2 uA pull-down and
+   a smaller reference branch bring it to 7.6 us at tt.
+
+Unit current measured at the wrong temperature
+   ``option temp`` in the front-end bench also overwrites ``$temp``, so the corner temperature
+   was lost after the 30 C step. The bench now saves it first.
+
+VCMI and VCMO source impedance of 30 and 74 kOhm
+   The followers were too narrow. Wider followers at 2.5 and 3 uA, with VCMO's follower and
+   replica bodies tied to VDDA, give 14 and 19 kOhm at tt. VCMO still reaches 29 kOhm at
+   ss_cold (open).
+
+Glitch at 45 C in the front-end fit
+   The default simulator tolerances left an operating-point error of a few microvolts, which
+   the fit read as curvature. The fit, ratio and front-end decks now set tight tolerances.
+
+Choice of alpha
+   The flattest VBE1 + alpha dVBE over -40 to 125 C gives alpha = 11 with a 1.3 C residual of
+   the reading line, because the resistor's coefficient makes the bias current rise faster
+   than PTAT. The fit now picks the integer with the straightest reading line, which is 14.
+
+Integrators and comparator
+--------------------------
+
+Comparator decisions stuck to the previous one
+   The SR latch was made of NAND gates driven straight from the StrongARM outputs, so the
+   latch state loaded the two outputs differently and biased the next decision by several
+   millivolts. Equal inverters now buffer both outputs into a NOR latch, and 0.3 mV is resolved
+   in both directions.
+
+Reset took OTA1's inputs to the output common mode
+   Shorting each Cint puts the virtual grounds at VCMO (0.9 V), where the LVT input pair's tail
+   leaves saturation at ss_cold. Reset now shorts the two outputs together and ties both
+   inputs to VCMI, which empties Cint and keeps the input pair at its working point.
+
+Logic
+-----
+
+Reset missed in the controller testbench
+   Driving rst_n low at time 0 raced the reset process in Icarus. The testbench now drives it
+   high first and low at 1 ns.
+
+Failure messages read as figures
+   Lines such as "N = 128" in a failure message are read by sign-off as figures. The messages
+   no longer contain " = ".
