@@ -1,17 +1,17 @@
 OTA1 loop gain in the integrating, hold and reset phases, open-loop gain, offset and slew
 
 .param vcmi=0.5 vcmo=0.9 vbe1=0.7 step=0.2
-.param ph_int=1 ph_rst=0 vt_ol=0 chop_os=0 tr=0
-.param r_in_sel={1m + ph_rst*1e15 + tr*1e15}
-.param l_servo={1e12*(1-tr) + 1u*tr}
-.param r_servo={1e15*(1-tr) + 1e7*tr}
-.param r_a_sel={1m + (1-ph_int)*1e15}
-.param r_b_sel={1m + ph_int*1e15}
 
 * SWITCHES CLOSED OR OPEN FOR THE WHOLE RUN
 .subckt tgate a b en enb vdda vssa
 xn a en b vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xp a enb b vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+.ends
+
+* Standard-Vt reset switches, because LVT ones would leak across Cint at ff_hot
+.subckt tgate_sv a b en enb vdda vssa
+xn a en b vssa sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xp a enb b vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 .ends
 
 * BIAS CURRENT
@@ -35,13 +35,13 @@ ccmo vcmo 0 10p
 vcmi vcmi0 0 {vcmi}
 rcmi vcmi0 vcmi 1k
 ccmi vcmi 0 10p
-vgi gi0 0 {vdd*ph_int}
+vgi gi0 0 {vdd}
 rgi gi0 gi 1k
-vgib gib0 0 {vdd*(1-ph_int)}
+vgib gib0 0 0
 rgib gib0 gib 1k
-vgr gr0 0 {vdd*ph_rst}
+vgr gr0 0 0
 rgr gr0 gr 1k
-vgrb grb0 0 {vdd*(1-ph_rst)}
+vgrb grb0 0 {vdd}
 rgrb grb0 grb 1k
 vchl chl0 0 0
 rchl chl0 chl 1k
@@ -50,13 +50,13 @@ rchbl chbl0 chbl 1k
 
 * OTA CLOCK PHASES, HELD STATIC
 * Integration is phi2 (P2 high), hold and reset are phi1.
-vp2 p20 0 {vdd*ph_int}
+vp2 p20 0 {vdd}
 rp2 p20 p2 1k
-vp2b p2b0 0 {vdd*(1-ph_int)}
+vp2b p2b0 0 0
 rp2b p2b0 p2b 1k
-vp1 p10 0 {vdd*(1-ph_int)}
+vp1 p10 0 0
 rp1 p10 p1 1k
-vp1b p1b0 0 {vdd*ph_int}
+vp1b p1b0 0 {vdd}
 rp1b p1b0 p1b 1k
 
 * OTA IN ITS INTEGRATOR
@@ -71,8 +71,8 @@ izn 0 un dc 0 ac 0
 * integrating capacitors and reset switches
 xcip inp un sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
 xcin inn up sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
-xrsp inp un gr grb vdda 0 tgate
-xrsn inn up gr grb vdda 0 tgate
+xrsp inp un gr grb vdda 0 tgate_sv
+xrsn inn up gr grb vdda 0 tgate_sv
 cpinp inp 0 1.5p
 cpinn inn 0 1.5p
 
@@ -102,35 +102,39 @@ ccmpn un 0 30f
 
 * common-mode probe across the closed CMFB switches of the set that drives CMC
 vcap xdut.cmc mcap dc 0 ac 0
-rsap xdut.acp mcap {r_a_sel}
+rsap xdut.acp mcap 1m
 vcan xdut.cmc mcan dc 0 ac 0
-rsan xdut.acn mcan {r_a_sel}
+rsan xdut.acn mcan 1m
 vcbp xdut.cmc mcbp dc 0 ac 0
-rsbp xdut.bcp mcbp {r_b_sel}
+rsbp xdut.bcp mcbp 1e15
 vcbn xdut.cmc mcbn dc 0 ac 0
-rsbn xdut.bcn mcbn {r_b_sel}
+rsbn xdut.bcn mcbn 1e15
 icm 0 xdut.cmc dc 0 ac 0
 
-* DC servos
-* The inputs and CMC hold only charge, so their DC levels come through 1e12 H inductors,
-* open above a few hertz. CMC follows BN + VOCM - VCMO, the steady state of the SC CMFB.
-* Such inductors stall the transient, so 10 Mohm takes their place there (tr = 1).
-esp sp 0 value={vcmi - 0.5*(v(outp)-v(outn))}
-esn sn 0 value={vcmi + 0.5*(v(outp)-v(outn))}
-lsp sp sp1 {l_servo}
-lsn sn sn1 {l_servo}
-rsp sp1 inp {r_in_sel}
-rsn sn1 inn {r_in_sel}
-rtsp sp inp {r_servo}
-rtsn sn inn {r_servo}
-ecm cms 0 value={v(xdut.bn) + 0.5*(v(outp)+v(outn)) - v(vcmo)}
-lcm cms cms1 {l_servo}
-rcm cms1 xdut.cmc {1m + tr*1e15}
-rtcm cms xdut.cmc {r_servo}
+* DC SERVOS
+* The inputs and CMC hold only charge, so their DC levels are set through large resistors
+* from low-passed servos that carry no signal. CMC follows BN + VOCM - VCMO, the steady
+* state of the SC CMFB. Leakage at ff_hot limits these resistors to 100 Mohm and 10 Mohm.
+esp sp0 0 value={vcmi - 0.5*(v(outp)-v(outn))}
+esn sn0 0 value={vcmi + 0.5*(v(outp)-v(outn))}
+rlsp sp0 spl 1e9
+rlsn sn0 snl 1e9
+clsp spl 0 1
+clsn snl 0 1
+ebsp sp 0 spl 0 1
+ebsn sn 0 snl 0 1
+rtsp sp inp 1e8
+rtsn sn inn 1e8
+ecm cms0 0 value={v(xdut.bn) + 0.5*(v(outp)+v(outn)) - v(vcmo)}
+rlcm cms0 cmsl 1e9
+clcm cmsl 0 1
+ebcm cms 0 cmsl 0 1
+rtcm cms xdut.cmc 1e7
 
 * OPEN-LOOP GAIN
 xol vdda 0 ibo inpo inno outpo outno vcmo chl chbl p1 p1b p2 p2b ota1
-eerr err 0 value={vt_ol - (v(outpo)-v(outno))}
+vvt vt 0 0
+eerr err 0 value={v(vt) - (v(outpo)-v(outno))}
 rlp err errl 1e9
 clp errl 0 1
 eipo ipo 0 value={vcmi + 0.5*v(errl)}
@@ -140,74 +144,88 @@ vacn inno ino dc 0 ac 0.5 180
 xlop outpo 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xlon outno 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 ecmo cmso 0 value={v(xol.bn) + 0.5*(v(outpo)+v(outno)) - v(vcmo)}
-rsvo cmso xol.cmc 1e9
+rsvo cmso xol.cmc 1e7
 
 * OFFSET IN UNITY FEEDBACK
 xos vdda 0 ibs inps inns outps outns vcmo chs chbs p1 p1b p2 p2b ota1
-vchs chs 0 {vdd*chop_os}
-vchbs chbs 0 {vdd*(1-chop_os)}
+vchs chs 0 0
+vchbs chbs 0 {vdd}
 eips sps 0 value={vcmi - 0.5*(v(outps)-v(outns))}
 eins sns 0 value={vcmi + 0.5*(v(outps)-v(outns))}
-rsps sps inps 1e9
-rsns sns inns 1e9
+rsps sps inps 1e8
+rsns sns inns 1e8
 cops outps 0 1p
 cons outns 0 1p
 ecms cmss 0 value={v(xos.bn) + 0.5*(v(outps)+v(outns)) - v(vcmo)}
-rcmss cmss xos.cmc 1e9
+rcmss cmss xos.cmc 1e7
 
-* Typical-corner levels as a first guess, so that the operating point converges with mismatch
-.nodeset v(xdut.tail)=1.2 v(xdut.fn)=0.3 v(xdut.fp)=0.3 v(xdut.sn)=1.52 v(xdut.sp)=1.52 v(xdut.bn)=0.77 v(xdut.bnc)=0.99 v(xdut.bpc)=0.37 v(xdut.cmc)=0.72 v(xdut.xp)=0.886 v(xdut.xn)=0.886 v(xdut.gp)=0.5 v(xdut.gn)=0.5 v(xdut.ib)=0.66
-.nodeset v(xol.tail)=1.2 v(xol.fn)=0.3 v(xol.fp)=0.3 v(xol.sn)=1.52 v(xol.sp)=1.52 v(xol.bn)=0.77 v(xol.bnc)=0.99 v(xol.bpc)=0.37 v(xol.cmc)=0.72 v(xol.xp)=0.886 v(xol.xn)=0.886 v(xol.gp)=0.5 v(xol.gn)=0.5 v(xol.ib)=0.66
-.nodeset v(xos.tail)=1.2 v(xos.fn)=0.3 v(xos.fp)=0.3 v(xos.sn)=1.52 v(xos.sp)=1.52 v(xos.bn)=0.77 v(xos.bnc)=0.99 v(xos.bpc)=0.37 v(xos.cmc)=0.72 v(xos.xp)=0.886 v(xos.xn)=0.886 v(xos.gp)=0.5 v(xos.gn)=0.5 v(xos.ib)=0.66
-.nodeset v(outp)=0.886 v(outn)=0.886 v(outpo)=0.886 v(outno)=0.886 v(outps)=0.886 v(outns)=0.886
+* The servo loops need more Newton steps than the default to settle with mismatch
+.option itl1=1000
 
 .control
 save all
 
 * OFFSET, BOTH CHOPPER STATES
+* Later operating points start from the previous one, so settings change by alter, never by reset.
 op
+let vdd_now = v(vdda)
+set vdd_v = "$&vdd_now"
 let vos = 1000*(v(outps)-v(outns))
 set vos0 = "$&vos"
-alterparam chop_os=1
-reset
+alter @vchs[dc] = $vdd_v
+alter @vchbs[dc] = 0
 op
 let vos = 1000*(v(outps)-v(outns))
 set vos1 = "$&vos"
-alterparam chop_os=0
+alter @vchs[dc] = 0
+alter @vchbs[dc] = $vdd_v
 
 * OPEN-LOOP GAIN AT THE EDGES OF THE OUTPUT RANGE
-alterparam vt_ol=0.5
-reset
+alter @vvt[dc] = 0.5
 ac lin 1 2 2
 let a = real(db((v(outpo)-v(outno))/(v(inpo)-v(inno))))
 set a_hi = "$&a"
-alterparam vt_ol=-0.5
-reset
+alter @vvt[dc] = -0.5
 ac lin 1 2 2
 let a = real(db((v(outpo)-v(outno))/(v(inpo)-v(inno))))
 set a_lo = "$&a"
-alterparam vt_ol=0
-reset
+alter @vvt[dc] = 0
 ac lin 1 2 2
 let a = real(db((v(outpo)-v(outno))/(v(inpo)-v(inno))))
 set a_mid = "$&a"
 
 * LOOP GAIN IN EACH PHASE
-* phase 2 integrates, 1 holds, 0 resets
+* phase 2 integrates (phi2), 1 holds (phi1), 0 resets (phi1, Cint shorted)
 foreach phase 2 1 0
   if $phase = 2
-    alterparam ph_int=1
-    alterparam ph_rst=0
-  end
-  if $phase = 1
-    alterparam ph_int=0
-    alterparam ph_rst=0
+    alter @vgi[dc] = $vdd_v
+    alter @vgib[dc] = 0
+    alter @vp2[dc] = $vdd_v
+    alter @vp2b[dc] = 0
+    alter @vp1[dc] = 0
+    alter @vp1b[dc] = $vdd_v
+    alter @rsap[resistance] = 1m
+    alter @rsan[resistance] = 1m
+    alter @rsbp[resistance] = 1e15
+    alter @rsbn[resistance] = 1e15
+  else
+    alter @vgi[dc] = 0
+    alter @vgib[dc] = $vdd_v
+    alter @vp2[dc] = 0
+    alter @vp2b[dc] = $vdd_v
+    alter @vp1[dc] = $vdd_v
+    alter @vp1b[dc] = 0
+    alter @rsap[resistance] = 1e15
+    alter @rsan[resistance] = 1e15
+    alter @rsbp[resistance] = 1m
+    alter @rsbn[resistance] = 1m
   end
   if $phase = 0
-    alterparam ph_int=0
-    alterparam ph_rst=1
+    alter @vgr[dc] = $vdd_v
+    alter @vgrb[dc] = 0
+    alter @rtsp[resistance] = 1e15
+    alter @rtsn[resistance] = 1e15
   end
-  reset
 
   * differential voltage, differential current
   alter @vzp[acmag]=1
@@ -255,12 +273,18 @@ foreach phase 2 1 0
   let mag_cm = db(tcm)
   let ph_cm = 180/pi*cph(tcm)
 
+  * the servo resistors bend the phase below 1 kHz, so unwrapping is referred to 10 kHz (point 60)
+  let ph_ref = ph_dm[60]
+  let ph_dm = ph_dm - 360*floor((ph_ref + 180)/360)
+  let ph_ref = ph_cm[60]
+  let ph_cm = ph_cm - 360*floor((ph_ref + 180)/360)
+
   * a loop that never reaches 0 dB has no margin to print, so its peak is printed instead
   let peak_dm = vecmax(mag_dm)
   let peak_cm = vecmax(mag_cm)
   if peak_dm > 0
-    meas ac f_dm when mag_dm=0
-    meas ac p_dm find ph_dm when mag_dm=0
+    meas ac f_dm when mag_dm=0 cross=last
+    meas ac p_dm find ph_dm when mag_dm=0 cross=last
     let pm = 180 + p_dm
     if $phase = 2
       let pm_deg = pm
@@ -280,8 +304,8 @@ foreach phase 2 1 0
     print dm_peak_db_{$phase}
   end
   if peak_cm > 0
-    meas ac f_cm when mag_cm=0
-    meas ac p_cm find ph_cm when mag_cm=0
+    meas ac f_cm when mag_cm=0 cross=last
+    meas ac p_cm find ph_cm when mag_cm=0 cross=last
     let cm_pm = 180 + p_cm
     if $phase = 2
       let cm_pm_deg = cm_pm
@@ -303,10 +327,20 @@ foreach phase 2 1 0
 end
 
 * SLEW AND IDLE CURRENT, INTEGRATING PHASE
-alterparam ph_int=1
-alterparam ph_rst=0
-alterparam tr=1
-reset
+alter @vgr[dc] = 0
+alter @vgrb[dc] = $vdd_v
+alter @vgi[dc] = $vdd_v
+alter @vgib[dc] = 0
+alter @vp2[dc] = $vdd_v
+alter @vp2b[dc] = 0
+alter @vp1[dc] = 0
+alter @vp1b[dc] = $vdd_v
+alter @rsap[resistance] = 1m
+alter @rsan[resistance] = 1m
+alter @rsbp[resistance] = 1e15
+alter @rsbn[resistance] = 1e15
+alter @rtsp[resistance] = 1e8
+alter @rtsn[resistance] = 1e8
 tran 1n 900n
 let vod = v(outp)-v(outn)
 let rate = abs(deriv(vod))

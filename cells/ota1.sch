@@ -70,21 +70,21 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=BPC}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=BPC}
 T {narrow diode keeps M2, M3 out of triode at ss_cold} 1840 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=6 W=3.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=6 W=5.14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l29 lab=BN}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l30 lab=BN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l32 lab=VSSA}
 T {sink replica at the current density of M12} 1240 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l33 lab=BNC}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l34 lab=BNC}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l36 lab=VSSA}
 T {long diode, folding nodes near 0.3 V at tt} 1540 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=6 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=6 W=2.57 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l37 lab=BPC}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l38 lab=BN}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l39 lab=VSSA}
@@ -119,27 +119,27 @@ C {devices/lab_pin.sym} 1220 300 0 0 {name=l54 lab=VDDA}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l55 lab=BPC}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l56 lab=XP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l57 lab=XN}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l58 lab=BNC}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l60 lab=FN}
 T {cascode, folding pole far above the loop crossover} 340 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M15 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M15 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l61 lab=XP}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l62 lab=BNC}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l64 lab=FP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=6 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=6 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l65 lab=FN}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=CMC}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l68 lab=VSSA}
 T {folding sink 17.5 uA, long L keeps its offset share small} 340 940 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=6 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=6 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l69 lab=FP}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=CMC}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l71 lab=VSSA}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 2120 1500 0 0 {name=l135 lab=VDDA}
 C {devices/lab_pin.sym} 2120 1530 0 0 {name=l136 lab=OUTP}
 
 T {SWITCHED-CAPACITOR CMFB} 0 1680 0 0 0.3 0.3 {}
-T {Two capacitor sets swap every half period, so one set always drives CMC and there is no Cc. The CMC-side switches are wide because the CM loop passes through them.} 0 1710 0 0 0.2 0.2 {}
+T {Two capacitor sets swap every half period, so one set always drives CMC and there is no Cc. The CMC-side switches are wide because the CM loop passes through them, and standard-Vt because LVT ones leak CMC away at ff_hot.} 0 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l137 lab=VCMO}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l138 lab=P1}
@@ -272,13 +272,13 @@ C {devices/lab_pin.sym} 880 1800 0 0 {name=l150 lab=P1B}
 C {devices/lab_pin.sym} 920 1800 0 0 {name=l151 lab=VDDA}
 C {devices/lab_pin.sym} 920 1830 0 0 {name=l152 lab=AON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l153 lab=BN}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l154 lab=P1}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l155 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l156 lab=ACP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1770 0 0 {name=l157 lab=BN}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=l158 lab=P1}
 C {devices/lab_pin.sym} 1520 1800 0 0 {name=l159 lab=VSSA}
@@ -308,13 +308,13 @@ C {devices/lab_pin.sym} 2680 1800 0 0 {name=l174 lab=P2B}
 C {devices/lab_pin.sym} 2720 1800 0 0 {name=l175 lab=VDDA}
 C {devices/lab_pin.sym} 2720 1830 0 0 {name=l176 lab=AON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1800 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1770 0 0 {name=l177 lab=CMC}
 C {devices/lab_pin.sym} 2980 1800 0 0 {name=l178 lab=P2}
 C {devices/lab_pin.sym} 3020 1800 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 3020 1830 0 0 {name=l180 lab=ACP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 1800 0 0 {name=M51 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1800 0 0 {name=M51 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1770 0 0 {name=l181 lab=CMC}
 C {devices/lab_pin.sym} 3280 1800 0 0 {name=l182 lab=P2}
 C {devices/lab_pin.sym} 3320 1800 0 0 {name=l183 lab=VSSA}
@@ -344,13 +344,13 @@ C {devices/lab_pin.sym} 880 2100 0 0 {name=l198 lab=P2B}
 C {devices/lab_pin.sym} 920 2100 0 0 {name=l199 lab=VDDA}
 C {devices/lab_pin.sym} 920 2130 0 0 {name=l200 lab=BON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2100 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2070 0 0 {name=l201 lab=BN}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l202 lab=P2}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 1220 2130 0 0 {name=l204 lab=BCP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2100 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2070 0 0 {name=l205 lab=BN}
 C {devices/lab_pin.sym} 1480 2100 0 0 {name=l206 lab=P2}
 C {devices/lab_pin.sym} 1520 2100 0 0 {name=l207 lab=VSSA}
@@ -380,13 +380,13 @@ C {devices/lab_pin.sym} 2680 2100 0 0 {name=l222 lab=P1B}
 C {devices/lab_pin.sym} 2720 2100 0 0 {name=l223 lab=VDDA}
 C {devices/lab_pin.sym} 2720 2130 0 0 {name=l224 lab=BON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 2100 0 0 {name=M62 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2100 0 0 {name=M62 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2070 0 0 {name=l225 lab=CMC}
 C {devices/lab_pin.sym} 2980 2100 0 0 {name=l226 lab=P1}
 C {devices/lab_pin.sym} 3020 2100 0 0 {name=l227 lab=VSSA}
 C {devices/lab_pin.sym} 3020 2130 0 0 {name=l228 lab=BCP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 2100 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 2100 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2070 0 0 {name=l229 lab=CMC}
 C {devices/lab_pin.sym} 3280 2100 0 0 {name=l230 lab=P1}
 C {devices/lab_pin.sym} 3320 2100 0 0 {name=l231 lab=VSSA}

@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 620 900 0 0 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l72 lab=VSSA}
 
 T {SWITCHED-CAPACITOR CMFB} 0 1680 0 0 0.3 0.3 {}
-T {Two capacitor sets swap every half period, so one set always drives CMC and there is no Cc. The CMC-side switches are wide because the CM loop passes through them.} 0 1710 0 0 0.2 0.2 {}
+T {Two capacitor sets swap every half period, so one set always drives CMC and there is no Cc. The CMC-side switches are wide because the CM loop passes through them, and standard-Vt because LVT ones leak CMC away at ff_hot.} 0 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l137 lab=VCMO}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l138 lab=P1}
@@ -169,13 +169,13 @@ C {devices/lab_pin.sym} 880 1800 0 0 {name=l150 lab=P1B}
 C {devices/lab_pin.sym} 920 1800 0 0 {name=l151 lab=VDDA}
 C {devices/lab_pin.sym} 920 1830 0 0 {name=l152 lab=AON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l153 lab=BN}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l154 lab=P1}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l155 lab=VSSA}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l156 lab=ACP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1770 0 0 {name=l157 lab=BN}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=l158 lab=P1}
 C {devices/lab_pin.sym} 1520 1800 0 0 {name=l159 lab=VSSA}
@@ -205,13 +205,13 @@ C {devices/lab_pin.sym} 2680 1800 0 0 {name=l174 lab=P2B}
 C {devices/lab_pin.sym} 2720 1800 0 0 {name=l175 lab=VDDA}
 C {devices/lab_pin.sym} 2720 1830 0 0 {name=l176 lab=AON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1800 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1770 0 0 {name=l177 lab=CMC}
 C {devices/lab_pin.sym} 2980 1800 0 0 {name=l178 lab=P2}
 C {devices/lab_pin.sym} 3020 1800 0 0 {name=l179 lab=VSSA}
 C {devices/lab_pin.sym} 3020 1830 0 0 {name=l180 lab=ACP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 1800 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1800 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1770 0 0 {name=l181 lab=CMC}
 C {devices/lab_pin.sym} 3280 1800 0 0 {name=l182 lab=P2}
 C {devices/lab_pin.sym} 3320 1800 0 0 {name=l183 lab=VSSA}
@@ -241,13 +241,13 @@ C {devices/lab_pin.sym} 880 2100 0 0 {name=l198 lab=P2B}
 C {devices/lab_pin.sym} 920 2100 0 0 {name=l199 lab=VDDA}
 C {devices/lab_pin.sym} 920 2130 0 0 {name=l200 lab=BON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2100 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2070 0 0 {name=l201 lab=BN}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l202 lab=P2}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l203 lab=VSSA}
 C {devices/lab_pin.sym} 1220 2130 0 0 {name=l204 lab=BCP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2100 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2070 0 0 {name=l205 lab=BN}
 C {devices/lab_pin.sym} 1480 2100 0 0 {name=l206 lab=P2}
 C {devices/lab_pin.sym} 1520 2100 0 0 {name=l207 lab=VSSA}
@@ -277,13 +277,13 @@ C {devices/lab_pin.sym} 2680 2100 0 0 {name=l222 lab=P1B}
 C {devices/lab_pin.sym} 2720 2100 0 0 {name=l223 lab=VDDA}
 C {devices/lab_pin.sym} 2720 2130 0 0 {name=l224 lab=BON}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 2100 0 0 {name=M62 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2100 0 0 {name=M62 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2070 0 0 {name=l225 lab=CMC}
 C {devices/lab_pin.sym} 2980 2100 0 0 {name=l226 lab=P1}
 C {devices/lab_pin.sym} 3020 2100 0 0 {name=l227 lab=VSSA}
 C {devices/lab_pin.sym} 3020 2130 0 0 {name=l228 lab=BCP}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 2100 0 0 {name=M63 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 2100 0 0 {name=M63 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2070 0 0 {name=l229 lab=CMC}
 C {devices/lab_pin.sym} 3280 2100 0 0 {name=l230 lab=P1}
 C {devices/lab_pin.sym} 3320 2100 0 0 {name=l231 lab=VSSA}

@@ -56,23 +56,24 @@ xcpv TOPP BPV sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * BOTTOM-PLATE SWITCHES
-* Standard-threshold gates to keep leakage into the VBE nodes low at 125 C.
-* 4/8 um gates for the 5.6 pF halves settle in a few ns; 1/2 um for the 0.4 pF units.
+* LVT transmission gates: at ss_cold and 1.62 V a standard-threshold gate passing 0.8 V is
+* 31 kOhm (220 kOhm at 0.87 V), the LVT one 2.5 kOhm. Off, with 55 mV across at ff_hot, the
+* LVT gate leaks 33 pA. 4/8 um for the 5.6 pF halves, 1/2 um for the 0.4 pF units.
 * BPD rests on VBE2 in normal mode and on VBE1 in test mode.
-xbpd2n BPD TB VBE2 VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd2p BPD TP VBE2 VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbpd1n BPD TP VBE1 VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd1p BPD TB VBE1 VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbnd2n BND E3 VBE2 VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbnd2p BND E3B VBE2 VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbnd1n BND E4 VBE1 VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbnd1p BND E4B VBE1 VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpd2n BPD TB VBE2 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd2p BPD TP VBE2 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpd1n BPD TP VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd1p BPD TB VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbnd2n BND E3 VBE2 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbnd2p BND E3B VBE2 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbnd1n BND E4 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbnd1p BND E4B VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbpv0 BPV E5 VSSA VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpv1n BPV E6 VBE1 VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpv1p BPV E6B VBE1 VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpv1n BPV E6 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpv1p BPV E6B VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnv0 BNV E7 VSSA VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbnv1n BNV E8 VBE1 VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbnv1p BNV E8B VBE1 VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnv1n BNV E8 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbnv1p BNV E8B VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATING CAPACITORS
 * Cint1 = 8 units (3.2 pF) a side, top plate on the virtual ground.
@@ -100,8 +101,8 @@ xrpn INP RST VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.5
 xrpp INP RSTB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnn INN RST VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnp INN RSTB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xron OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrop OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xron OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrop OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE-LOAD ESTIMATES
 cwtp TOPP VSSA 150f

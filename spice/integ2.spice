@@ -11,10 +11,11 @@ xcsp TOPP BOTP sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcsn TOPN BOTN sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * SAMPLE U1 (PHASE 2)
-xsp1n BOTP P2 U1P VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp1p BOTP P2B U1P VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1n BOTN P2 U1N VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn1p BOTN P2B U1N VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* U1 sits near VCMO (0.8 to 1 V), so its switches are LVT like integ1's.
+xsp1n BOTP P2 U1P VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1p BOTP P2B U1P VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1n BOTN P2 U1N VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn1p BOTN P2B U1N VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtpcn TOPP P2E VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtpcp TOPP P2EB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtncn TOPN P2E VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,8 +23,8 @@ xtncp TOPN P2EB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=
 
 * INTEGRATE (PHASE 1)
 * The bottom plates are shorted together, which takes only the differential part of U1.
-xshn BOTP P1 BOTN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshp BOTP P1B BOTN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshn BOTP P1 BOTN VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshp BOTP P1B BOTN VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtpin TOPP P1E INN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtpip TOPP P1EB INN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtnin TOPN P1E INP VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,8 +44,8 @@ xrpn INP RST VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.5
 xrpp INP RSTB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnn INN RST VCMI VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnp INN RSTB VCMI VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xron OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrop OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xron OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrop OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE-LOAD ESTIMATES
 cwtp TOPP VSSA 20f

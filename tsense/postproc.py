@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from tsense import measure
+from tsense import loop, measure
 
 N = 128
 C1 = 0.125  # Cs / Cint1
@@ -12,6 +12,7 @@ VREF = 1.2  # VBE + alpha dVBE, near enough for the residue diagnostic
 FIRST_SAMPLE_US = 4.5  # rising CLK edge that begins sample 1 in the benches' timing
 PERIOD_US = 1.0
 CHECKED_SAMPLES = 16
+CHOP_POSITIONS = (20, 60)  # K of the two test-mode conversions in the chop bench
 
 
 # RUN FOLDER
@@ -188,7 +189,31 @@ def aggressor(folder):
             "shift_corrected_c": spread_c([corrected for _, corrected in runs])}
 
 
-BENCHES = {"convert": convert, "supply": supply, "aggressor": aggressor}
+def chop(folder):
+    """Test-mode codes at two K against the ideal loop with the measured OTA1 offset.
+
+    Offsets that the chop does not flip (OTA2, comparator, charge injection) are the same at
+    both K, so the judged figure compares the change of the code between the two K.
+    """
+    figures = measure.parse_figures(measure.read_log(folder / "run.log"))
+    vddd = environment_float("SIGNOFF_VDDD")
+    w = N * (N + 1) // 2
+    vos = measure.figure(figures, "vos_chop0_mv") * 1e-3
+    vbe = measure.figure(figures, "vbe_v")
+    results = {}
+    measured, predicted = {}, {}
+    for k in CHOP_POSITIONS:
+        measured[k] = measure.code_from_bits(figures, vddd, f"k{k}_d{{}}", N) - w / 2
+        predicted[k] = loop.run(vbe, 0.0, n=N, k=k, test=True, vos1=vos).d - w / 2
+        results[f"k{k}_offset_lsb"] = measured[k]
+        results[f"k{k}_model_lsb"] = predicted[k]
+    low, high = CHOP_POSITIONS
+    results["k_step_error_lsb"] = abs((measured[high] - measured[low]) - (predicted[high] - predicted[low]))
+    results["vos_flip"] = measure.figure(figures, "vos_chop1_mv") / measure.figure(figures, "vos_chop0_mv")
+    return results
+
+
+BENCHES = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop}
 
 
 def main(argv):

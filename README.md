@@ -1,0 +1,89 @@
+# cuttemp: temperature-sensor macro for SKY130
+
+cuttemp is a hard temperature-sensor macro for a 1.8 V SKY130 mixed-signal chip. Two substrate
+PNPs biased at 1:5 give VBE and ΔVBE, and a second-order incremental converter balances
+α·ΔVBE against VBE over N = 128 (or 512) clocks of a 1 MHz clock. The first OTA is chopped
+once, at clock K of N, so that its offset cancels in the double sum. The controller returns
+D = Σ Σ s(j), and the temperature is T = A·D/W + B with W = N(N+1)/2. The part is trimmed
+once, at 30 C.
+
+This is the first cut: every analog block exists as transistors and the loop converts on
+them at the typical corner. Nothing is drawn yet, and the real-number model, the trim
+procedure and the datasheet are still to come (see `signoff/pending`).
+
+## Block diagram
+
+```
+ TRIM[4:0]             VBE1 (I), VBE2 (5I)       U1                 U2
+ ---> [bias] --VBPF--> [frontend] ---> [integ1: array, chopper, ota1] ---> [integ2: ota2] --+
+        |  IB1, IB2, VCMI, VCMO               ^                                             |
+        +-------------------------------------+------------------> [comparator: U1 + U2] <-+
+ CLK --> [clockgen] -- P1, P2, P1E, P2E --> [swdrive] <-- S, CHOP, RSTI, TESTQ --+      | y
+                                                                                 [tsense_ctrl]
+                                   K[8:0], TEST, NSEL, START, RST_N --> D[17:0], DONE, KERR
+```
+
+| Block | File | Form |
+|---|---|---|
+| bias | `cells/bias.sch` | cascoded beta multiplier on res_xhigh_po, start-up, 5-bit trim of the front-end current, VCMI and VCMO followers |
+| frontend | `cells/frontend.sch` | Q1, Q2 as four pnp_05v5 W3p40 each; six 20/15 um unit sources with LVT cascodes, 1 unit to Q1 and 5 to Q2 |
+| ota1 | `cells/ota1.sch` | folded cascode, LVT PMOS pair, double-sampled SC CMFB, input and output choppers |
+| ota2 | `cells/ota2.sch` | the same topology scaled down, no chopper |
+| comparator | `cells/comparator.sch` | StrongARM latch with two equal input pairs (U1 + U2), NOR latch |
+| clockgen | `cells/clockgen.sch` | non-overlapping phases with early phases and complements |
+| swdrive | `cells/swdrive.sch` | gates the selection with the phases, buffers TEST, CHOP and reset |
+| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.4 pF), switches, Cint, reset |
+| tsense_core | `spice/tsense_core.spice` | the macro |
+| tsense_ctrl | `rtl/tsense_ctrl.sv` | controller; in transistor runs it acts through ngspice's d_cosim with Icarus (`spice/tsense_ctrl.spice`) |
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply 1.62 to 1.98 V, ground |
+| VDDD | supply | controller supply |
+| CLK | in | 1 MHz, 50 % duty |
+| RST_N | in | asynchronous reset, active low |
+| START | in | a rising edge starts a conversion; ignored while one runs |
+| NSEL | in | 0: N = 128, 1: N = 512 |
+| K[8:0] | in | chop position for the N in use, loaded at START |
+| TEST | in | offset test mode |
+| TRIM[4:0] | in | static bias code, 16 nominal |
+| D[17:0] | out | result, held until the next DONE |
+| DONE | out | high for one clock when D is valid |
+| KERR | out | K was outside 1 to N - 1 and was clamped |
+
+The reading uses A = 686.12 C and B = -288.88 C (`tsense/calibration.py`, written by
+`make calibration` from schematic front-end runs at tt, code 16, -40 to 125 C in 5 C steps).
+
+## Results
+
+RESULTS_TABLE
+
+## Tools and set-up
+
+The project needs the `signoff` command, which judges every figure against the locked limits
+of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+every failure is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim,
+Icarus Verilog, xschem, GNU make, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+
+- `make convert` runs one whole-circuit conversion at tt (27, -40 and 125 C) and prints the
+  code, the reading (`reading_c`) and its error against the die temperature.
+- `make test` builds everything and runs the tests. CI (`.ci/run`) runs it and then
+  `signoff run` on each configuration in `signoff/`.
+
+Other targets: `make cells` (xschem netlists into `build/cells`), `make rtl`, `make ctrl`
+(controller bench), `make sweep` (ideal-loop quantization sweep), `make calibration`
+(front-end fit).
+
+## Notes for users
+
+- The bias resistor's temperature coefficient is lost in ngspice. Every bench that includes
+  the bias cell sets `.param xhigh_temp = 27` and, in `.control` before its first analysis,
+  `alterparam xhigh_temp = $temp` and `reset`. The cell then scales each res_xhigh_po length by
+  the card's own tc1 = -1.47e-3 - 5e-7·rs and tc2 = 2.7e-6 about 25 C, and `resistor` checks
+  R(T) against the card. This is the coefficient simulated in every figure here.
+- The comparing benches (supply, aggressor) also print `shift_corrected_c`, the shift of the
+  readings corrected by the final U1 and U2, as a diagnostic of quantization.
+- Design failures met on the way are in `doc/design_notes.rst`, the design review in
+  `doc/design_review.rst`.
