@@ -69,10 +69,13 @@ izp 0 up dc 0 ac 0
 izn 0 un dc 0 ac 0
 
 * integrating capacitors and reset switches
+* Reset shorts the outputs and ties both inputs to VCMI, as the integrators do, so there is no
+* differential loop in that phase and only its common-mode margin is printed.
 xcip inp un sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
 xcin inn up sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
-xrsp inp un gr grb vdda 0 tgate_sv
-xrsn inn up gr grb vdda 0 tgate_sv
+xrsp inp vcmi gr grb vdda 0 tgate_sv
+xrsn inn vcmi gr grb vdda 0 tgate_sv
+xrso up un gr grb vdda 0 tgate
 cpinp inp 0 1.5p
 cpinn inn 0 1.5p
 
@@ -163,7 +166,8 @@ rcmss cmss xos.cmc 1e7
 .option itl1=1000
 
 .control
-save all
+save v(vdda) v(outp) v(outn) v(up) v(un) v(xdut.cmc) v(outpo) v(outno) v(inpo) v(inno) v(outps) v(outns)
+save i(vzp) i(vzn) i(vcap) i(vcan) i(vcbp) i(vcbn) i(vddl) i(vibl)
 
 * OFFSET, BOTH CHOPPER STATES
 * Later operating points start from the previous one, so settings change by alter, never by reset.
@@ -195,7 +199,7 @@ let a = real(db((v(outpo)-v(outno))/(v(inpo)-v(inno))))
 set a_mid = "$&a"
 
 * LOOP GAIN IN EACH PHASE
-* phase 2 integrates (phi2), 1 holds (phi1), 0 resets (phi1, Cint shorted)
+* phase 2 integrates (phi2), 1 holds (phi1), 0 resets (phi1, outputs shorted, inputs on VCMI)
 foreach phase 2 1 0
   if $phase = 2
     alter @vgi[dc] = $vdd_v

@@ -69,12 +69,12 @@ let r_27_kohm = $rfix_27/1000
 let r_125_kohm = $rfix_125/1000
 let raw_m40_kohm = $rraw_m40/1000
 let raw_125_kohm = $rraw_125/1000
-let tc_error_pct = $err_m40
-if abs($err_27) > abs(tc_error_pct)
-  let tc_error_pct = $err_27
+let tc_error_pct = abs($err_m40)
+if abs($err_27) > tc_error_pct
+  let tc_error_pct = abs($err_27)
 end
-if abs($err_125) > abs(tc_error_pct)
-  let tc_error_pct = $err_125
+if abs($err_125) > tc_error_pct
+  let tc_error_pct = abs($err_125)
 end
 let raw_error_pct = 100*(raw_125_kohm/r_125_kohm - 1)
 print r_m40_kohm r_27_kohm r_125_kohm raw_m40_kohm raw_125_kohm tc_error_pct raw_error_pct

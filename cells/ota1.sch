@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=l33 lab=BNC}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l34 lab=BNC}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l36 lab=VSSA}
-T {long diode, folding nodes near 0.3 V at tt} 1540 640 0 0 0.2 0.2 {}
+T {long diode, folding nodes near 0.26 V at tt and 0.45 V at ff_hot} 1540 640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=6 W=2.57 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l37 lab=BPC}

@@ -38,8 +38,38 @@ Choice of alpha
    the reading line, because the resistor's coefficient makes the bias current rise faster
    than PTAT. The fit now picks the integer with the straightest reading line, which is 14.
 
+OTAs
+----
+
+Standard-threshold input pair out of headroom
+   A pfet_01v8 pair needs about 1.1 V of gate-source voltage at ss_cold, which leaves no room
+   at 1.62 V. The pairs are pfet_01v8_lvt with the body on VDDA.
+
+OTA1 gain first 69 dB
+   The top current sources were in triode and the L = 1 um pair had a high output
+   conductance. Wider and longer mirrors, L = 2 um pair and cascodes, and a narrower cascode
+   bias diode give 79.7 dB or more over +/- 0.5 V.
+
+Gain short at ff_hot
+   At twice the bias current the pair ran out of drain headroom and the sinks and cascodes left
+   saturation at the low output edge. Body on VDDA, wider sinks and cascodes fixed it.
+
+False operating points in the loop benches with mismatch
+   Several servo loops around three OTA instances made ngspice converge to wrong points. The
+   benches raise itl1 and change settings with alter instead of reset, so each operating point
+   starts from the previous one.
+
+CMFB switches leaked at ff_hot
+   LVT switches on the CMFB node leaked enough to pull it off. They are standard threshold now.
+
 Integrators and comparator
 --------------------------
+
+Conversion at ss_cold read 110 C low
+   Standard-threshold transmission gates passing the VBE nodes (0.8 to 0.87 V) reach 31 to
+   220 kOhm at ss_cold and 1.62 V, so the 5.6 pF halves never settled. Every switch on the VBE
+   and U1 nodes is now LVT (2.5 to 3.4 kOhm there). Off, with 55 mV across at ff_hot, such a
+   gate leaks 33 pA, well inside the 10 nA that the reading allows.
 
 Comparator decisions stuck to the previous one
    The SR latch was made of NAND gates driven straight from the StrongARM outputs, so the

@@ -38,13 +38,17 @@ specification. Where a test is not built yet, the row says so.
      - The comparing rows budget twice the quantization bound. The supply and aggressor benches
        print ``shift_corrected_c`` (readings corrected by the final U1 and U2) beside the judged
        shift.
-     - ``make sweep``: largest abs(D - mu W) is RESULT_SWEEP.
+     - ``make sweep`` (ideal loop, model): largest abs(D - mu W) over mu = 0.35 to 0.60 is
+       1.176 LSB at N = 128 and 1.000 LSB at N = 512; over W/2 +/- 10 LSB in test mode it is
+       0.650 and 0.530 LSB. The comparing rows therefore carry about 2.4 LSB (0.2 C) of
+       quantization.
    * - R4
      - PNP mismatch and the trim's leverage at 125 C were left out of the accuracy budget.
      - Moderate
      - Four PNPs a side, units for about 0.7 % 3 sigma, budget split into systematic and random
        terms.
-     - The inaccuracy row on the model (not built yet). ``ratio`` gives RESULT_RATIO.
+     - The inaccuracy row on the model (not built yet). ``ratio`` on the schematic at tt, 30
+       samples: 3 sigma of -0.52 % and +0.47 %.
    * - R5
      - At ss_cold the VBE1 node did not settle to 1e-4 within 450 ns.
      - Moderate
@@ -54,7 +58,9 @@ specification. Where a test is not built yet, the row says so.
      - High injection in one Q2 cancels most of the bias trim.
      - Moderate
      - Four PNPs a side; alpha, A, B and the trim step come from front-end runs.
-     - ``frontend`` prints ``dvbe_err_pct`` and ``c_per_code``: RESULT_FE.
+     - ``frontend`` prints ``dvbe_err_pct`` and ``c_per_code``, held by the project rows
+       delta_vbe and trim_step. Schematic: +2.2 %, +1.5 % and +4.3 % at tt, ss_cold and
+       ff_hot, and -0.109, -0.095 and -0.120 C per code at 30 C.
    * - R7
      - Switch leakage into the VBE nodes shifts the reading at 125 C, where the trim cannot
        reach it.
