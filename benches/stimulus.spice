@@ -1,38 +1,18 @@
-* Pins of the macro in the whole-circuit benches: CLK, RST_N, START, static codes and output loads.
-* The deck defines VDDA and VDDD, and the parameters kbit8..kbit0 (K) and test_pin.
+* Pins of the macro in the whole-circuit benches: CLK, RST_N, static codes and output loads.
+* The deck drives VDDA, VDDD, START, K and TEST.
 
-* CLOCK, RESET AND START
-* Rising edges at 0.5 us + n us. RST_N is low across the first one, START rises before the third,
-* so sample 1 begins at 4.5 us and DONE rises at 132.5 us.
+* CLOCK AND RESET
+* Rising edges at 0.5 us + n us, and RST_N is low across the first one. A START edge at
+* 2.2 us + 150 us * i begins sample 1 of conversion i at 4.5 us + 150 us * i, and its DONE
+* rises 128 us later. Ngspice cannot restart the co-simulated controller after a reset, so a
+* bench that compares conversions runs them one after another in one transient.
 vclk clk_src 0 pulse(0 {vddd} 500n 1n 1n 499n 1u)
 rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 1.2u 0 1.201u {vddd})
 rrst rst_src RST_N 1k
-vstart start_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
-rstart start_src START 1k
 
 * STATIC PINS
 * TRIM = 16 and NSEL = 0
-vk8 k8_src 0 {kbit8*vddd}
-rk8 k8_src K8 1k
-vk7 k7_src 0 {kbit7*vddd}
-rk7 k7_src K7 1k
-vk6 k6_src 0 {kbit6*vddd}
-rk6 k6_src K6 1k
-vk5 k5_src 0 {kbit5*vddd}
-rk5 k5_src K5 1k
-vk4 k4_src 0 {kbit4*vddd}
-rk4 k4_src K4 1k
-vk3 k3_src 0 {kbit3*vddd}
-rk3 k3_src K3 1k
-vk2 k2_src 0 {kbit2*vddd}
-rk2 k2_src K2 1k
-vk1 k1_src 0 {kbit1*vddd}
-rk1 k1_src K1 1k
-vk0 k0_src 0 {kbit0*vddd}
-rk0 k0_src K0 1k
-vtest test_src 0 {test_pin*vddd}
-rtest test_src TEST 1k
 rnsel NSEL 0 1k
 rtr4 TRIM4 VDDA 1k
 rtr3 TRIM3 0 1k

@@ -48,7 +48,7 @@ Standard-threshold input pair out of headroom
 OTA1 gain first 69 dB
    The top current sources were in triode and the L = 1 um pair had a high output
    conductance. Wider and longer mirrors, L = 2 um pair and cascodes, and a narrower cascode
-   bias diode give 79.7 dB or more over +/- 0.5 V.
+   bias diode give 77.6 dB or more over +/- 0.5 V at every corner.
 
 Gain short at ff_hot
    At twice the bias current the pair ran out of drain headroom and the sinks and cascodes left

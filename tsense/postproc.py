@@ -11,6 +11,7 @@ A2 = 0.5  # Cs2 / Cint2
 VREF = 1.2  # VBE + alpha dVBE, near enough for the residue diagnostic
 FIRST_SAMPLE_US = 4.5  # rising CLK edge that begins sample 1 in the benches' timing
 PERIOD_US = 1.0
+CONVERSION_PERIOD_US = 150.0  # START edges of successive conversions in one transient
 CHECKED_SAMPLES = 16
 CHOP_POSITIONS = (20, 60)  # K of the two test-mode conversions in the chop bench
 
@@ -81,8 +82,8 @@ def value_at(times, values, t):
     return values[low] + share * (values[high] - values[low])
 
 
-def sample_start(sample):
-    return (FIRST_SAMPLE_US + (sample - 1) * PERIOD_US) * 1e-6
+def sample_start(sample, conversion=0):
+    return (FIRST_SAMPLE_US + conversion * CONVERSION_PERIOD_US + (sample - 1) * PERIOD_US) * 1e-6
 
 
 def logic_level(voltage, vddd, name):
@@ -189,27 +190,43 @@ def aggressor(folder):
             "shift_corrected_c": spread_c([corrected for _, corrected in runs])}
 
 
+def virtual_ground_offset(waves, vddd, samples, chop_level):
+    """OTA1 offset read at the end of phase 2, where the loop holds INP - INN at -Vos."""
+    times = column(waves, "time")
+    inp, inn = column(waves, "v(xdut.xint1.inp)"), column(waves, "v(xdut.xint1.inn)")
+    chop = column(waves, "v(xdut.chopi)")
+    values = []
+    for sample in samples:
+        t = sample_start(sample) + 0.97 * PERIOD_US * 1e-6
+        if logic_level(value_at(times, chop, t), vddd, f"chop({sample})") != chop_level:
+            raise ValueError(f"CHOP is not {chop_level} in sample {sample}")
+        values.append(value_at(times, inn, t) - value_at(times, inp, t))
+    return sum(values) / len(values)
+
+
 def chop(folder):
-    """Test-mode codes at two K against the ideal loop with the measured OTA1 offset.
+    """Test-mode codes at two K against the ideal loop with the OTA1 offset read in the circuit.
 
     Offsets that the chop does not flip (OTA2, comparator, charge injection) are the same at
     both K, so the judged figure compares the change of the code between the two K.
     """
     figures = measure.parse_figures(measure.read_log(folder / "run.log"))
     vddd = environment_float("SIGNOFF_VDDD")
-    w = N * (N + 1) // 2
-    vos = measure.figure(figures, "vos_chop0_mv") * 1e-3
+    waves = read_waves(folder / "chop_waves.txt")
+    low, high = CHOP_POSITIONS
+    vos = virtual_ground_offset(waves, vddd, range(6, low - 1), 0)
+    vos_chopped = virtual_ground_offset(waves, vddd, range(low + 4, N - 7), 1)
     vbe = measure.figure(figures, "vbe_v")
-    results = {}
+    w = N * (N + 1) // 2
+    results = {"vos_chop0_mv": 1e3 * vos, "vos_chop1_mv": 1e3 * vos_chopped,
+               "vos_flip": vos_chopped / vos}
     measured, predicted = {}, {}
     for k in CHOP_POSITIONS:
         measured[k] = measure.code_from_bits(figures, vddd, f"k{k}_d{{}}", N) - w / 2
         predicted[k] = loop.run(vbe, 0.0, n=N, k=k, test=True, vos1=vos).d - w / 2
         results[f"k{k}_offset_lsb"] = measured[k]
         results[f"k{k}_model_lsb"] = predicted[k]
-    low, high = CHOP_POSITIONS
     results["k_step_error_lsb"] = abs((measured[high] - measured[low]) - (predicted[high] - predicted[low]))
-    results["vos_flip"] = measure.figure(figures, "vos_chop1_mv") / measure.figure(figures, "vos_chop0_mv")
     return results
 
 
