@@ -82,6 +82,26 @@ Reset took OTA1's inputs to the output common mode
    leaves saturation at ss_cold. Reset now shorts the two outputs together and ties both
    inputs to VCMI, which empties Cint and keeps the input pair at its working point.
 
+Benches
+-------
+
+Second conversion of a deck read code 0
+   The supply and aggressor benches first ran their conversions as separate analyses with
+   ``alterparam`` and ``reset`` between them. Ngspice cannot restart an Icarus co-simulation
+   after a reset ("This VVP simulation has already run"), so the controller was dead in every
+   conversion after the first. Those benches now run their conversions one after another in
+   one transient, and change the supply or K between them.
+
+Differential measure refused
+   ``meas ... find v(a,b)`` is not accepted in a control-section measure. Each node is measured
+   on its own and the difference is taken with ``let``.
+
+Whole-circuit runs take 10 CPU minutes
+   With XSPICE devices in the circuit, ngspice lowers trtol to 1, and each clock edge costs
+   about 170 time points. One conversion at ss_cold took 628 s of CPU against the 4 minutes
+   budgeted. Looser tolerances (reltol = 2e-3) gave the same code at tt in 17 % less time, but
+   the signed-off runs keep the default tolerances.
+
 Logic
 -----
 

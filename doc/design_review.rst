@@ -76,7 +76,8 @@ specification. Where a test is not built yet, the row says so.
      - The CPU budget counted only the conversions.
      - Moderate
      - Conversions timed, mismatch runs kept to DC decks.
-     - RESULT_CPU
+     - One conversion at ss_cold took 628 s of CPU against 240 s budgeted (see the README);
+       the budget is not met.
    * - R10
      - ngspice drops the temperature coefficient of res_xhigh_po, which moves VBE by up to
        18 mV at 125 C.
@@ -97,8 +98,13 @@ specification. Where a test is not built yet, the row says so.
    * - C1
      - No transistor conversion uses the chop with an offset present, or the test mode.
      - Serious
-     - RESULT_C1
-     - RESULT_C1_TEST
+     - The ``chop`` bench injects 300 nA behind OTA1's input chopper (a known offset, read back
+       as -1.66 mV from the virtual grounds at the end of phase 2) and converts in test mode at
+       K = 20 and K = 60 in one transient.
+     - ``chop`` at tt: the offset flips with CHOP (ratio -1.00, row chop_offset_flip). D - W/2
+       is +66 and -66 LSB against +63 and -64 from the ideal loop; the step misses the 4 LSB
+       row by 1 LSB and is listed in ``signoff/pending``. The comparison with the real-number
+       model waits for the model.
    * - C2
      - The K bisection can run to the end of its range and switch the chop off.
      - Moderate
