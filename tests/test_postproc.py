@@ -124,3 +124,48 @@ def test_supply_with_a_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     with pytest.raises(ValueError, match="high_d5"):
         postproc.supply(tmp_path)
+
+
+def write_ground_waves(path, vos, chop_sample=21):
+    """Virtual grounds held at -vos at the end of every phase 2, with the sign flipped by CHOP."""
+    lines = ["time v(xdut.xint1.inp) v(xdut.xint1.inn) v(xdut.chopi)"]
+    steps = int(round(134.0 / STEP_US))
+    for index in range(steps + 1):
+        t_us = index * STEP_US
+        # CHOP moves 0.1 us into the sample that it starts, clear of the 50 ns grid's ramps
+        sample = int((t_us - postproc.FIRST_SAMPLE_US - 0.1) // 1.0) + 1
+        chopped = sample >= chop_sample
+        sign = -1.0 if chopped else 1.0
+        lines.append(f"{t_us * 1e-6:.9e} {0.5 - sign * vos / 2:.9e} {0.5 + sign * vos / 2:.9e} "
+                     f"{level(chopped):.9e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_virtual_ground_offset(tmp_path):
+    waves = postproc.read_waves(write_ground_waves(tmp_path / "w.txt", 1.5e-3))
+    assert postproc.virtual_ground_offset(waves, VDDD, range(6, 19), 0) == pytest.approx(1.5e-3)
+    assert postproc.virtual_ground_offset(waves, VDDD, range(24, 121), 1) == pytest.approx(-1.5e-3)
+
+
+def test_virtual_ground_offset_checks_the_chop(tmp_path):
+    waves = postproc.read_waves(write_ground_waves(tmp_path / "w.txt", 1.5e-3, chop_sample=10))
+    with pytest.raises(ValueError, match="CHOP is not 0 in sample 10"):
+        postproc.virtual_ground_offset(waves, VDDD, range(6, 19), 0)
+
+
+def aggressor_log(path, codes):
+    lines = []
+    for prefix, code in zip(("quiet", "noisy"), codes):
+        for bit in range(18):
+            lines.append(f"{prefix}_d{bit} = {level((code >> bit) & 1):.6e}")
+        lines.append(f"{prefix}_u1 = 0.0")
+        lines.append(f"{prefix}_u2 = 0.0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("codes", [(3802, 3806), (3806, 3802)])
+def test_aggressor_shift_in_both_orders(tmp_path, monkeypatch, codes):
+    aggressor_log(tmp_path / "run.log", codes)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    assert postproc.aggressor(tmp_path)["shift_c"] == pytest.approx(measure.shift_c([3802, 3806], 128))

@@ -129,15 +129,6 @@ def loop_checks(waves, vddd, samples=CHECKED_SAMPLES, n=N):
             "u1_peak_v": u1_peak, "u2_peak_v": u2_peak}
 
 
-def final_residues(waves, n=N):
-    """U1 and U2 at the end of the last sample, for the residue-corrected comparisons."""
-    times = column(waves, "time")
-    t = sample_start(n + 1) - 0.02e-6
-    u1 = value_at(times, column(waves, "v(xdut.u1p)"), t) - value_at(times, column(waves, "v(xdut.u1n)"), t)
-    u2 = value_at(times, column(waves, "v(xdut.u2p)"), t) - value_at(times, column(waves, "v(xdut.u2n)"), t)
-    return u1, u2
-
-
 # RESIDUES
 def corrected_code(code, u1, u2):
     """Code plus the residue left in the integrators, mu W = D + (U1 + U2 / a2) / (c1 VREF)."""
