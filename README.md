@@ -58,32 +58,35 @@ The reading uses A = 686.12 C and B = -288.88 C (`tsense/calibration.py`, writte
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and from
-`signoff run signoff/tsense.toml` in CI, except where a row names `signoff sim`. Rows of the
-specification that are still open are listed in `signoff/pending`.
+The figures below come from one `signoff run signoff/tsense.toml` (the CI run recorded at the end
+of this section), simulated from the schematics because no layout is drawn yet. The ideal-loop
+sweep comes from the model (`make sweep`). Rows of the specification that are still open are
+listed in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
 | Untrimmed reading error, -40 / 27 / 125 C | 0.23 / 0.09 / 0.18 C | 1.5 C at the ends | tt | schematic, `convert` |
 | Untrimmed reading error at the corner's temperature | 1.39 C (ss_cold, -40 C), 0.81 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | schematic, `convert` |
 | Analog power during conversion, code 16 | 218.6 uW | 300 uW | tt, 27 C | schematic, `convert` |
-| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | SUPPLY_RESULT | 0.5 C | tt, ss_cold, ff_hot | schematic, `supply` |
+| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.083 C (tt), 0.17 C (ss_cold), 0.083 C (ff_hot), one or two LSB | 0.5 C | tt, ss_cold, ff_hot | schematic, `supply` |
 | Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (1 LSB); 0.016 C corrected by the residues | 0.3 C | tt | schematic, `aggressor` |
 | Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.52 / +0.47 % | 1.0 % on the extracted layout (open) | tt | schematic, `ratio` |
 | OTA1 phase margin, integrating / holding | 99.2 to 102.7 / 69.4 to 69.8 deg | 60 deg | all | schematic, `ota1_loop` |
 | OTA2 phase margin, integrating / holding | 84.0 to 86.5 / 80.1 to 83.2 deg | 60 deg | all | schematic, `ota2_loop` |
 | OTA1 DC gain over +/- 0.5 V | 77.6 dB or more | 75 dB (own row) | all | schematic, `ota1_loop` |
-| Bias start-up after a 1 us or 1 ms ramp | 7.6 us at tt | 20 us | all | schematic, `startup` |
+| Bias start-up after a 1 us or 1 ms ramp | 11.4 us (ss_cold), 5.0 us (ff_hot) | 20 us | all | schematic, `startup` |
 | Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop | 5 LSB (missed, listed in `signoff/pending`); offset flip ratio -1.00 | 4 LSB (own row) | tt | schematic and model, `chop` |
 | Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
 | Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | model, `make sweep` |
 
-The OTA figures are from `signoff sim signoff/tsense.toml ota1_loop --corner C` (and ota2_loop)
-runs of the final cells. The OTA phase margins in reset are given in the design review.
+In reset the integrators short their outputs and tie their inputs to VCMI, so no differential
+loop exists there (peak loop gain -30.9 dB for OTA1, -46.8 dB for OTA2); the common-mode margins
+in reset are 86.5 and 87.5 deg or more.
 
 CPU time: one whole-circuit conversion at ss_cold took 628 s of CPU (`ngspice -b` on the
 `convert` deck, timed with `/usr/bin/time` on an 8-core machine with other simulations running),
-against the 4 minutes budgeted. A whole CI run took CI_TIME.
+against the 4 minutes budgeted. A whole CI run (`.ci/run` on a clean clone) took 1959 s on the same machine, 1952 s of it in
+`signoff run`, whose longest job is the three-conversion supply deck.
 
 ## Tools and set-up
 
