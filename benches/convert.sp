@@ -15,18 +15,7 @@ vvddd VDDD 0 {vddd}
 * START AND CODES
 vstart start_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
 rstart start_src START 1k
-* K = 38, TEST = 0
-vhi hi 0 {vddd}
-rk8 K8 0 1k
-rk7 K7 0 1k
-rk6 K6 0 1k
-rk5 K5 hi 1k
-rk4 K4 0 1k
-rk3 K3 0 1k
-rk2 K2 hi 1k
-rk1 K1 hi 1k
-rk0 K0 0 1k
-rtest TEST 0 1k
+.include benches/k38.spice
 
 .save i(vvdda) v(vdda_src) v(xdut.y) v(xdut.s) v(xdut.chopi)
 .tran 5n 133.5u

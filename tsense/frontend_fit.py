@@ -151,8 +151,8 @@ def simulate(workdir, temperatures=TEMPERATURES):
     deck = deck_text(library, temperatures).replace(".control", netlist + "\n.control", 1)
     (workdir / "fit.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=workdir, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=workdir, capture_output=True, text=True)
+    except OSError as error:
         raise FitError(f"ngspice did not run: {error}") from error
     (workdir / "fit.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
