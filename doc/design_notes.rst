@@ -92,6 +92,20 @@ Second conversion of a deck read code 0
    conversion after the first. Those benches now run their conversions one after another in
    one transient, and change the supply or K between them.
 
+Supply deck stopped after 30 minutes
+   The three conversions of the supply bench run for about 45 CPU minutes, longer than
+   sign-off's default run limit. The comparing benches now set their own ``minutes``.
+
+Resistor error printed with its sign
+   A negative error met its "at most" bound only by being negative. The bench prints the
+   largest magnitude.
+
+Test-mode offset step 5 LSB away from the ideal loop
+   With a known OTA1 offset of -1.66 mV, the code moves by -132 LSB from K = 20 to K = 60
+   against -127 from the ideal loop. A hand estimate gives about 0.2 pF of top-plate
+   parasitics, which charge to the virtual ground every cycle as the units do (15.5 units give
+   131 LSB). Not yet checked by simulation, and listed as open.
+
 Differential measure refused
    ``meas ... find v(a,b)`` is not accepted in a control-section measure. Each node is measured
    on its own and the difference is taken with ``let``.
@@ -109,6 +123,23 @@ Reset missed in the controller testbench
    Driving rst_n low at time 0 raced the reset process in Icarus. The testbench now drives it
    high first and low at 1 ns.
 
+Calibration stand-in ignored in one test
+   A test replaced ``tsense.calibration`` in ``sys.modules`` only, so it failed whenever another
+   test had imported the real module first. It now replaces the package attribute too.
+
 Failure messages read as figures
    Lines such as "N = 128" in a failure message are read by sign-off as figures. The messages
    no longer contain " = ".
+
+Open against the plan's budgets
+-------------------------------
+
+These miss a budget of the plan but no row of the specification, and stay open:
+
+- The bias cell draws 13.5 uA of its own at tt against about 10 uA.
+- VCMO's source impedance is 29 kOhm at ss_cold against 20 kOhm, and VCMO leaves 0.8 to 1.0 V
+  at two crossings (0.70 V at ff_hot with 1.62 V, 1.08 V at ss_cold with 1.98 V).
+- OTA1's GBW at ss_cold is 6.7 MHz against 10 MHz, and its offset sigma is 1.25 mV against
+  0.7 mV.
+- OTA2's gain at ff_hot is 53.7 dB at +/- 0.5 V output, above its own 50 dB.
+- One conversion costs 628 s of CPU at ss_cold against 4 minutes.

@@ -85,8 +85,8 @@ in reset are 86.5 and 87.5 deg or more.
 
 CPU time: one whole-circuit conversion at ss_cold took 628 s of CPU (`ngspice -b` on the
 `convert` deck, timed with `/usr/bin/time` on an 8-core machine with other simulations running),
-against the 4 minutes budgeted. A whole CI run (`.ci/run` on a clean clone) took 1721 s on the same machine (1959 s in an
-earlier run), almost all of it in `signoff run`, whose longest job is the three-conversion
+against the 4 minutes budgeted. A whole CI run (`.ci/run` on a clean clone) took 1672 s on the same machine (1721 and 1959 s in
+earlier runs), almost all of it in `signoff run`, whose longest job is the three-conversion
 supply deck.
 
 ## Tools and set-up
