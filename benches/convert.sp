@@ -17,7 +17,7 @@ vstart start_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
 rstart start_src START 1k
 .include benches/k38.spice
 
-.save i(vvdda) v(vdda_src) v(xdut.y) v(xdut.s) v(xdut.chopi)
+.save i(vvdda) v(vdda_src) v(xdut.y) v(xdut.s) v(xdut.chopi) v(xdut.vbe1) v(xdut.vbe2)
 .tran 5n 133.5u
 
 .control
@@ -31,6 +31,11 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   meas tran d$bit find v(D$bit) at=133u
 end
 meas tran done_level find v(DONE) at=133u
+
+* STATIC FRONT END
+* Nothing switches before the first rising CLK edge at 0.5 us.
+meas tran vbe1_static avg v(xdut.vbe1) from=0.05u to=0.45u
+meas tran vbe2_static avg v(xdut.vbe2) from=0.05u to=0.45u
 
 * POWER DURING THE SAMPLES
 meas tran ivdda avg i(vvdda) from=4.5u to=132.5u

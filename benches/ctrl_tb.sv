@@ -19,6 +19,7 @@ module ctrl_tb;
     logic        chop;
     logic        rsti;
     logic        testq;
+    logic        vbe_p1, vbe_n1, vbe_p2, vbe_n2;
 
     string  stimulus_path;
     string  log_path;
@@ -30,11 +31,13 @@ module ctrl_tb;
 
     tsense_ctrl dut (
         .clk(clk), .rst_n(rst_n), .start(start), .nsel(nsel), .k(k), .test(test), .y(y),
-        .d(d), .done(done), .kerr(kerr), .s(s), .chop(chop), .rsti(rsti), .testq(testq)
+        .d(d), .done(done), .kerr(kerr), .s(s), .chop(chop), .rsti(rsti), .testq(testq),
+        .vbe_p1(vbe_p1), .vbe_n1(vbe_n1), .vbe_p2(vbe_p2), .vbe_n2(vbe_n2)
     );
 
     task automatic record(input string phase);
-        $fdisplay(log_file, "%0d %s %b %b %b %b %b %b %b", cycle, phase, d, done, kerr, s, chop, rsti, testq);
+        $fdisplay(log_file, "%0d %s %b %b %b %b %b %b %b %b %b %b %b", cycle, phase, d, done, kerr, s, chop, rsti,
+                  testq, vbe_p1, vbe_n1, vbe_p2, vbe_n2);
     endtask
 
     initial begin

@@ -15,7 +15,11 @@ module tsense_ctrl (
     output logic        s,
     output logic        chop,
     output logic        rsti,
-    output logic        testq
+    output logic        testq,
+    output logic        vbe_p1, // P-half VBE unit on VBE1 in phase 1, else on VSSA
+    output logic        vbe_n1, // N-half VBE unit on VBE1 in phase 1
+    output logic        vbe_p2, // P-half VBE unit on VBE1 in phase 2
+    output logic        vbe_n2  // N-half VBE unit on VBE1 in phase 2
 );
 
     typedef enum logic [1:0] {IDLE, CLEAR, SAMPLE} state_t;
@@ -33,12 +37,16 @@ module tsense_ctrl (
     logic [9:0]  k_wide;
     logic [9:0]  acc1_next;
     logic [17:0] acc2_next;
+    logic        chop_next;
+    logic        s_next;
 
     assign start_rise  = start && !start_last;
     assign length_next = nsel ? 10'd512 : 10'd128;
     assign k_wide      = {1'b0, k};
     assign acc1_next   = acc1 + {9'd0, s};
     assign acc2_next   = acc2 + {8'd0, acc1_next};
+    assign chop_next   = (count >= chop_at);
+    assign s_next      = (state == SAMPLE && count != 10'd1) ? y : 1'b0;
 
     // SEQUENCE AND ACCUMULATORS
     always_ff @(posedge clk or negedge rst_n) begin
@@ -56,6 +64,8 @@ module tsense_ctrl (
             chop       <= 1'b0;
             rsti       <= 1'b1;
             testq      <= 1'b0;
+            vbe_p1     <= 1'b0;
+            vbe_n1     <= 1'b0;
         end else begin
             start_last <= start;
             done       <= 1'b0;
@@ -86,9 +96,11 @@ module tsense_ctrl (
                     acc1 <= 10'd0;
                     acc2 <= 18'd0;
                     if (count == 10'd1) begin
-                        state <= SAMPLE;
-                        count <= 10'd1;
-                        rsti  <= 1'b0;
+                        state  <= SAMPLE;
+                        count  <= 10'd1;
+                        rsti   <= 1'b0;
+                        vbe_p1 <= testq;
+                        vbe_n1 <= testq;
                     end else begin
                         count <= count + 10'd1;
                     end
@@ -100,20 +112,26 @@ module tsense_ctrl (
                     if (count == length) begin
                         state <= IDLE;
                         count <= 10'd0;
-                        d     <= acc2_next;
-                        done  <= 1'b1;
-                        chop  <= 1'b0;
-                        rsti  <= 1'b1;
+                        d      <= acc2_next;
+                        done   <= 1'b1;
+                        chop   <= 1'b0;
+                        rsti   <= 1'b1;
+                        vbe_p1 <= 1'b0;
+                        vbe_n1 <= 1'b0;
                     end else begin
-                        count <= count + 10'd1;
-                        chop  <= (count >= chop_at);
+                        count  <= count + 10'd1;
+                        chop   <= chop_next;
+                        vbe_p1 <= testq ^ chop_next;
+                        vbe_n1 <= testq & !chop_next;
                     end
                 end
 
                 default: begin
-                    state <= IDLE;
-                    chop  <= 1'b0;
-                    rsti  <= 1'b1;
+                    state  <= IDLE;
+                    chop   <= 1'b0;
+                    rsti   <= 1'b1;
+                    vbe_p1 <= 1'b0;
+                    vbe_n1 <= 1'b0;
                 end
             endcase
         end
@@ -122,13 +140,27 @@ module tsense_ctrl (
     // SELECTION REGISTER
     // s is loaded on the falling edge, so decision n - 1 reaches the phase-2 switches of sample n
     // and the same value is summed at the rising edge that ends the sample.
+    //
+    // The two VBE units exchange roles at the chop: before it the N-half unit takes every step in
+    // normal mode, after it the P-half unit, charged on VBE1 in phase 1. In test mode the units
+    // give +VBE and -VBE and swap which gives which. Their mismatch then flips sign at K, like
+    // OTA1's offset. Phase-1 selections change on the rising edge and phase-2 selections on the
+    // falling edge, so neither moves while its phase is open.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            s <= 1'b0;
-        else if (state == SAMPLE && count != 10'd1)
-            s <= y;
-        else
-            s <= 1'b0;
+        if (!rst_n) begin
+            s      <= 1'b0;
+            vbe_p2 <= 1'b0;
+            vbe_n2 <= 1'b0;
+        end else begin
+            s <= s_next;
+            if (state == SAMPLE) begin
+                vbe_p2 <= !s_next && (testq || chop);
+                vbe_n2 <= s_next && (testq || !chop);
+            end else begin
+                vbe_p2 <= 1'b0;
+                vbe_n2 <= 1'b0;
+            end
+        end
     end
 
 endmodule

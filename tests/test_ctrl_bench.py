@@ -19,7 +19,8 @@ def test_rtl_matches_reference(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("old, new", [
     ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
-    ("chop  <= (count >= chop_at);", "chop  <= (count > chop_at);"),
+    ("assign chop_next   = (count >= chop_at);", "assign chop_next   = (count > chop_at);"),
+    ("vbe_n1 <= testq & !chop_next;", "vbe_n1 <= testq;"),
 ])
 def test_bench_catches_a_broken_controller(tmp_path, monkeypatch, capsys, old, new):
     source = RTL.read_text()
@@ -42,9 +43,9 @@ def test_bench_stops_without_figures_when_compile_fails(tmp_path, monkeypatch, c
 
 
 @pytest.mark.parametrize("text", [
-    "0 A 000000000000000000 0 0 0 0 1 0\n",
-    "0 A 000000000000000000 0 0 0 0 1 0\n0 B 00000000000000000 0 0 0 0 1 0\n0 C 000000000000000000 0 0 0 0 1 0\nend 1\n",
-    "0 A 000000000000000000 0 0 0 0 1 0\n0 B 000000000000000000 0 0 0 0 1 0\n0 C 000000000000000000 0 0 q 0 1 0\nend 1\n",
+    "0 A 000000000000000000 0 0 0 0 1 0 0 0 0 0\n",
+    "0 A 000000000000000000 0 0 0 0 1 0 0 0 0 0\n0 B 00000000000000000 0 0 0 0 1 0 0 0 0 0\n0 C 000000000000000000 0 0 0 0 1 0 0 0 0 0\nend 1\n",
+    "0 A 000000000000000000 0 0 0 0 1 0 0 0 0 0\n0 B 000000000000000000 0 0 0 0 1 0 0 0 0 0\n0 C 000000000000000000 0 0 q 0 1 0 0 0 0 0\nend 1\n",
 ])
 def test_garbled_bench_log_fails(tmp_path, text):
     log = tmp_path / "case.log"
@@ -55,9 +56,9 @@ def test_garbled_bench_log_fails(tmp_path, text):
 
 def test_unknown_bits_are_read_as_unknown(tmp_path):
     log = tmp_path / "case.log"
-    log.write_text("0 A 00000000000000000x 0 0 0 0 1 0\n0 B 000000000000000000 0 0 0 0 1 0\n"
-                   "0 C 000000000000000000 0 0 z 0 1 0\nend 1\n")
+    log.write_text("0 A 00000000000000000x 0 0 0 0 1 0 0 0 0 0\n0 B 000000000000000000 0 0 0 0 1 0 0 0 0 0\n"
+                   "0 C 000000000000000000 0 0 z 0 1 0 0 0 0 0\nend 1\n")
     records = ctrl_bench.parse_log(log, 1)
     assert records[0][2] is None
     assert records[2][5] is None
-    assert records[1][2:] == (0, 0, 0, 0, 0, 1, 0)
+    assert records[1][2:] == (0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0)

@@ -169,3 +169,33 @@ def test_aggressor_shift_in_both_orders(tmp_path, monkeypatch, codes):
     aggressor_log(tmp_path / "run.log", codes)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     assert postproc.aggressor(tmp_path)["shift_c"] == pytest.approx(measure.shift_c([3802, 3806], 128))
+
+
+def convert_log(path, code, vbe1=0.7, vbe2=0.736):
+    lines = [f"d{bit} = {level((code >> bit) & 1):.6e}" for bit in range(18)]
+    lines += [f"vbe1_static = {vbe1:.9e}", f"vbe2_static = {vbe2:.9e}", "power_uw = 210.0"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# mu = 14 * 0.036 / (0.7 + 14 * 0.036) = 0.504 / 1.204, so W mu = 3456.0
+@pytest.mark.parametrize("code, error", [(3450, 6.0), (3463, 7.0), (3456, 0.0)])
+def test_convert_loop_error_against_the_static_front_end(tmp_path, monkeypatch, code, error):
+    convert_log(tmp_path / "run.log", code)
+    write_waves(tmp_path / "convert_waves.txt", DECISIONS)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    results = postproc.convert(tmp_path)
+    assert results["code"] == code
+    assert results["loop_error_lsb"] == pytest.approx(error, abs=1e-3)
+
+
+def test_convert_without_the_static_front_end_fails(tmp_path, monkeypatch):
+    convert_log(tmp_path / "run.log", 3450)
+    text = "\n".join(line for line in (tmp_path / "run.log").read_text().splitlines()
+                     if not line.startswith("vbe2_static"))
+    (tmp_path / "run.log").write_text(text + "\n")
+    write_waves(tmp_path / "convert_waves.txt", DECISIONS)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(ValueError, match="vbe2_static"):
+        postproc.convert(tmp_path)

@@ -27,7 +27,7 @@ def field(records, cycle, phase, name):
 
 def test_outputs_known_after_reset():
     controller = reference.Controller()
-    assert controller.outputs() == (0, 0, 0, 0, 0, 1, 0)
+    assert controller.outputs() == (0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0)
 
 
 def test_reset_clocks_and_rsti():
@@ -112,7 +112,7 @@ def test_asynchronous_reset_mid_conversion():
     cycles[70].rst_n = 0
     records = reference.simulate(cycles)
     assert field(records, 69, "C", "s") == 1
-    assert [field(records, 70, "A", name) for name in reference.OUTPUTS] == [0, 0, 0, 0, 0, 1, 0]
+    assert [field(records, 70, "A", name) for name in reference.OUTPUTS] == [0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
     assert reference.conversion_codes(records) == []
 
 
@@ -124,3 +124,49 @@ def test_code_is_held_until_next_done():
     assert field(records, offset + FIRST + 127, "C", "d") == 124
     assert field(records, offset + FIRST + 128, "B", "d") == 119
     assert reference.conversion_codes(records) == [124, 119]
+
+
+# VBE UNIT SCHEDULE
+def unit_charges(records, n, k):
+    """Differential VBE charge of each sample in units of Cs.VBE, and which unit gave it.
+
+    A unit moves charge C.(V2 - V1) into its half, where V is VBE when its selection bit is
+    high and VSSA when it is low; the N half counts with a minus sign.
+    """
+    charges = []
+    for sample in range(1, n + 1):
+        cycle = FIRST + sample - 1
+        p1, n1 = field(records, cycle, "B", "vbe_p1"), field(records, cycle, "B", "vbe_n1")
+        p2, n2 = field(records, cycle, "C", "vbe_p2"), field(records, cycle, "C", "vbe_n2")
+        charges.append((p2 - p1, -(n2 - n1), field(records, cycle, "C", "s")))
+    return charges
+
+
+@pytest.mark.parametrize("test", [0, 1])
+def test_vbe_units_give_the_selected_charge_and_swap_at_k(test):
+    k = 38
+    y = {cycle: (cycle * 7 // 3) % 2 for cycle in range(200)}
+    records = reference.simulate(conversion(k=k, y_by_cycle=y, test=test))
+    charges = unit_charges(records, 128, k)
+    for sample, (from_p, from_n, s) in enumerate(charges, 1):
+        wanted = (1 - 2 * s) if test else -s
+        assert from_p + from_n == wanted, f"sample {sample}"
+        if test:
+            # +VBE and -VBE come from opposite units, exchanged at K
+            positive, negative = (from_n, from_p) if sample <= k else (from_p, from_n)
+            assert (positive, negative) == ((1, 0) if s == 0 else (0, -1)), f"sample {sample}"
+        elif sample <= k:
+            assert from_p == 0, f"sample {sample}"
+        else:
+            assert from_n == 0, f"sample {sample}"
+    assert {s for _, _, s in charges} == {0, 1}
+
+
+def test_vbe_units_rest_on_vssa_outside_samples():
+    records = reference.simulate(conversion(test=1))
+    assert field(records, FIRST, "B", "vbe_p1") == 1
+    for cycle in list(range(FIRST)) + [FIRST + 128, FIRST + 129]:
+        for phase in "ABC":
+            assert [field(records, cycle, phase, name) for name in ("vbe_p1", "vbe_n1")] == [0, 0]
+    assert field(records, FIRST + 128, "C", "vbe_p2") == 0
+    assert field(records, FIRST + 128, "C", "vbe_n2") == 0

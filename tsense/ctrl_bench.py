@@ -240,9 +240,9 @@ def parse_log(path, cycle_count):
                     raise BenchError(f"{path}:{number}: bench ended after {fields[1:]} clocks, expected {cycle_count}")
                 finished = True
                 continue
-            if len(fields) != 9 or fields[1] not in ("A", "B", "C") or not fields[0].isdigit():
+            widths = (18,) + (1,) * (len(reference.OUTPUTS) - 1)
+            if len(fields) != 2 + len(widths) or fields[1] not in ("A", "B", "C") or not fields[0].isdigit():
                 raise BenchError(f"{path}:{number}: cannot parse {line.rstrip()!r}")
-            widths = (18, 1, 1, 1, 1, 1, 1)
             values = tuple(parse_value(text, width) for text, width in zip(fields[2:], widths))
             records.append((int(fields[0]), fields[1]) + values)
     if not finished:

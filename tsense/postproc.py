@@ -156,7 +156,10 @@ def convert(folder):
     code = measure.code_from_bits(figures, vddd, "d{}", N)
     die = environment_float("SIGNOFF_TEMP")
     reading = measure.reading_c(code, N)
-    results = {"code": code, "reading_c": reading, "error_c": abs(reading - die)}
+    vbe1 = measure.figure(figures, "vbe1_static")
+    mu = loop.mu_of(vbe1, measure.figure(figures, "vbe2_static") - vbe1)
+    results = {"code": code, "reading_c": reading, "error_c": abs(reading - die),
+               "loop_error_lsb": abs(code - mu * loop.full_scale(N))}
     results.update(loop_checks(read_waves(folder / "convert_waves.txt"), vddd))
     return results
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 IDLE, CLEAR, SAMPLE = "idle", "clear", "sample"
-OUTPUTS = ("d", "done", "kerr", "s", "chop", "rsti", "testq")
+OUTPUTS = ("d", "done", "kerr", "s", "chop", "rsti", "testq", "vbe_p1", "vbe_n1", "vbe_p2", "vbe_n2")
 
 
 @dataclass
@@ -35,6 +35,10 @@ class Controller:
         self.chop = 0
         self.rsti = 1
         self.testq = 0
+        self.vbe_p1 = 0
+        self.vbe_n1 = 0
+        self.vbe_p2 = 0
+        self.vbe_n2 = 0
 
     def outputs(self):
         return tuple(getattr(self, name) for name in OUTPUTS)
@@ -67,6 +71,8 @@ class Controller:
                 self.state = SAMPLE
                 self.count = 1
                 self.rsti = 0
+                self.vbe_p1 = self.testq
+                self.vbe_n1 = self.testq
             else:
                 self.count += 1
 
@@ -80,15 +86,25 @@ class Controller:
                 self.done = 1
                 self.chop = 0
                 self.rsti = 1
+                self.vbe_p1 = 0
+                self.vbe_n1 = 0
             else:
                 self.count += 1
                 self.chop = 1 if self.count > self.chop_at else 0
+                self.vbe_p1 = self.testq ^ self.chop
+                self.vbe_n1 = self.testq & (1 - self.chop)
 
     def fall(self, y):
         if self.state == SAMPLE and self.count != 1:
             self.s = 1 if y else 0
         else:
             self.s = 0
+        if self.state == SAMPLE:
+            self.vbe_p2 = (1 - self.s) & (self.testq | self.chop)
+            self.vbe_n2 = self.s & (self.testq | (1 - self.chop))
+        else:
+            self.vbe_p2 = 0
+            self.vbe_n2 = 0
 
 
 def simulate(cycles):
