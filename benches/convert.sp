@@ -32,6 +32,15 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
 end
 meas tran done_level find v(DONE) at=133u
 
+* FINAL RESIDUES
+meas tran u1p_end find v(xdut.u1p) at=132.48u
+meas tran u1n_end find v(xdut.u1n) at=132.48u
+meas tran u2p_end find v(xdut.u2p) at=132.48u
+meas tran u2n_end find v(xdut.u2n) at=132.48u
+let u1_final_v = u1p_end - u1n_end
+let u2_final_v = u2p_end - u2n_end
+print u1_final_v u2_final_v
+
 * STATIC FRONT END
 * Nothing switches before the first rising CLK edge at 0.5 us.
 meas tran vbe1_static avg v(xdut.vbe1) from=0.05u to=0.45u

@@ -54,10 +54,9 @@ xcmp CMPCLK U1P U1N U2P U2N Y VDDA 0 comparator
 
 .control
 alterparam xhigh_temp = $temp
-let vbe1_err_uv = vector(3)
-let vbe2_err_uv = vector(3)
-let vg_err_uv = vector(3)
-let index = 0
+set worst1 = 0
+set worst2 = 0
+set worstg = 0
 foreach c 0 16 31
   alterparam code = $c
   reset
@@ -70,13 +69,17 @@ foreach c 0 16 31
 
 * SAMPLES 6 TO 10
 * The nth fall of P1E ends phase 1 of sample n - 2, the nth fall of P2E ends phase 2 of sample n - 3.
+* The nodes are read 2 ns before the early phase falls, because the top-plate switches' own charge
+* kicks the small VBE1 node through the unit capacitor once they start to open.
   let e1 = 0
   let e2 = 0
   let eg = 0
   foreach n 9 10 11 12 13
-    meas tran v1_p2 find v(VBE1) when v(P2E)=0.9 fall=$n
-    meas tran vgp find v(xint1.INP) when v(P2E)=0.9 fall=$n
-    meas tran vgn find v(xint1.INN) when v(P2E)=0.9 fall=$n
+    meas tran t_p2 when v(P2E)=0.8 fall=$n
+    let t_before = t_p2 - 2n
+    meas tran v1_p2 find v(VBE1) at=$&t_before
+    meas tran vgp find v(xint1.INP) at=$&t_before
+    meas tran vgn find v(xint1.INN) at=$&t_before
     let d1 = abs(v1_p2 - $vbe1_ref)
     let dg = abs(vgp - vgn)
     if d1 > e1
@@ -87,17 +90,35 @@ foreach c 0 16 31
     end
   end
   foreach n 8 9 10 11 12
-    meas tran v2_p1 find v(VBE2) when v(P1E)=0.9 fall=$n
+    meas tran t_p1 when v(P1E)=0.8 fall=$n
+    let t_before = t_p1 - 2n
+    meas tran v2_p1 find v(VBE2) at=$&t_before
     let d2 = abs(v2_p1 - $vbe2_ref)
     if d2 > e2
       let e2 = d2
     end
   end
-  let vbe1_err_uv[index] = 1e6*e1
-  let vbe2_err_uv[index] = 1e6*e2
-  let vg_err_uv[index] = 1e6*eg
-  let index = index + 1
+  let e1 = 1e6*e1
+  let e2 = 1e6*e2
+  let eg = 1e6*eg
+  let vbe1_err_code{$c}_uv = e1
+  let vbe2_err_code{$c}_uv = e2
+  print vbe1_err_code{$c}_uv vbe2_err_code{$c}_uv
+  if e1 > $worst1
+    set worst1 = "$&e1"
+  end
+  if e2 > $worst2
+    set worst2 = "$&e2"
+  end
+  if eg > $worstg
+    set worstg = "$&eg"
+  end
 end
+
+* WORST OF THE THREE CODES
+let vbe1_err_uv = $worst1
+let vbe2_err_uv = $worst2
+let vg_err_uv = $worstg
 print vbe1_err_uv vbe2_err_uv vg_err_uv
 .endc
 .end

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {INPUT BUFFER} -40 -200 0 0 0.3 0.3 {}
-T {comparator strobe: CLK buffered, same polarity} 400 -200 0 0 0.2 0.2 {}
+T {comparator strobe: CLK and !P2. The strobe waits for the late phase 2 to end, after the top plates
+opened, because its kickback on U1 would otherwise be integrated on Cint1 in the last nanoseconds of phase 2.} 400 -200 0 0 0.2 0.2 {}
 T {PHASE 1: NOR, two slow stages, early taps, two slow stages, late taps} -40 220 0 0 0.3 0.3 {}
 T {PHASE 2: same chain, started by CLK low and phase 1 low} -40 620 0 0 0.3 0.3 {}
 T {Slow stages are L = 2 um inverters loaded by the next slow gate: about 2 ns each at tt.
@@ -47,16 +48,26 @@ C {devices/lab_pin.sym} 180 30 0 0 {name=l14 lab=CKB}
 C {devices/lab_pin.sym} 220 60 0 0 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l16 lab=VSSA}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=MN3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP3A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=MP3B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 30 0 0 {name=MN3A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MN3B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -90 0 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l18 lab=CKD}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l19 lab=CMPB}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l20 lab=VDDA}
+C {devices/lab_pin.sym} 520 -90 0 0 {name=l17b lab=VDDA}
+C {devices/lab_pin.sym} 480 -60 0 0 {name=l18b lab=P2B}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l19b lab=CMPB}
+C {devices/lab_pin.sym} 520 -60 0 0 {name=l20b lab=VDDA}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l21 lab=CMPB}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l22 lab=CKD}
-C {devices/lab_pin.sym} 420 60 0 0 {name=l23 lab=VSSA}
+C {devices/lab_pin.sym} 420 60 0 0 {name=l23 lab=X3}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l24 lab=VSSA}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l21b lab=X3}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l22b lab=P2B}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l23b lab=VSSA}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l24b lab=VSSA}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MP4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 30 0 0 {name=MN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
