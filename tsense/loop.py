@@ -5,6 +5,7 @@ LENGTHS = (128, 512)
 C1 = 0.125  # Cs / Cint1
 A2 = 0.5  # Cs2 / Cint2
 ALPHA = 14
+TOP_PLATE = 0.5  # top-plate parasitic of an array half in units of Cs: 150 fF wire, about 50 fF of switches
 
 
 @dataclass
@@ -49,12 +50,13 @@ def double_sum(s):
 
 
 def run(vbe, dvbe, n=128, k=38, alpha=ALPHA, test=False, vos1=0.0, vos2=0.0,
-        vcomp=0.0, vin=0.0, c1=C1, a2=A2, f1=None):
+        vcomp=0.0, vin=0.0, c1=C1, a2=A2, f1=None, top_plate=TOP_PLATE):
     """Ideal second-order CIFF loop over one conversion.
 
-    vos1 is chopped at sample K, vos2 is integrated by the second stage every
-    sample, vcomp adds to the comparator input and vin is an unchopped offset
-    in series with the sampled charge.
+    vos1 is chopped at sample K and charges the alpha + 1 units and the top-plate
+    parasitic every sample, vos2 is integrated by the second stage every sample,
+    vcomp adds to the comparator input and vin is an unchopped offset in series
+    with the sampled charge.
     """
     full_scale(n)
     if not 1 <= k <= n - 1:
@@ -75,7 +77,7 @@ def run(vbe, dvbe, n=128, k=38, alpha=ALPHA, test=False, vos1=0.0, vos2=0.0,
             q = (1 - sel) * alpha * dvbe - sel * vbe
         chop_sign = 1.0 if sample <= k else -1.0
 
-        u1_new = u1[-1] + c1 * (q + vin) + c1 * (alpha + 1) * vos1 * chop_sign
+        u1_new = u1[-1] + c1 * (q + vin) + c1 * (alpha + 1 + top_plate) * vos1 * chop_sign
         u2_new = u2[-1] + a2 * u1[-1] + a2 * vos2
         u1.append(u1_new)
         u2.append(u2_new)
