@@ -6,8 +6,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl test ctrl sweep calibration convert signoff clean
-all: cells rtl
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff clean
+all: cells rtl layout
 
 # XSCHEM NETLISTS
 # HOME may be empty in CI, and xschem can exit without a netlist when HOME has no .xschem folder.
@@ -18,6 +18,22 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(BUILD)/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# FRONT-END LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/frontend.gds
+
+$(BUILD)/layout/frontend.gds: layout/frontend.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/frontend.tcl) </dev/null
+	@test -s $@ || { echo "magic wrote no GDS for the front end"; exit 1; }
+
+# LAYOUT PICTURE FOR THE DOCUMENTATION
+plots: doc/frontend_layout.png
+
+doc/frontend_layout.png: $(BUILD)/layout/frontend.gds layout/plot_frontend.py
+	$(PYTHON) layout/plot_frontend.py $< $@
 
 # CONTROLLER FOR D_COSIM
 rtl: $(BUILD)/rtl/tsense_ctrl.vvp

@@ -102,20 +102,6 @@ C {sky130_fd_pr/pnp_05v5.sym} 1400 450 0 0 {name=Q2D model=pnp_05v5_W3p40L3p40 m
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l70 lab=VBE2}
 C {devices/lab_pin.sym} 1380 450 0 0 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 1420 480 0 0 {name=l72 lab=VSSA}
-T {WIRE-LOAD ESTIMATES} 1200 -120 0 0 0.3 0.3 {}
-T {VBE routes run the length of the array to the sampling switches} 1200 -90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=CW1 m=1 value=40f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l73 lab=VBE1}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l74 lab=VSSA}
-C {devices/capa.sym} 1300 0 0 0 {name=CW2 m=1 value=40f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l75 lab=VBE2}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l76 lab=VSSA}
-C {devices/capa.sym} 1400 0 0 0 {name=CW3 m=1 value=30f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l77 lab=VBPF}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l78 lab=VDDA}
-C {devices/capa.sym} 1500 0 0 0 {name=CW4 m=1 value=30f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l79 lab=VBCF}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l80 lab=VDDA}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 -170 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=VBPF}

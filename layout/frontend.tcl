@@ -1,0 +1,206 @@
+# Writes frontend.gds in the working folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl
+
+# PLACEMENT TABLES
+# Unit source rows, top row first: 1 feeds VBE1, 2 feeds VBE2, D is a dummy.
+# Q1's unit sits at column 3 of the middle row, the centroid of Q2's five.
+set source_rows {
+    {D D D D 2 D}
+    {D 2 2 1 2 D}
+    {D D D D 2 D}
+}
+
+# PNP rows, top row first: Q1 and Q2 cross-coupled inside a ring of dummies
+set pnp_rows {
+    {D D D D D D}
+    {D 1 2 2 1 D}
+    {D 2 1 1 2 D}
+    {D D D D D D}
+}
+
+set source_pitch_x 20.0
+set source_pitch_y 29.0
+set cascode_offset 9.9
+set pnp_pitch 7.5
+set trunk_x {VDDA -18.0 VBPF -16.5 VBCF -15.0 VBE1 -13.5 VBE2 -12.0}
+
+drc off
+snap internal
+cellname create frontend
+load frontend
+units microns
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# metal1 to metal3 stack at (x, y)
+proc stack13 {x y} {
+    square m1 $x $y 0.5
+    square via1 $x $y 0.26
+    square m2 $x $y 0.5
+    square via2 $x $y 0.28
+}
+
+# metal2 to metal3 stack at (x, y)
+proc stack23 {x y} {
+    square m2 $x $y 0.5
+    square via2 $x $y 0.28
+}
+
+proc place {cell x y} {
+    box $x $y $x $y
+    getcell $cell child 0 0
+}
+
+# metal3 bus from the trunks to x_end, tied to its own trunk
+proc bus {net y x_end} {
+    global trunk_x bus_ends
+    set x_trunk [dict get $trunk_x $net]
+    rect m3 [expr {$x_trunk - 0.4}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
+    square via3 $x_trunk $y 0.32
+    lappend bus_ends($net) $y
+}
+
+# DEVICE CELLS
+# Gate contacts on the top edge only, so that the drain and source straps leave downwards.
+box 0 0 0 0
+set instance [magic::gencell_create sky130_fd_pr__pfet_01v8 sky130 \
+    {w 20 l 15 nf 1 guard 1 botc 0 viagl 100}]
+set unit_cell [instance list celldef $instance]
+select cell $instance
+delete
+box 0 0 0 0
+set instance [magic::gencell_create sky130_fd_pr__pfet_01v8_lvt sky130 \
+    {w 20 l 0.5 nf 1 guard 1 botc 0}]
+set cascode_cell [instance list celldef $instance]
+select cell $instance
+delete
+set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+
+# UNIT SOURCES AND CASCODES
+# Unit source at (x, y), its cascode cascode_offset to the right. Strip and contact
+# positions are those of the kit's generator for W = 20.
+set columns [llength [lindex $source_rows 0]]
+set source_width [expr {$columns * $source_pitch_x}]
+set row 0
+foreach line $source_rows {
+    set y [expr {-$row * $source_pitch_y}]
+    set x_end [expr {$source_width - 10.0 + 2.0}]
+    bus VBPF [expr {$y + 12.0}] $x_end
+    bus VBCF [expr {$y + 13.2}] $x_end
+    bus VDDA [expr {$y - 12.0}] $x_end
+    bus VBE1 [expr {$y - 13.2}] $x_end
+    bus VBE2 [expr {$y - 14.4}] $x_end
+
+    set column 0
+    foreach kind $line {
+        set x [expr {$column * $source_pitch_x}]
+        set xc [expr {$x + $cascode_offset}]
+        place $unit_cell $x $y
+        place $cascode_cell $xc $y
+
+        # unit drain to cascode source
+        rect m1 [expr {$x + 7.53}] [expr {$y - 0.3}] [expr {$xc - 0.28}] [expr {$y + 0.3}]
+
+        # source and well tap to VDDA
+        rect m1 [expr {$x - 8.33}] [expr {$y - 12.25}] [expr {$x - 7.53}] [expr {$y - 10.0}]
+        stack13 [expr {$x - 7.93}] [expr {$y - 12.0}]
+
+        if {$kind eq "D"} {
+            # dummy: gate, source and drain joined to the well tap
+            rect m1 [expr {$x - 8.33}] [expr {$y + 9.7}] [expr {$x + 7.76}] [expr {$y + 10.255}]
+            rect m1 [expr {$xc - 0.51}] [expr {$y + 9.7}] [expr {$xc + 0.51}] [expr {$y + 10.255}]
+        } else {
+            rect m1 [expr {$x - 0.2}] [expr {$y + 10.025}] [expr {$x + 0.2}] [expr {$y + 12.25}]
+            stack13 $x [expr {$y + 12.0}]
+            rect m1 [expr {$xc - 0.2}] [expr {$y + 10.025}] [expr {$xc + 0.2}] [expr {$y + 13.45}]
+            stack13 $xc [expr {$y + 13.2}]
+            set y_drain [expr {$kind eq "1" ? $y - 13.2 : $y - 14.4}]
+            rect m1 [expr {$xc + 0.245}] [expr {$y_drain - 0.25}] [expr {$xc + 0.545}] [expr {$y - 10.0}]
+            stack13 [expr {$xc + 0.395}] $y_drain
+        }
+        incr column
+    }
+    incr row
+}
+
+# one well for the whole source array
+set y_bottom [expr {-($row - 1) * $source_pitch_y}]
+rect nwell -10.0 [expr {$y_bottom - 15.2}] [expr {$source_width - 8.0 + 1.5}] 14.0
+
+# PNP ARRAY
+# Cells keep their own origin at the lower left. The bottom band of each row ties
+# collectors and bases to VSSA; the emitters reach VBE1 and VBE2 in metal2.
+set pnp_top [expr {$y_bottom - 20.0}]
+set pnp_columns [llength [lindex $pnp_rows 0]]
+set pnp_width [expr {$pnp_columns * $pnp_pitch}]
+set pnp_left 0.0
+set row 0
+foreach line $pnp_rows {
+    set y [expr {$pnp_top - ($row + 1) * $pnp_pitch}]
+    set x_end [expr {$pnp_left + $pnp_width}]
+    rect m1 [expr {$pnp_left - 1.5}] [expr {$y + 0.2}] $x_end [expr {$y + 1.28}]
+    bus VBE1 [expr {$y + 5.6}] $x_end
+    bus VBE2 [expr {$y + 6.6}] $x_end
+
+    set column 0
+    foreach kind $line {
+        set x [expr {$pnp_left + $column * $pnp_pitch}]
+        place $pnp_cell $x $y
+
+        # collector and base ring contacts
+        for {set xm 0.6} {$xm < 6.2} {set xm [expr {$xm + 0.5}]} {
+            square viali [expr {$x + $xm}] [expr {$y + 0.375}] 0.17
+        }
+        for {set xm 1.3} {$xm < 5.5} {set xm [expr {$xm + 0.5}]} {
+            square viali [expr {$x + $xm}] [expr {$y + 1.125}] 0.17
+        }
+
+        set xe [expr {$x + 3.35}]
+        set ye [expr {$y + 3.35}]
+        if {$kind eq "D"} {
+            rect m1 [expr {$xe - 0.25}] [expr {$y + 1.2}] [expr {$xe + 0.25}] [expr {$ye - 1.3}]
+        } else {
+            set y_bus [expr {$kind eq "1" ? $y + 5.6 : $y + 6.6}]
+            square via1 $xe $ye 0.26
+            rect m2 [expr {$xe - 0.25}] [expr {$ye - 0.25}] [expr {$xe + 0.25}] [expr {$y_bus + 0.25}]
+            stack23 $xe $y_bus
+        }
+        incr column
+    }
+    incr row
+}
+
+# VSSA strap down the left side of the PNP rows
+set y_last [expr {$pnp_top - $row * $pnp_pitch}]
+rect m1 [expr {$pnp_left - 1.5}] [expr {$y_last + 0.2}] [expr {$pnp_left - 0.7}] [expr {$pnp_top - $pnp_pitch + 1.28}]
+
+# TRUNKS AND PORTS
+foreach {net x} $trunk_x {
+    set ys [lsort -real $bus_ends($net)]
+    rect m4 [expr {$x - 0.4}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.4}]
+    box [expr {$x - 0.4}] [expr {[lindex $ys end] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.4}]
+    label $net FreeSans 0.4 0 0 0 center metal4
+}
+box [expr {$pnp_left - 1.5}] [expr {$y_last + 0.2}] [expr {$pnp_left - 0.7}] [expr {$y_last + 1.0}]
+label VSSA FreeSans 0.4 0 0 0 center metal1
+
+set index 1
+foreach net {VDDA VSSA VBPF VBCF VBE1 VBE2} {
+    findlabel $net
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+gds write frontend.gds
+quit -noprompt
