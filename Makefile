@@ -22,12 +22,19 @@ $(BUILD)/cells/%.spice: cells/%.sch
 # FRONT-END LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/frontend.gds
+layout: $(BUILD)/layout/frontend.gds $(BUILD)/layout/bias.spice
 
 $(BUILD)/layout/frontend.gds: layout/frontend.tcl
 	@mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/frontend.tcl) </dev/null
 	@test -s $@ || { echo "magic wrote no GDS for the front end"; exit 1; }
+
+# The front end's own configuration includes the bias schematic as a plain subcircuit,
+# because xschem comments out the top cell's .subckt and .ends lines.
+$(BUILD)/layout/bias.spice: $(BUILD)/cells/bias.spice
+	@mkdir -p $(BUILD)/layout
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	@grep -q '^\.subckt bias ' $@ || { echo "no bias subcircuit in $@"; exit 1; }
 
 # LAYOUT PICTURE FOR THE DOCUMENTATION
 plots: doc/frontend_layout.png
