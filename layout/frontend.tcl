@@ -22,6 +22,10 @@ set source_pitch_x 20.0
 set source_pitch_y 29.0
 set cascode_offset 9.9
 set pnp_pitch 7.5
+
+# Bus heights from the row's origin. VDDA runs between VBE1 and VBE2 as a shield.
+set source_buses {VBPF 12.0 VBCF 13.2 VBE1 -12.0 VDDA -13.2 VBE2 -14.4}
+set pnp_buses {VBE1 5.4 VBE2 7.1}
 set trunk_x {VDDA -18.0 VBPF -16.5 VBCF -15.0 VBE1 -13.5 VBE2 -12.0}
 
 drc off
@@ -94,11 +98,16 @@ set row 0
 foreach line $source_rows {
     set y [expr {-$row * $source_pitch_y}]
     set x_end [expr {$source_width - 10.0 + 2.0}]
-    bus VBPF [expr {$y + 12.0}] $x_end
-    bus VBCF [expr {$y + 13.2}] $x_end
-    bus VDDA [expr {$y - 12.0}] $x_end
-    bus VBE1 [expr {$y - 13.2}] $x_end
-    bus VBE2 [expr {$y - 14.4}] $x_end
+    foreach {net offset} $source_buses {
+        switch $net {
+            VDDA {set used 1}
+            VBE1 - VBE2 {set used [expr {[lsearch $line [string index $net end]] >= 0}]}
+            default {set used [expr {[lsearch -not $line D] >= 0}]}
+        }
+        if {$used} {
+            bus $net [expr {$y + $offset}] $x_end
+        }
+    }
 
     set column 0
     foreach kind $line {
@@ -111,19 +120,22 @@ foreach line $source_rows {
         rect m1 [expr {$x + 7.53}] [expr {$y - 0.3}] [expr {$xc - 0.28}] [expr {$y + 0.3}]
 
         # source and well tap to VDDA
-        rect m1 [expr {$x - 8.33}] [expr {$y - 12.25}] [expr {$x - 7.53}] [expr {$y - 10.0}]
-        stack13 [expr {$x - 7.93}] [expr {$y - 12.0}]
+        set y_vdda [expr {$y + [dict get $source_buses VDDA]}]
+        rect m1 [expr {$x - 8.33}] [expr {$y_vdda - 0.25}] [expr {$x - 7.53}] [expr {$y - 10.0}]
+        stack13 [expr {$x - 7.93}] $y_vdda
 
         if {$kind eq "D"} {
             # dummy: gate, source and drain joined to the well tap
             rect m1 [expr {$x - 8.33}] [expr {$y + 9.7}] [expr {$x + 7.76}] [expr {$y + 10.255}]
             rect m1 [expr {$xc - 0.51}] [expr {$y + 9.7}] [expr {$xc + 0.51}] [expr {$y + 10.255}]
         } else {
-            rect m1 [expr {$x - 0.2}] [expr {$y + 10.025}] [expr {$x + 0.2}] [expr {$y + 12.25}]
-            stack13 $x [expr {$y + 12.0}]
-            rect m1 [expr {$xc - 0.2}] [expr {$y + 10.025}] [expr {$xc + 0.2}] [expr {$y + 13.45}]
-            stack13 $xc [expr {$y + 13.2}]
-            set y_drain [expr {$kind eq "1" ? $y - 13.2 : $y - 14.4}]
+            set y_gate [expr {$y + [dict get $source_buses VBPF]}]
+            rect m1 [expr {$x - 0.2}] [expr {$y + 10.025}] [expr {$x + 0.2}] [expr {$y_gate + 0.25}]
+            stack13 $x $y_gate
+            set y_gate [expr {$y + [dict get $source_buses VBCF]}]
+            rect m1 [expr {$xc - 0.2}] [expr {$y + 10.025}] [expr {$xc + 0.2}] [expr {$y_gate + 0.25}]
+            stack13 $xc $y_gate
+            set y_drain [expr {$y + [dict get $source_buses VBE$kind]}]
             rect m1 [expr {$xc + 0.245}] [expr {$y_drain - 0.25}] [expr {$xc + 0.545}] [expr {$y - 10.0}]
             stack13 [expr {$xc + 0.395}] $y_drain
         }
@@ -148,8 +160,11 @@ foreach line $pnp_rows {
     set y [expr {$pnp_top - ($row + 1) * $pnp_pitch}]
     set x_end [expr {$pnp_left + $pnp_width}]
     rect m1 [expr {$pnp_left - 1.5}] [expr {$y + 0.2}] $x_end [expr {$y + 1.28}]
-    bus VBE1 [expr {$y + 5.6}] $x_end
-    bus VBE2 [expr {$y + 6.6}] $x_end
+    foreach {net offset} $pnp_buses {
+        if {[lsearch $line [string index $net end]] >= 0} {
+            bus $net [expr {$y + $offset}] $x_end
+        }
+    }
 
     set column 0
     foreach kind $line {
@@ -169,7 +184,7 @@ foreach line $pnp_rows {
         if {$kind eq "D"} {
             rect m1 [expr {$xe - 0.25}] [expr {$y + 1.2}] [expr {$xe + 0.25}] [expr {$ye - 1.3}]
         } else {
-            set y_bus [expr {$kind eq "1" ? $y + 5.6 : $y + 6.6}]
+            set y_bus [expr {$y + [dict get $pnp_buses VBE$kind]}]
             square via1 $xe $ye 0.26
             rect m2 [expr {$xe - 0.25}] [expr {$ye - 0.25}] [expr {$xe + 0.25}] [expr {$y_bus + 0.25}]
             stack23 $xe $y_bus
