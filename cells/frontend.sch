@@ -68,6 +68,7 @@ C {devices/lab_pin.sym} 1020 170 0 0 {name=l45 lab=S6}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l46 lab=VBCF}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l47 lab=VBE2}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l48 lab=VDDA}
+T {No wire-load estimates here: the drawn block is simulated from its extracted layout} -40 -160 0 0 0.2 0.2 {}
 T {SUBSTRATE PNP PAIR} -40 330 0 0 0.3 0.3 {}
 T {four W3p40 devices a side, so Q2 runs at 10 uA each, well below the knee current} -40 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 450 0 0 {name=Q1A model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}

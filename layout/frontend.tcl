@@ -1,5 +1,5 @@
-# Writes frontend.gds in the working folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl
+# writes frontend.gds in the working folder.
 
 # PLACEMENT TABLES
 # Unit source rows, top row first: 1 feeds VBE1, 2 feeds VBE2, D is a dummy.
@@ -18,10 +18,10 @@ set pnp_rows {
     {D D D D D D}
 }
 
-set source_pitch_x 20.0
-set source_pitch_y 29.0
-set cascode_offset 9.9
-set pnp_pitch 7.5
+set source_pitch_x 20.0 ;# 0.4 um between neighbouring guard rings
+set source_pitch_y 29.0 ;# room for two bus channels
+set cascode_offset 9.9  ;# 0.4 um between the unit's and the cascode's guard rings
+set pnp_pitch 7.5       ;# 2.3 um between base wells, above the 1.27 um well spacing
 
 # Bus heights from the row's origin. VDDA runs between VBE1 and VBE2 as a shield.
 set source_buses {VBPF 12.0 VBCF 13.2 VBE1 -12.0 VDDA -13.2 VBE2 -14.4}
@@ -77,13 +77,13 @@ proc bus {net y x_end} {
 # Gate contacts on the top edge only, so that the drain and source straps leave downwards.
 box 0 0 0 0
 set instance [magic::gencell_create sky130_fd_pr__pfet_01v8 sky130 \
-    {w 20 l 15 nf 1 guard 1 botc 0 viagl 100}]
+    {w 20 l 15 nf 1 guard 1 botc 0 viagl 100}] ;# 300 um2 unit, as in the schematic
 set unit_cell [instance list celldef $instance]
 select cell $instance
 delete
 box 0 0 0 0
 set instance [magic::gencell_create sky130_fd_pr__pfet_01v8_lvt sky130 \
-    {w 20 l 0.5 nf 1 guard 1 botc 0}]
+    {w 20 l 0.5 nf 1 guard 1 botc 0}] ;# LVT cascode, as in the schematic
 set cascode_cell [instance list celldef $instance]
 select cell $instance
 delete
@@ -93,11 +93,10 @@ set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 # Unit source at (x, y), its cascode cascode_offset to the right. Strip and contact
 # positions are those of the kit's generator for W = 20.
 set columns [llength [lindex $source_rows 0]]
-set source_width [expr {$columns * $source_pitch_x}]
+set x_end [expr {($columns - 1) * $source_pitch_x + $cascode_offset + 2.1}]
 set row 0
 foreach line $source_rows {
     set y [expr {-$row * $source_pitch_y}]
-    set x_end [expr {$source_width - 10.0 + 2.0}]
     foreach {net offset} $source_buses {
         switch $net {
             VDDA {set used 1}
@@ -146,7 +145,7 @@ foreach line $source_rows {
 
 # one well for the whole source array
 set y_bottom [expr {-($row - 1) * $source_pitch_y}]
-rect nwell -10.0 [expr {$y_bottom - 15.2}] [expr {$source_width - 8.0 + 1.5}] 14.0
+rect nwell -10.0 [expr {$y_bottom - 15.2}] [expr {$x_end + 1.5}] 14.0
 
 # PNP ARRAY
 # Cells keep their own origin at the lower left. The bottom band of each row ties
