@@ -29,10 +29,10 @@ set pnp_buses {VBE1 5.4 VBE2 7.1}
 set trunk_x {VDDA -18.0 VBPF -16.5 VBCF -15.0 VBE1 -13.5 VBE2 -12.0}
 
 drc off
-snap internal
 cellname create frontend
 load frontend
 units microns
+snap internal
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
