@@ -3,11 +3,14 @@
 
 # PLACEMENT TABLES
 # Unit source rows, top row first: 1 feeds VBE1, 2 feeds VBE2, D is a dummy.
-# Q1's unit sits at column 3 of the middle row, the centroid of Q2's five.
+# Q1's unit sits at column 3 of the middle row, the centroid of Q2's five, and
+# every active unit has dummies on all four sides.
 set source_rows {
+    {D D D D D D}
     {D D D D 2 D}
     {D 2 2 1 2 D}
     {D D D D 2 D}
+    {D D D D D D}
 }
 
 # PNP rows, top row first: Q1 and Q2 cross-coupled inside a ring of dummies
