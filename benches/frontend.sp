@@ -79,8 +79,36 @@ let mu_next = $alpha*(v(VBE2) - v(VBE1))/(v(VBE1) + $alpha*(v(VBE2) - v(VBE1)))
 let c_per_code = $a_cal*(mu_next - op2.mu_base)
 print c_per_code
 
+* trim range at 30 C, all 32 codes against code 16
+set step_max = 0
+set previous = 0
+alterparam step = 0
+foreach code_now 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code_now
+  alterparam xhigh_temp = 30
+  reset
+  option temp = 30
+  op
+  let shift = $a_cal*($alpha*(v(VBE2) - v(VBE1))/(v(VBE1) + $alpha*(v(VBE2) - v(VBE1))) - op2.mu_base)
+  echo "code $code_now shift_c $&shift"
+  if $code_now > 0
+    let step_size = abs(shift - $previous)
+    if step_size > $step_max
+      set step_max = "$&step_size"
+    end
+  end
+  set previous = "$&shift"
+  set shift{$code_now} = "$&shift"
+end
+let trim_step_max_c = $step_max
+let trim_up_c = $shift0
+let trim_down_c = $shift31
+let trim_code16_c = $shift16
+print trim_step_max_c trim_up_c trim_down_c trim_code16_c
+
 * unit current at the corner temperature
 alterparam step = 0
+alterparam code = 16
 alterparam xhigh_temp = $corner_temp
 reset
 option temp = $corner_temp

@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l45 lab=SU}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l46 lab=VSSA}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l47 lab=VSSA}
 T {REFERENCE BRANCH AND FOLLOWER} 800 -160 0 0 0.3 0.3 {}
-T {MR is a quarter of a front-end unit, widened 6 % to offset the DAC sinks running at a lower drain voltage than M1. MF lifts the DAC node D a VGS above VBPF, because VBPF sits near 0.1 V at ss, 1.62 V, -40 C} 800 -130 0 0 0.2 0.2 {}
+T {MR is a quarter of a front-end unit, widened 6 % to offset the DAC sinks running at a lower drain voltage than their diodes. MF lifts the DAC node D a VGS above VBPF, because VBPF sits near 0.1 V at ss, 1.62 V, -40 C} 800 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MR L=15 W=4.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l48 lab=VDDA}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l49 lab=VBPF}
@@ -98,68 +98,11 @@ T {CD is the dominant pole of the D-to-VBPF loop, whose second pole is the 12 pF
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1800 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1770 0 0 {name=l64 lab=D}
 C {devices/lab_pin.sym} 1000 1830 0 0 {name=l65 lab=VDDA}
-T {TRIM DAC} 0 1060 0 0 0.3 0.3 {}
-T {LSB 62.5 nA, one sixteenth of M1, plus a fixed 16 LSB into MR, a quarter unit, so the front-end unit is 8 uA x (16 + code)/32} 0 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MDC L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l66 lab=D}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l67 lab=NCAS}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l68 lab=DC}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l69 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MD0 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l70 lab=DC}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l71 lab=N1}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l72 lab=VSSA}
-C {devices/lab_pin.sym} 820 900 0 0 {name=l73 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=SB4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l74 lab=DC}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l75 lab=TRIM4}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l76 lab=DB4}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l77 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MB4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l78 lab=DB4}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l79 lab=N1}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l80 lab=VSSA}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=l81 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=SB3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1170 0 0 {name=l82 lab=DC}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l83 lab=TRIM3}
-C {devices/lab_pin.sym} 220 1230 0 0 {name=l84 lab=DB3}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l85 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MB3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l86 lab=DB3}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l87 lab=N1}
-C {devices/lab_pin.sym} 220 1530 0 0 {name=l88 lab=VSSA}
-C {devices/lab_pin.sym} 220 1500 0 0 {name=l89 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=SB2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l90 lab=DC}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l91 lab=TRIM2}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l92 lab=DB2}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l93 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MB2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l94 lab=DB2}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l95 lab=N1}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=l96 lab=VSSA}
-C {devices/lab_pin.sym} 420 1500 0 0 {name=l97 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=SB1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 0 {name=l98 lab=DC}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l99 lab=TRIM1}
-C {devices/lab_pin.sym} 620 1230 0 0 {name=l100 lab=DB1}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l101 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MB1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1470 0 0 {name=l102 lab=DB1}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l103 lab=N1}
-C {devices/lab_pin.sym} 620 1530 0 0 {name=l104 lab=VSSA}
-C {devices/lab_pin.sym} 620 1500 0 0 {name=l105 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=SB0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l106 lab=DC}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l107 lab=TRIM0}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l108 lab=DB0}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l109 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MB0 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1470 0 0 {name=l110 lab=DB0}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l111 lab=N1}
-C {devices/lab_pin.sym} 820 1530 0 0 {name=l112 lab=VSSA}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l113 lab=VSSA}
 T {FRONT-END CASCODE GATE} 1000 -160 0 0 0.3 0.3 {}
 T {MB runs at one tenth of the cascode current density, so VBCF leaves the units about 0.55 V} 1000 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MCB L=15 W=0.63 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -300,3 +243,179 @@ C {devices/iopin.sym} -400 -30 0 0 {name=p10 lab=IB1}
 C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=IB2}
 C {devices/opin.sym} -400 30 0 0 {name=p12 lab=VCMI}
 C {devices/opin.sym} -400 60 0 0 {name=p13 lab=VCMO}
+T {TRIM DAC} 0 2000 0 0 0.3 0.3 {}
+T {Equal 1/4 units, near 29 nA each at code 16, so the ratio is the same at every corner. The diodes take 65 - code units and the sinks 54 + code, so D carries MP x (54 + code)/(65 - code)} 0 2025 0 0 0.2 0.2 {}
+T {A code moves the current 3.4 % at code 0 and 4.2 % at code 31, rising to make up for high injection in Q2, which flattens the reading at high current} 0 2050 0 0 0.2 0.2 {}
+T {MP at W = 6.35 sets the front-end unit to 8.0 uA at code 16 and tt. Its LVT cascode on VBCF keeps the supply out of the trim} 0 2075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP L=4 W=6.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l300 lab=VDDA}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l301 lab=PB}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l302 lab=NP}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l303 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2500 0 0 {name=MPC L=0.5 W=4.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 0 {name=l304 lab=NP}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l305 lab=VBCF}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l306 lab=NG}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l307 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2800 0 0 {name=MGF L=4 W=1 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2770 0 0 {name=l308 lab=NG}
+C {devices/lab_pin.sym} 180 2800 0 0 {name=l309 lab=NG}
+C {devices/lab_pin.sym} 220 2830 0 0 {name=l310 lab=VSSA}
+C {devices/lab_pin.sym} 220 2800 0 0 {name=l311 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3400 0 0 {name=MNF L=4 W=1 nf=1 mult=54 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3370 0 0 {name=l312 lab=DC}
+C {devices/lab_pin.sym} 180 3400 0 0 {name=l313 lab=NG}
+C {devices/lab_pin.sym} 220 3430 0 0 {name=l314 lab=VSSA}
+C {devices/lab_pin.sym} 220 3400 0 0 {name=l315 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=SG0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2470 0 0 {name=l316 lab=NG}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l317 lab=TRIM0B}
+C {devices/lab_pin.sym} 420 2530 0 0 {name=l318 lab=DG0}
+C {devices/lab_pin.sym} 420 2500 0 0 {name=l319 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2800 0 0 {name=MG0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 0 {name=l320 lab=DG0}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l321 lab=NG}
+C {devices/lab_pin.sym} 420 2830 0 0 {name=l322 lab=VSSA}
+C {devices/lab_pin.sym} 420 2800 0 0 {name=l323 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3100 0 0 {name=SN0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3070 0 0 {name=l324 lab=DC}
+C {devices/lab_pin.sym} 380 3100 0 0 {name=l325 lab=TRIM0}
+C {devices/lab_pin.sym} 420 3130 0 0 {name=l326 lab=DN0}
+C {devices/lab_pin.sym} 420 3100 0 0 {name=l327 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3400 0 0 {name=MN0 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 0 {name=l328 lab=DN0}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l329 lab=NG}
+C {devices/lab_pin.sym} 420 3430 0 0 {name=l330 lab=VSSA}
+C {devices/lab_pin.sym} 420 3400 0 0 {name=l331 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=SG1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2470 0 0 {name=l332 lab=NG}
+C {devices/lab_pin.sym} 580 2500 0 0 {name=l333 lab=TRIM1B}
+C {devices/lab_pin.sym} 620 2530 0 0 {name=l334 lab=DG1}
+C {devices/lab_pin.sym} 620 2500 0 0 {name=l335 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2800 0 0 {name=MG1 L=4 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=l336 lab=DG1}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l337 lab=NG}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l338 lab=VSSA}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l339 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3100 0 0 {name=SN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3070 0 0 {name=l340 lab=DC}
+C {devices/lab_pin.sym} 580 3100 0 0 {name=l341 lab=TRIM1}
+C {devices/lab_pin.sym} 620 3130 0 0 {name=l342 lab=DN1}
+C {devices/lab_pin.sym} 620 3100 0 0 {name=l343 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3400 0 0 {name=MN1 L=4 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3370 0 0 {name=l344 lab=DN1}
+C {devices/lab_pin.sym} 580 3400 0 0 {name=l345 lab=NG}
+C {devices/lab_pin.sym} 620 3430 0 0 {name=l346 lab=VSSA}
+C {devices/lab_pin.sym} 620 3400 0 0 {name=l347 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=SG2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2470 0 0 {name=l348 lab=NG}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l349 lab=TRIM2B}
+C {devices/lab_pin.sym} 820 2530 0 0 {name=l350 lab=DG2}
+C {devices/lab_pin.sym} 820 2500 0 0 {name=l351 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2800 0 0 {name=MG2 L=4 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2770 0 0 {name=l352 lab=DG2}
+C {devices/lab_pin.sym} 780 2800 0 0 {name=l353 lab=NG}
+C {devices/lab_pin.sym} 820 2830 0 0 {name=l354 lab=VSSA}
+C {devices/lab_pin.sym} 820 2800 0 0 {name=l355 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3100 0 0 {name=SN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3070 0 0 {name=l356 lab=DC}
+C {devices/lab_pin.sym} 780 3100 0 0 {name=l357 lab=TRIM2}
+C {devices/lab_pin.sym} 820 3130 0 0 {name=l358 lab=DN2}
+C {devices/lab_pin.sym} 820 3100 0 0 {name=l359 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3400 0 0 {name=MN2 L=4 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3370 0 0 {name=l360 lab=DN2}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l361 lab=NG}
+C {devices/lab_pin.sym} 820 3430 0 0 {name=l362 lab=VSSA}
+C {devices/lab_pin.sym} 820 3400 0 0 {name=l363 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=SG3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2470 0 0 {name=l364 lab=NG}
+C {devices/lab_pin.sym} 980 2500 0 0 {name=l365 lab=TRIM3B}
+C {devices/lab_pin.sym} 1020 2530 0 0 {name=l366 lab=DG3}
+C {devices/lab_pin.sym} 1020 2500 0 0 {name=l367 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2800 0 0 {name=MG3 L=4 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2770 0 0 {name=l368 lab=DG3}
+C {devices/lab_pin.sym} 980 2800 0 0 {name=l369 lab=NG}
+C {devices/lab_pin.sym} 1020 2830 0 0 {name=l370 lab=VSSA}
+C {devices/lab_pin.sym} 1020 2800 0 0 {name=l371 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3100 0 0 {name=SN3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3070 0 0 {name=l372 lab=DC}
+C {devices/lab_pin.sym} 980 3100 0 0 {name=l373 lab=TRIM3}
+C {devices/lab_pin.sym} 1020 3130 0 0 {name=l374 lab=DN3}
+C {devices/lab_pin.sym} 1020 3100 0 0 {name=l375 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3400 0 0 {name=MN3 L=4 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3370 0 0 {name=l376 lab=DN3}
+C {devices/lab_pin.sym} 980 3400 0 0 {name=l377 lab=NG}
+C {devices/lab_pin.sym} 1020 3430 0 0 {name=l378 lab=VSSA}
+C {devices/lab_pin.sym} 1020 3400 0 0 {name=l379 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=SG4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2470 0 0 {name=l380 lab=NG}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l381 lab=TRIM4B}
+C {devices/lab_pin.sym} 1220 2530 0 0 {name=l382 lab=DG4}
+C {devices/lab_pin.sym} 1220 2500 0 0 {name=l383 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MG4 L=4 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2770 0 0 {name=l384 lab=DG4}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l385 lab=NG}
+C {devices/lab_pin.sym} 1220 2830 0 0 {name=l386 lab=VSSA}
+C {devices/lab_pin.sym} 1220 2800 0 0 {name=l387 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3100 0 0 {name=SN4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3070 0 0 {name=l388 lab=DC}
+C {devices/lab_pin.sym} 1180 3100 0 0 {name=l389 lab=TRIM4}
+C {devices/lab_pin.sym} 1220 3130 0 0 {name=l390 lab=DN4}
+C {devices/lab_pin.sym} 1220 3100 0 0 {name=l391 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3400 0 0 {name=MN4 L=4 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3370 0 0 {name=l392 lab=DN4}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l393 lab=NG}
+C {devices/lab_pin.sym} 1220 3430 0 0 {name=l394 lab=VSSA}
+C {devices/lab_pin.sym} 1220 3400 0 0 {name=l395 lab=VSSA}
+T {TRIM INVERTERS} 1600 2000 0 0 0.3 0.3 {}
+T {The diode switches close on the inverted bits, so a set bit removes diode units} 1600 2025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2200 0 0 {name=MIP0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2170 0 0 {name=l396 lab=VDDA}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l397 lab=TRIM0}
+C {devices/lab_pin.sym} 1620 2230 0 0 {name=l398 lab=TRIM0B}
+C {devices/lab_pin.sym} 1620 2200 0 0 {name=l399 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2500 0 0 {name=MIN0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2470 0 0 {name=l400 lab=TRIM0B}
+C {devices/lab_pin.sym} 1580 2500 0 0 {name=l401 lab=TRIM0}
+C {devices/lab_pin.sym} 1620 2530 0 0 {name=l402 lab=VSSA}
+C {devices/lab_pin.sym} 1620 2500 0 0 {name=l403 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2200 0 0 {name=MIP1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2170 0 0 {name=l404 lab=VDDA}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l405 lab=TRIM1}
+C {devices/lab_pin.sym} 1820 2230 0 0 {name=l406 lab=TRIM1B}
+C {devices/lab_pin.sym} 1820 2200 0 0 {name=l407 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2500 0 0 {name=MIN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2470 0 0 {name=l408 lab=TRIM1B}
+C {devices/lab_pin.sym} 1780 2500 0 0 {name=l409 lab=TRIM1}
+C {devices/lab_pin.sym} 1820 2530 0 0 {name=l410 lab=VSSA}
+C {devices/lab_pin.sym} 1820 2500 0 0 {name=l411 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2200 0 0 {name=MIP2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2170 0 0 {name=l412 lab=VDDA}
+C {devices/lab_pin.sym} 1980 2200 0 0 {name=l413 lab=TRIM2}
+C {devices/lab_pin.sym} 2020 2230 0 0 {name=l414 lab=TRIM2B}
+C {devices/lab_pin.sym} 2020 2200 0 0 {name=l415 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2500 0 0 {name=MIN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2470 0 0 {name=l416 lab=TRIM2B}
+C {devices/lab_pin.sym} 1980 2500 0 0 {name=l417 lab=TRIM2}
+C {devices/lab_pin.sym} 2020 2530 0 0 {name=l418 lab=VSSA}
+C {devices/lab_pin.sym} 2020 2500 0 0 {name=l419 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 2200 0 0 {name=MIP3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2170 0 0 {name=l420 lab=VDDA}
+C {devices/lab_pin.sym} 2180 2200 0 0 {name=l421 lab=TRIM3}
+C {devices/lab_pin.sym} 2220 2230 0 0 {name=l422 lab=TRIM3B}
+C {devices/lab_pin.sym} 2220 2200 0 0 {name=l423 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2500 0 0 {name=MIN3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2470 0 0 {name=l424 lab=TRIM3B}
+C {devices/lab_pin.sym} 2180 2500 0 0 {name=l425 lab=TRIM3}
+C {devices/lab_pin.sym} 2220 2530 0 0 {name=l426 lab=VSSA}
+C {devices/lab_pin.sym} 2220 2500 0 0 {name=l427 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2200 0 0 {name=MIP4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2170 0 0 {name=l428 lab=VDDA}
+C {devices/lab_pin.sym} 2380 2200 0 0 {name=l429 lab=TRIM4}
+C {devices/lab_pin.sym} 2420 2230 0 0 {name=l430 lab=TRIM4B}
+C {devices/lab_pin.sym} 2420 2200 0 0 {name=l431 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2500 0 0 {name=MIN4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2470 0 0 {name=l432 lab=TRIM4B}
+C {devices/lab_pin.sym} 2380 2500 0 0 {name=l433 lab=TRIM4}
+C {devices/lab_pin.sym} 2420 2530 0 0 {name=l434 lab=VSSA}
+C {devices/lab_pin.sym} 2420 2500 0 0 {name=l435 lab=VSSA}
