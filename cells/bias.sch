@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l45 lab=SU}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l46 lab=VSSA}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l47 lab=VSSA}
 T {REFERENCE BRANCH AND FOLLOWER} 800 -160 0 0 0.3 0.3 {}
-T {MR is a quarter of a front-end unit, widened 6 % to offset the DAC sinks running at a lower drain voltage than their diodes. MF lifts the DAC node D a VGS above VBPF, because VBPF sits near 0.1 V at ss, 1.62 V, -40 C} 800 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MR L=15 W=4.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR is a quarter of a front-end unit. MF lifts the DAC node D a VGS above VBPF, because VBPF sits near 0.1 V at ss, 1.62 V, -40 C} 800 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MR L=15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l48 lab=VDDA}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l49 lab=VBPF}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l50 lab=VR}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l51 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MRC L=0.5 W=4.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MRC L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l52 lab=VR}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l53 lab=VBCF}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l54 lab=D}
@@ -246,19 +246,19 @@ C {devices/opin.sym} -400 60 0 0 {name=p13 lab=VCMO}
 T {TRIM DAC} 0 2000 0 0 0.3 0.3 {}
 T {Equal 1/4 units, near 29 nA each at code 16, so the ratio is the same at every corner. The diodes take 65 - code units and the sinks 54 + code, so D carries MP x (54 + code)/(65 - code)} 0 2025 0 0 0.2 0.2 {}
 T {A code moves the current 3.4 % at code 0 and 4.2 % at code 31, rising to make up for high injection in Q2, which flattens the reading at high current} 0 2050 0 0 0.2 0.2 {}
-T {MP at W = 6.35 sets the front-end unit to 8.0 uA at code 16 and tt. Its LVT cascode on VBCF keeps the supply out of the trim} 0 2075 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP L=4 W=6.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP at W = 6.51 sets the front-end unit to 8.0 uA at code 16 and tt. Its drain sits near N1, like M3 of the core. No cascode on VBCF here, because VBCF waits for the DAC at start-up} 0 2075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP L=4 W=6.51 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l300 lab=VDDA}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l301 lab=PB}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l302 lab=NP}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l302 lab=NG}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l303 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2500 0 0 {name=MPC L=0.5 W=4.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 2470 0 0 {name=l304 lab=NP}
-C {devices/lab_pin.sym} -20 2500 0 0 {name=l305 lab=VBCF}
-C {devices/lab_pin.sym} 20 2530 0 0 {name=l306 lab=NG}
-C {devices/lab_pin.sym} 20 2500 0 0 {name=l307 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MGC L=0.5 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2470 0 0 {name=l304 lab=NG}
+C {devices/lab_pin.sym} 180 2500 0 0 {name=l305 lab=NCAS}
+C {devices/lab_pin.sym} 220 2530 0 0 {name=l306 lab=GC}
+C {devices/lab_pin.sym} 220 2500 0 0 {name=l307 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2800 0 0 {name=MGF L=4 W=1 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2770 0 0 {name=l308 lab=NG}
+C {devices/lab_pin.sym} 220 2770 0 0 {name=l308 lab=GC}
 C {devices/lab_pin.sym} 180 2800 0 0 {name=l309 lab=NG}
 C {devices/lab_pin.sym} 220 2830 0 0 {name=l310 lab=VSSA}
 C {devices/lab_pin.sym} 220 2800 0 0 {name=l311 lab=VSSA}
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 180 3400 0 0 {name=l313 lab=NG}
 C {devices/lab_pin.sym} 220 3430 0 0 {name=l314 lab=VSSA}
 C {devices/lab_pin.sym} 220 3400 0 0 {name=l315 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=SG0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2470 0 0 {name=l316 lab=NG}
+C {devices/lab_pin.sym} 420 2470 0 0 {name=l316 lab=GC}
 C {devices/lab_pin.sym} 380 2500 0 0 {name=l317 lab=TRIM0B}
 C {devices/lab_pin.sym} 420 2530 0 0 {name=l318 lab=DG0}
 C {devices/lab_pin.sym} 420 2500 0 0 {name=l319 lab=VSSA}
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 380 3400 0 0 {name=l329 lab=NG}
 C {devices/lab_pin.sym} 420 3430 0 0 {name=l330 lab=VSSA}
 C {devices/lab_pin.sym} 420 3400 0 0 {name=l331 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=SG1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2470 0 0 {name=l332 lab=NG}
+C {devices/lab_pin.sym} 620 2470 0 0 {name=l332 lab=GC}
 C {devices/lab_pin.sym} 580 2500 0 0 {name=l333 lab=TRIM1B}
 C {devices/lab_pin.sym} 620 2530 0 0 {name=l334 lab=DG1}
 C {devices/lab_pin.sym} 620 2500 0 0 {name=l335 lab=VSSA}
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 580 3400 0 0 {name=l345 lab=NG}
 C {devices/lab_pin.sym} 620 3430 0 0 {name=l346 lab=VSSA}
 C {devices/lab_pin.sym} 620 3400 0 0 {name=l347 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=SG2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2470 0 0 {name=l348 lab=NG}
+C {devices/lab_pin.sym} 820 2470 0 0 {name=l348 lab=GC}
 C {devices/lab_pin.sym} 780 2500 0 0 {name=l349 lab=TRIM2B}
 C {devices/lab_pin.sym} 820 2530 0 0 {name=l350 lab=DG2}
 C {devices/lab_pin.sym} 820 2500 0 0 {name=l351 lab=VSSA}
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 780 3400 0 0 {name=l361 lab=NG}
 C {devices/lab_pin.sym} 820 3430 0 0 {name=l362 lab=VSSA}
 C {devices/lab_pin.sym} 820 3400 0 0 {name=l363 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=SG3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2470 0 0 {name=l364 lab=NG}
+C {devices/lab_pin.sym} 1020 2470 0 0 {name=l364 lab=GC}
 C {devices/lab_pin.sym} 980 2500 0 0 {name=l365 lab=TRIM3B}
 C {devices/lab_pin.sym} 1020 2530 0 0 {name=l366 lab=DG3}
 C {devices/lab_pin.sym} 1020 2500 0 0 {name=l367 lab=VSSA}
@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 980 3400 0 0 {name=l377 lab=NG}
 C {devices/lab_pin.sym} 1020 3430 0 0 {name=l378 lab=VSSA}
 C {devices/lab_pin.sym} 1020 3400 0 0 {name=l379 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=SG4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2470 0 0 {name=l380 lab=NG}
+C {devices/lab_pin.sym} 1220 2470 0 0 {name=l380 lab=GC}
 C {devices/lab_pin.sym} 1180 2500 0 0 {name=l381 lab=TRIM4B}
 C {devices/lab_pin.sym} 1220 2530 0 0 {name=l382 lab=DG4}
 C {devices/lab_pin.sym} 1220 2500 0 0 {name=l383 lab=VSSA}
