@@ -244,9 +244,10 @@ C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=IB2}
 C {devices/opin.sym} -400 30 0 0 {name=p12 lab=VCMI}
 C {devices/opin.sym} -400 60 0 0 {name=p13 lab=VCMO}
 T {TRIM DAC} 0 2000 0 0 0.3 0.3 {}
-T {Equal 1/4 units, near 29 nA each at code 16, so the ratio is the same at every corner. The diodes take 65 - code units and the sinks 54 + code, so D carries MP x (54 + code)/(65 - code)} 0 2025 0 0 0.2 0.2 {}
+T {Equal 1/4 units, near 29 nA each at code 16, so the ratio is the same at every corner. The diodes take 65 - code units and the sinks 54 + code, so D sinks the MP current times (54 + code)/(65 - code)} 0 2025 0 0 0.2 0.2 {}
 T {A code moves the current 3.4 % at code 0 and 4.2 % at code 31, rising to make up for high injection in Q2, which flattens the reading at high current} 0 2050 0 0 0.2 0.2 {}
-T {MP at W = 6.51 sets the front-end unit to 8.0 uA at code 16 and tt. Its drain sits near N1, like M3 of the core. No cascode on VBCF here, because VBCF waits for the DAC at start-up} 0 2075 0 0 0.2 0.2 {}
+T {MP at W = 6.51 sets the front-end unit to 8.0 uA at code 16 and tt. Its drain sits near N1, like M3 of the core. It takes no cascode on VBCF, because VBCF comes up only after the DAC has pulled D down at start-up} 0 2075 0 0 0.2 0.2 {}
+T {MGC (5.6/0.5, the current density of MDC) holds the diodes at the drain voltage of the sinks, so DIBL does not tilt the ratio over temperature} 0 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP L=4 W=6.51 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l300 lab=VDDA}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l301 lab=PB}
@@ -419,3 +420,9 @@ C {devices/lab_pin.sym} 2420 2470 0 0 {name=l432 lab=TRIM4B}
 C {devices/lab_pin.sym} 2380 2500 0 0 {name=l433 lab=TRIM4}
 C {devices/lab_pin.sym} 2420 2530 0 0 {name=l434 lab=VSSA}
 C {devices/lab_pin.sym} 2420 2500 0 0 {name=l435 lab=VSSA}
+C {devices/capa.sym} 2500 1800 0 0 {name=CW10 m=1 value=40f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2500 1770 0 0 {name=l436 lab=NG}
+C {devices/lab_pin.sym} 2500 1830 0 0 {name=l437 lab=VSSA}
+C {devices/capa.sym} 2600 1800 0 0 {name=CW11 m=1 value=20f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 2600 1770 0 0 {name=l438 lab=GC}
+C {devices/lab_pin.sym} 2600 1830 0 0 {name=l439 lab=VSSA}
