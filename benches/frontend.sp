@@ -44,7 +44,7 @@ set corner_temp = $temp
 let tcorner = $corner_temp
 * ALPHA and A of the front-end calibration, kept equal to it by a unit test
 set alpha = 14
-set a_cal = 687.65
+set a_cal = 684.86
 
 * reading at the corner temperature
 alterparam xhigh_temp = $temp

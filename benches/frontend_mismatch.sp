@@ -32,8 +32,8 @@ CLO VCMO 0 1p
 save v(VBE1) v(VBE2)
 * ALPHA, A and B of the front-end calibration, kept equal to it by a unit test
 set alpha = 14
-set a_cal = 687.65
-set b_cal = -289.58
+set a_cal = 684.86
+set b_cal = -288.29
 
 * THIS SAMPLE AT -40, 30 AND 125 C
 alterparam xhigh_temp = -40

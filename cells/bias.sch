@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l45 lab=SU}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l46 lab=VSSA}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l47 lab=VSSA}
 T {REFERENCE BRANCH AND FOLLOWER} 800 -160 0 0 0.3 0.3 {}
-T {MR is a quarter of a front-end unit. MF lifts the DAC node D a VGS above VBPF, because VBPF sits near 0.1 V at ss, 1.62 V, -40 C} 800 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MR L=15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MR (7/15) sets the front-end unit to 8.0 uA at code 16 and tt. MF lifts the DAC node D a VGS above VBPF, because VBPF sits near 0.1 V at ss, 1.62 V, -40 C} 800 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MR L=15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l48 lab=VDDA}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l49 lab=VBPF}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l50 lab=VR}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l51 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MRC L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MRC L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l52 lab=VR}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l53 lab=VBCF}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l54 lab=D}
@@ -244,11 +244,11 @@ C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=IB2}
 C {devices/opin.sym} -400 30 0 0 {name=p12 lab=VCMI}
 C {devices/opin.sym} -400 60 0 0 {name=p13 lab=VCMO}
 T {TRIM DAC} 0 2000 0 0 0.3 0.3 {}
-T {Equal 1/4 units, near 29 nA each at code 16, so the ratio is the same at every corner. The diodes take 65 - code units and the sinks 54 + code, so D sinks the MP current times (54 + code)/(65 - code)} 0 2025 0 0 0.2 0.2 {}
+T {Equal 1/4 units, near 42 nA each at code 16, so the ratio is the same at every corner. The diodes take 65 - code units and the sinks 53 + code, so D sinks the MP current times (53 + code)/(65 - code)} 0 2025 0 0 0.2 0.2 {}
 T {A code moves the current 3.4 % at code 0 and 4.2 % at code 31, rising to make up for high injection in Q2, which flattens the reading at high current} 0 2050 0 0 0.2 0.2 {}
-T {MP at W = 6.51 sets the front-end unit to 8.0 uA at code 16 and tt. Its drain sits near N1, like M3 of the core. It takes no cascode on VBCF, because VBCF comes up only after the DAC has pulled D down at start-up} 0 2075 0 0 0.2 0.2 {}
+T {MP is two copies of M4, so the copy holds over temperature, which a single wider device in another width bin of the model did not. Its drain sits near N1, like M3 of the core. It takes no cascode on VBCF, because VBCF comes up only after the DAC has pulled D down at start-up} 0 2075 0 0 0.2 0.2 {}
 T {MGC (5.6/0.5, the current density of MDC) holds the diodes at the drain voltage of the sinks, so DIBL does not tilt the ratio over temperature} 0 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP L=4 W=6.51 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP L=4 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l300 lab=VDDA}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l301 lab=PB}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l302 lab=NG}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 220 2770 0 0 {name=l308 lab=GC}
 C {devices/lab_pin.sym} 180 2800 0 0 {name=l309 lab=NG}
 C {devices/lab_pin.sym} 220 2830 0 0 {name=l310 lab=VSSA}
 C {devices/lab_pin.sym} 220 2800 0 0 {name=l311 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3400 0 0 {name=MNF L=4 W=1 nf=1 mult=54 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3400 0 0 {name=MNF L=4 W=1 nf=1 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 3370 0 0 {name=l312 lab=DC}
 C {devices/lab_pin.sym} 180 3400 0 0 {name=l313 lab=NG}
 C {devices/lab_pin.sym} 220 3430 0 0 {name=l314 lab=VSSA}
