@@ -69,7 +69,6 @@ op
 let reading_nominal_c = $a_cal*$alpha*(v(VBE2) - v(VBE1))/(v(VBE1) + $alpha*(v(VBE2) - v(VBE1))) + $b_cal
 let reading_dev_c = op2.reading_30_c - reading_nominal_c
 
-
 * FIGURES FOR THE MODEL
 let vbe1_m40_v = op1.vbe1_m40_v
 let dvbe_m40_mv = op1.dvbe_m40_mv
