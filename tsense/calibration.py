@@ -2,5 +2,5 @@
 # Schematic front end (bias and frontend cells) at tt, 1.8 V, code 16, 34 temperatures from -40 to 125 C in steps of 5 C, res_xhigh_po carrying its card coefficient.
 # ALPHA gives the straightest line. Its largest residual is 0.249 C.
 ALPHA = 14
-A = 686.1171
-B = -288.8812
+A = 684.8618
+B = -288.2868
