@@ -40,14 +40,14 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=VDDA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=IB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l12 lab=SP}
-T {top source 2.5 uA} 640 40 0 0 0.2 0.2 {}
+T {top source 7 uA, L = 8 um so its offset share is small and the cascode gm keeps the hold margin} 640 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=8 W=136 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l14 lab=VDDA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=IB}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l16 lab=SN}
-T {top source 2.5 uA} 940 40 0 0 0.2 0.2 {}
+T {top source 7 uA, as M2} 940 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDA}
@@ -70,21 +70,21 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=BPC}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=BPC}
 T {narrow diode keeps M2, M3 out of triode at ss_cold} 1840 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=12 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=12 W=14.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l29 lab=BN}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l30 lab=BN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l32 lab=VSSA}
-T {sink replica at the current density of M12} 1240 640 0 0 0.2 0.2 {}
+T {sink replica at the current density of M12, so VOCM sits at VCMO} 1240 640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l33 lab=BNC}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l34 lab=BNC}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l36 lab=VSSA}
-T {long diode, folding nodes near 0.26 V at tt and 0.45 V at ff_hot} 1540 640 0 0 0.2 0.2 {}
+T {long diode, FN high enough for the sinks and low enough for the cascodes at ff_hot (gain 75.4 dB)} 1540 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=12 W=6.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=12 W=7.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l37 lab=BPC}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l38 lab=BN}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l39 lab=VSSA}
@@ -104,14 +104,14 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l46 lab=VDDA}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l47 lab=GN}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l48 lab=FP}
-T {weak inversion for gm, area for offset} 640 340 0 0 0.2 0.2 {}
+T {480/2 um: the pair dominates the offset, about 0.5 mV sigma at this area} 640 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M16 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l49 lab=SN}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l50 lab=VDDA}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l51 lab=BPC}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l52 lab=XN}
-T {cascode in weak inversion for swing} 940 340 0 0 0.2 0.2 {}
+T {L = 2 um for gain at ff_hot} 940 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M17 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l53 lab=SP}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l57 lab=XN}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l58 lab=BNC}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l60 lab=FN}
-T {cascode, folding pole far above the loop crossover} 340 640 0 0 0.2 0.2 {}
+T {short cascode, folding pole above the hold-phase crossover} 340 640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M15 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l61 lab=XP}
@@ -132,14 +132,14 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l62 lab=BNC}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l64 lab=FP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=12 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=12 W=120 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l65 lab=FN}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=CMC}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l68 lab=VSSA}
-T {folding sink 17.5 uA, long L keeps its offset share small} 340 940 0 0 0.2 0.2 {}
+T {folding sink 20 uA, L = 12 um keeps its offset share small, W/L = 10 keeps it saturated at ff_hot} 340 940 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=12 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=12 W=120 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l69 lab=FP}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=CMC}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l71 lab=VSSA}
