@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=IB}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l16 lab=SN}
 T {top source 7 uA, as M2} 940 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=IB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l20 lab=BN}
-T {feeds the sink replica} 1240 40 0 0 0.2 0.2 {}
+T {5 uA into the sink replica, which also holds the gates of M12 and M13} 1240 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDDA}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=BPC}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=BPC}
 T {narrow diode keeps M2, M3 out of triode at ss_cold} 1840 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=12 W=14.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=12 W=29.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l29 lab=BN}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l30 lab=BN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l31 lab=VSSA}
@@ -132,16 +132,28 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l62 lab=BNC}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l64 lab=FP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=12 W=120 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=12 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l65 lab=FN}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=CMC}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=BN}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l68 lab=VSSA}
-T {folding sink 20 uA, L = 12 um keeps its offset share small, W/L = 10 keeps it saturated at ff_hot} 340 940 0 0 0.2 0.2 {}
+T {folding sink 20 uA in all, L = 12 um keeps its offset share small, W/L = 10 keeps it saturated at ff_hot} 340 940 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=12 W=120 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M18 L=12 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l500 lab=FN}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l501 lab=CMC}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l502 lab=VSSA}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l503 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M19 L=12 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l504 lab=FP}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l505 lab=CMC}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l506 lab=VSSA}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l507 lab=VSSA}
+T {CMC drives one finger in five, so the SC CMFB recovers from start-up within the reset clocks} 940 940 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=12 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l69 lab=FP}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=CMC}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=BN}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l72 lab=VSSA}
 
