@@ -1,9 +1,6 @@
-Comparator trip point from a slow differential ramp on the U1 pair, U2 pair balanced, inputs at VCMO
+Comparator trip point by binary search over single strobes on the U1 pair, U2 pair balanced, inputs at VCMO
 .param xhigh_temp = 27
 .param code = 16
-.param span = 40m
-.param period = 40n
-.param strobes = 400
 
 * SUPPLY AND TRIM
 vdd vdda 0 {vdd}
@@ -26,41 +23,65 @@ xlb1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=8 ad=4.64 as=5.8 pd=3
 xlb2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=12.8 nf=4 ad=1.856 as=2.784 pd=13.96 ps=20.94 nrd=0.023 nrs=0.023 sa=0 sb=0 sd=0
 
 * INPUTS
-* U1 ramps from -span to +span about VCMO over all strobes, so one strobe moves it by
-* 2*span/strobes (0.2 mV). U2 is held at VCMO on both sides. Each input comes through 1 kOhm.
-vramp ramp 0 pwl(0 {-span} {period} {-span} {period*(strobes + 1)} {span})
-eu1p u1ps 0 value={v(vcmo) + 0.5*v(ramp)}
-eu1n u1ns 0 value={v(vcmo) - 0.5*v(ramp)}
+* The U1 pair takes vdif about VCMO, the U2 pair sits at VCMO. Each input comes through 1 kOhm.
+vdif dif 0 0
+eu1p u1ps 0 value={v(vcmo) + 0.5*v(dif)}
+eu1n u1ns 0 value={v(vcmo) - 0.5*v(dif)}
 ru1p u1ps u1p 1k
 ru1n u1ns u1n 1k
 ru2p vcmo u2p 1k
 ru2n vcmo u2n 1k
 
 * STROBE
-* High evaluates. 1 ns edges through 1 kOhm, like the clock generator's output.
-vclk clks 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
+* One strobe a run: reset for 5 ns, then evaluate. 1 ns edges through 1 kOhm, like the clock
+* generator's output.
+vclk clks 0 pulse(0 {vdd} 5n 1n 1n 40n 100n)
 rclk clks cmpclk 1k
 
 xdut cmpclk u1p u1n u2p u2n y vdda 0 comparator
 cy y 0 5f
 
 .control
-save v(y) v(ramp) v(vdda)
+save v(y) v(vdda)
 alterparam xhigh_temp = $temp
 reset
-tran 0.2n 16.1u
 
-* TRIP POINT
-* Y holds its first decision until the ramp crosses the trip point, then changes once.
-* The decision is taken up to one strobe before Y moves, so half a step is taken off.
-let y_half = 0.5*v(vdda)[0]
-meas tran y_start find v(y) at=100n
-meas tran y_end find v(y) at=16u
-meas tran t_trip when v(y)=y_half cross=1 from=100n
-meas tran ramp_trip find v(ramp) at=t_trip
-let cmp_step_mv = 0.2
-let cmp_trip_mv = 1000*ramp_trip - 0.5*cmp_step_mv
-let y_swing = abs(y_end - y_start)/v(vdda)[0]
-print cmp_trip_mv y_swing
+* POLARITY AT +/- 50 MV
+* Each tran makes a new plot, so results are carried in variables.
+alter @vdif[dc] = 50m
+tran 0.05n 30n
+meas tran y_pos find v(y) at=29n
+let half = 0.5*v(vdda)[0]
+set y_half = "$&half"
+let pos = y_pos gt half
+set pos_high = "$&pos"
+set y_pos_v = "$&y_pos"
+alter @vdif[dc] = -50m
+tran 0.05n 30n
+meas tran y_neg find v(y) at=29n
+let swing = abs($y_pos_v - y_neg)/(2*$y_half)
+set y_swing_v = "$&swing"
+
+* BINARY SEARCH
+* Each step halves the window of +/- 50 mV, so 12 steps leave 25 uV.
+set low = -0.05
+set high = 0.05
+repeat 12
+  let middle = 0.5*($low + $high)
+  set mid = "$&middle"
+  alter @vdif[dc] = $mid
+  tran 0.05n 30n
+  meas tran y_now find v(y) at=29n
+  let now = y_now gt $y_half
+  if now eq $pos_high
+    set high = $mid
+  else
+    set low = $mid
+  end
+end
+let cmp_trip_mv = 500*($low + $high)
+let cmp_window_mv = 1000*($high - $low)
+let y_swing = $y_swing_v
+print cmp_trip_mv cmp_window_mv y_swing
 .endc
 .end
