@@ -6,7 +6,7 @@ S {}
 E {}
 T {STRONGARM LATCH} -40 0 0 0 0.3 0.3 {}
 T {Two equal input pairs on one tail add U1 and U2 with weight 1 (f1 = 2 a2).
-The loop shapes the comparator's offset and noise twice, so L = 0.3 um pairs are enough.} -40 700 0 0 0.2 0.2 {}
+Pairs of 8/0.5 um hold the trip point to a few mV sigma, and the loop shapes what is left twice.} -40 700 0 0 0.2 0.2 {}
 T {Evaluates while CMPCLK is high (phase 1), resets while it is low.} -40 780 0 0 0.2 0.2 {}
 T {SR LATCH AND BUFFER} 960 0 0 0 0.3 0.3 {}
 T {Y holds the decision through phase 2, when the controller loads it into s.} 960 560 0 0 0.2 0.2 {}
@@ -25,22 +25,22 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l2 lab=CMPCLK}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l3 lab=VSSA}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l4 lab=VSSA}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M1A L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M1A L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l5 lab=XA}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l6 lab=INP1}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l8 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 150 450 0 0 {name=M2A L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 450 0 0 {name=M2A L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 420 0 0 {name=l9 lab=XA}
 C {devices/lab_pin.sym} 130 450 0 0 {name=l10 lab=INP2}
 C {devices/lab_pin.sym} 170 480 0 0 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 170 450 0 0 {name=l12 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M1B L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M1B L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 420 0 0 {name=l13 lab=XB}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l14 lab=INN1}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 320 450 0 0 {name=l16 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 450 450 0 0 {name=M2B L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 450 0 0 {name=M2B L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 420 0 0 {name=l17 lab=XB}
 C {devices/lab_pin.sym} 430 450 0 0 {name=l18 lab=INN2}
 C {devices/lab_pin.sym} 470 480 0 0 {name=l19 lab=TAIL}
