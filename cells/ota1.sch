@@ -82,14 +82,14 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=l33 lab=BNC}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l34 lab=BNC}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l36 lab=VSSA}
-T {long diode, FN high enough for the sinks and low enough for the cascodes at ff_hot (gain 75.4 dB)} 1540 640 0 0 0.2 0.2 {}
+T {sets FN high enough for the sinks and low enough for the cascodes at ff_hot} 1540 640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=12 W=7.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l37 lab=BPC}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l38 lab=BN}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l40 lab=VSSA}
-T {half of M6, 1.25 uA} 1840 640 0 0 0.2 0.2 {}
+T {a quarter of M6, 1.25 uA} 1840 640 0 0 0.2 0.2 {}
 
 T {FOLDED CASCODE} 300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
