@@ -35,26 +35,26 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=IB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l8 lab=TAIL}
 T {tail 30 uA, Vdsat near 0.15 V} 340 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2 L=8 W=136 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=VDDA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=IB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l12 lab=SP}
-T {top source 2.5 uA} 640 40 0 0 0.2 0.2 {}
+T {top source 7 uA, L = 8 um so its offset share is small and the cascode gm keeps the hold margin} 640 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=8 W=136 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l14 lab=VDDA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=IB}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l16 lab=SN}
-T {top source 2.5 uA} 940 40 0 0 0.2 0.2 {}
+T {top source 7 uA, as M2} 940 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=IB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l20 lab=BN}
-T {feeds the sink replica} 1240 40 0 0 0.2 0.2 {}
+T {5 uA into the sink replica, which also holds the gates of M12 and M13} 1240 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDDA}
@@ -70,78 +70,90 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l27 lab=BPC}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=BPC}
 T {narrow diode keeps M2, M3 out of triode at ss_cold} 1840 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=6 W=5.14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M6 L=12 W=29.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l29 lab=BN}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l30 lab=BN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l32 lab=VSSA}
-T {sink replica at the current density of M12} 1240 640 0 0 0.2 0.2 {}
+T {sink replica at the current density of M12, so VOCM sits at VCMO} 1240 640 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l33 lab=BNC}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l34 lab=BNC}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l36 lab=VSSA}
-T {long diode, folding nodes near 0.26 V at tt and 0.45 V at ff_hot} 1540 640 0 0 0.2 0.2 {}
+T {sets FN high enough for the sinks and low enough for the cascodes at ff_hot} 1540 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=6 W=2.57 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M8 L=12 W=7.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l37 lab=BPC}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l38 lab=BN}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l40 lab=VSSA}
-T {half of M6, 1.25 uA} 1840 640 0 0 0.2 0.2 {}
+T {a quarter of M6, 1.25 uA} 1840 640 0 0 0.2 0.2 {}
 
 T {FOLDED CASCODE} 300 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l42 lab=VDDA}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l43 lab=GP}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l44 lab=FN}
 T {LVT keeps the tail saturated at ss_cold, body on VDDA keeps drain headroom at ff_hot} 340 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l46 lab=VDDA}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l47 lab=GN}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l48 lab=FP}
-T {weak inversion for gm, area for offset} 640 340 0 0 0.2 0.2 {}
+T {480/2 um: the pair dominates the offset, about 0.5 mV sigma at this area} 640 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M16 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M16 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l49 lab=SN}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l50 lab=VDDA}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l51 lab=BPC}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l52 lab=XN}
-T {cascode in weak inversion for swing} 940 340 0 0 0.2 0.2 {}
+T {L = 2 um for gain at ff_hot} 940 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M17 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M17 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l53 lab=SP}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l54 lab=VDDA}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l55 lab=BPC}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l56 lab=XP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l57 lab=XN}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l58 lab=BNC}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l60 lab=FN}
-T {cascode, folding pole far above the loop crossover} 340 640 0 0 0.2 0.2 {}
+T {short cascode, folding pole above the hold-phase crossover} 340 640 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M15 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M15 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l61 lab=XP}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l62 lab=BNC}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l64 lab=FP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=6 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M12 L=12 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l65 lab=FN}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=CMC}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l66 lab=BN}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l68 lab=VSSA}
-T {folding sink 17.5 uA, long L keeps its offset share small} 340 940 0 0 0.2 0.2 {}
+T {folding sink 20 uA in all, L = 12 um keeps its offset share small, W/L = 10 keeps it saturated at ff_hot} 340 940 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=6 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M18 L=12 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l500 lab=FN}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l501 lab=CMC}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l502 lab=VSSA}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l503 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M19 L=12 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l504 lab=FP}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l505 lab=CMC}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l506 lab=VSSA}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l507 lab=VSSA}
+T {CMC drives one finger in five, so the SC CMFB recovers from start-up within the reset clocks} 940 940 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M13 L=12 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l69 lab=FP}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=CMC}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l70 lab=BN}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l72 lab=VSSA}
 
