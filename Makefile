@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -72,6 +72,11 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS OF THE RANGES
+# Run once outside CI; the results are kept in doc/crossings.rst.
+crossings: all
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -38,8 +38,85 @@ Choice of alpha
    the reading line, because the resistor's coefficient makes the bias current rise faster
    than PTAT. The fit now picks the integer with the straightest reading line, which is 14.
 
+Trim steps uneven with a linear DAC
+   A current that grows linearly with the code gives reading steps that differ by 2.6 times
+   across the range, because the reading follows ln(I). The DAC now sets the front-end current
+   to a core copy times (53 + code)/(65 - code), a ratio of two counts of equal 1/4 um units,
+   which is close to exponential. The step grows from 3.4 % of the current at code 0 to 4.2 % at
+   code 31 to make up for high injection in Q2, which flattens the reading at high current.
+
+Falling trim range short of 2.5 C
+   From code 16 to code 31 the reading falls 2.01 C (tt), 2.21 C (ss_cold) and 1.75 C (ff_hot)
+   at 30 C. A sweep of the unit current showed the ff_hot reading bottoming out 2.23 C below
+   code 16 near 26 uA, and the ss_cold units running out of gate drive at 13.9 uA (2.53 C). Three
+   DAC forms were tried (binary sinks, equal units on a linear code, the ratio of counts with
+   its counts searched against the measured reading curves), so no DAC of this front end reaches
+   2.5 C at every corner. The widest 30 C error over 30 mismatch samples needs 1.27 C of fall
+   (ff_hot), which the range covers. The row stays listed.
+
+DAC ratio tilted over temperature
+   The DAC diodes sat at their gate voltage (0.53 V) and the sinks at 0.26 V, which moved the
+   ratio about 5 % over temperature. A cascode on the diode side holds both at one drain voltage.
+
+Start-up waited on VBCF
+   The DAC reference copy had an LVT cascode gated by VBCF, which comes up only after the DAC
+   has pulled its node down, so start-up took 39 us. The copy has no cascode now (7.5 us at tt).
+
+Wider copy landed in another model bin
+   A 6.51 um copy of a 4 um device tracked it with a ratio that moved from 1.35 to 1.52 over
+   temperature, so the bias current rose 8 % faster with temperature and the fit picked alpha =
+   13. The copy is two instances of the 4 um device now, and 14 is the straightest alpha again.
+
+Trim sweep read the wrong code
+   The code sweep started after the reading-change section had left ``step`` at 1, so it read
+   code n + 1 and wrapped at 31. The deck resets ``step`` and ``code`` before each section.
+
+Front-end layout
+----------------
+
+Ratio row judged on the schematic
+   With the bias cell listed in the front end's configuration without a layout, sign-off judged
+   the ratio row on the schematic. The bias netlist is now included as a plain subcircuit, so
+   the row simulates the extracted front end.
+
+Schematic-only fault not caught
+   A cascode wired to the wrong PNP in the schematic alone left the extracted layout, which the
+   ratio row simulates, unchanged, so only LVS could see it. The planted fault changes the
+   schematic and the layout table together, as a layout drawn from a wrong schematic would.
+
+VBE1 to VBE2 coupling of 55 fF
+   Every row of the first layout carried every bus, with VBE1 beside VBE2. Buses are drawn only
+   where a row uses them, with VDDA between VBE1 and VBE2, which leaves 14 fF.
+
+Q2 units at the ends of the T without dummies
+   The units above and below the centre row had no dummy on their outer side. A dummy row above
+   and below fixed it and raised the area from 16 092 to 23 742 um2.
+
 OTAs
 ----
+
+OTA1 offset sigma of 1.48 mV
+   The input pair dominated, not the current sources: the 80/2 um pair gave about 1.27 mV and
+   the sinks about 0.6 mV. The pair is 480/2 um, the sinks L = 12 um and the top sources
+   L = 8 um, which gives 0.57 mV (30 samples, tt).
+
+Hold-phase margin with the real loads
+   With the bias cell and a copy of integ1 around it, OTA1's hold margin fell to 55.9 deg at tt,
+   because the larger pair loads the folding node. NMOS cascodes of 16/1 um, 7 uA in the top
+   sources and PMOS cascodes of 24/2 um bring it to 60.1 deg.
+
+Slow CMFB start-up after the resize
+   The CMFB drove about 25 pF of sink gates through 0.15 pF switched capacitors, so U1's common
+   mode sat at 1.8 V for 15 us and a conversion read 3.5 C off at -40 C. The CMFB now drives one
+   sink finger in five (one in four in OTA2), and the rest sit on the stiffer bias line.
+
+OTA2 offset of 2.66 mV
+   The 20/2 um pair dominated. A 320/2 um pair, twice the tail current and L = 12 um sinks give
+   0.54 mV. The bias diode length balances gain at ff_hot (54.7 dB) against hold margin at
+   ss_cold (62.6 deg).
+
+Comparator trip point sigma of 12 mV
+   The 2/0.3 um input pairs are 8/0.5 um now, which gives 4.8 mV.
 
 Standard-threshold input pair out of headroom
    A pfet_01v8 pair needs about 1.1 V of gate-source voltage at ss_cold, which leaves no room
@@ -82,6 +159,32 @@ Reset took OTA1's inputs to the output common mode
    leaves saturation at ss_cold. Reset now shorts the two outputs together and ties both
    inputs to VCMI, which empties Cint and keeps the input pair at its working point.
 
+Loop lost charge at ss_cold
+   The whole circuit read 12 LSB below W mu from its own front end at ss_cold. A settling
+   bench with the real arrays and switch drivers showed two causes. The comparator was strobed
+   0.5 ns after the rising CLK edge, 4 ns before the top plates opened, so its kickback on U1
+   reached Cint1 through a virtual ground that OTA1 could not restore in time (0.35 mV left at
+   tt). The strobe now waits for the late phase 2 to end. OTA1 also settled with a time constant
+   of about 105 ns at ss_cold, where its GBW was 6.7 MHz. The resized OTA1 reaches 7.65 MHz
+   there. The loss fell to 10.0 LSB after the strobe change and to 9.1 LSB with the new OTA1,
+   which still misses the 3 LSB row (listed).
+
+Comparator shift after its input pairs grew
+   With 8/0.5 um input pairs and the old strobe timing the macro read 1.25 C high at 27 C,
+   because the larger kickback reached Cint1. With the strobe after phase 2 it reads 0.10 C off.
+
+Test-mode offset step 4 LSB larger than the ideal loop
+   The ideal loop charged OTA1's offset on the alpha + 1 units only. A chop run with the 150 fF
+   top-plate wire estimate removed moved the K = 20 to 60 step from -132 to -128 LSB against
+   -127. The ideal loop now adds 0.5 units of top-plate parasitic and predicts -131 LSB.
+
+VBE unit mismatch seen only in test mode
+   Normal mode took -VBE from the N-half unit alone, while test mode took +VBE from one unit
+   and -VBE from the other, so the K trim would cancel a mismatch that normal mode lacks. The
+   units now exchange roles at the chop. Their mismatch flips with CHOP like OTA1's offset, so
+   the K that cancels one cancels the other. A swap every sample was rejected because the
+   bitstream near mu = 0.5 alternates in step with it and the normal-mode average is lost.
+
 Benches
 -------
 
@@ -115,6 +218,17 @@ Whole-circuit runs take 10 CPU minutes
    about 170 time points. One conversion at ss_cold took 628 s of CPU against the 4 minutes
    budgeted. Looser tolerances (reltol = 2e-3) gave the same code at tt in 17 % less time, but
    the signed-off runs keep the default tolerances.
+
+Settling read at the switching instant
+   The settling bench first read VBE1 at the 50 % point of the falling P2E, where the top-plate
+   switches already inject their charge into the small VBE1 node through the unit capacitor. It
+   reads the nodes 2 ns before the crossing now.
+
+Offset decks
+   In a .control ``let``, ``>`` is taken as output redirection, so comparisons use ``gt``.
+   Vectors do not survive into the next analysis's plot, so results are carried in ``set``
+   variables. A comparator ramp with 1 ns steps gave false decisions, so the trip point is found
+   by a binary search over single strobes.
 
 Logic
 -----

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation. Each finding below
 has a failing case, a severity, the fix taken into the design, and the test or run that covers
 it. A second set of cases (C1 to C3) was found later by reading the plan against the
-specification. Where a test is not built yet, the row says so.
+specification. A review of the first cut on transistors (F1 to F6) ran short decks against the
+landed netlists. Where a test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -47,13 +48,17 @@ specification. Where a test is not built yet, the row says so.
      - Moderate
      - Four PNPs a side, units for about 0.7 % 3 sigma, budget split into systematic and random
        terms.
-     - The inaccuracy row on the model (not built yet). ``ratio`` on the schematic at tt, 30
-       samples: 3 sigma of -0.52 % and +0.47 %.
+     - The inaccuracy row on the model (not built yet). ``ratio`` on the extracted front end,
+       30 samples: 3 sigma of -0.57 / +0.53 % (tt), -0.86 / +0.80 % (ss_cold) and -0.37 /
+       +0.31 % (ff_hot).
    * - R5
      - At ss_cold the VBE1 node did not settle to 1e-4 within 450 ns.
      - Moderate
      - I1 = 8 uA, I2 = 40 uA, Cs = 0.4 pF, no decoupling on the VBE nodes.
-     - Not built yet: a settling bench at ss_cold with the highest code.
+     - ``settling``: front end, arrays, switch drivers and both integrators with a forced
+       selection pattern, codes 0, 16 and 31. VBE1 and VBE2 2 ns before the early phases fall
+       lie within 107 and 216 uV of their static values at ss_cold (schematic run of the
+       merged design). See F1.
    * - R6
      - High injection in one Q2 cancels most of the bias trim.
      - Moderate
@@ -66,7 +71,9 @@ specification. Where a test is not built yet, the row says so.
        reach it.
      - Moderate
      - Standard-threshold transmission gates on the VBE nodes.
-     - Not built yet: the leakage print at ff_hot.
+     - ``leakage``: the open array switches draw 0.78 nA from VBE1 and 0.13 nA from VBE2 at
+       ff_hot (row vbe_leakage, at most 10 nA). The gates on the VBE nodes stayed LVT, because
+       standard-threshold gates do not settle at ss_cold.
    * - R8
      - One K pin for two conversion lengths; K >= N never chops.
      - Moderate
@@ -101,10 +108,10 @@ specification. Where a test is not built yet, the row says so.
      - The ``chop`` bench injects 300 nA behind OTA1's input chopper (a known offset, read back
        as -1.66 mV from the virtual grounds at the end of phase 2) and converts in test mode at
        K = 20 and K = 60 in one transient.
-     - ``chop`` at tt: the offset flips with CHOP (ratio -1.00, row chop_offset_flip). D - W/2
-       is +66 and -66 LSB against +63 and -64 from the ideal loop; the step misses the 4 LSB
-       row by 1 LSB and is listed in ``signoff/pending``. The comparison with the real-number
-       model waits for the model.
+     - ``chop`` at tt: the offset flips with CHOP (ratio -1.006, row chop_offset_flip). D - W/2
+       is +66 and -66 LSB against +65 and -66 from the ideal loop, which now charges the
+       top-plate parasitic with the offset (row chop_offset_model, 1 LSB against 4). The
+       comparison with the real-number model waits for the model.
    * - C2
      - The K bisection can run to the end of its range and switch the chop off.
      - Moderate
@@ -117,3 +124,55 @@ specification. Where a test is not built yet, the row says so.
      - The loop benches also measure the hold and reset phases.
      - ``ota1_loop`` and ``ota2_loop`` print ``pm_hold_deg`` and the reset figures, held by
        the project's own rows.
+   * - F1
+     - Convert at ss_cold read 12 LSB (1.0 C) below W mu from its own static VBE1 and VBE2.
+     - Serious
+     - The settling bench found two causes. The comparator was strobed 0.5 ns after the rising
+       CLK edge, 4 ns before the top plates opened, and its kickback reached Cint1. The strobe
+       now waits for the late phase 2 to end. OTA1 settled with a 105 ns time constant at
+       ss_cold (GBW 6.7 MHz), and the resized OTA1 reaches 7.65 MHz there.
+     - Row loop_error_lsb on ``convert``: 0.18 LSB at tt. At ss_cold 10.0 LSB after the strobe
+       change and 9.1 LSB with the new OTA1 (schematic, merged design), still above 3 LSB and
+       listed in ``signoff/pending``.
+   * - F2
+     - Binary trim sinks gave steps of 0.46 C at mid-code and only 1.24 to 1.40 C of fall.
+     - Serious
+     - The front-end current is a core copy times (53 + code)/(65 - code), counts of equal
+       units. High injection in Q2 limits the fall at high current.
+     - ``frontend`` sweeps all 32 codes at 30 C: largest step 0.186 / 0.192 / 0.178 C and rise
+       to code 0 of 2.71 / 2.82 / 2.54 C at tt / ss_cold / ff_hot (rows trim_step_max and
+       trim_range_up). The fall to code 31 is 2.01 / 2.21 / 1.75 C against 2.5 C (row
+       trim_range_down, listed). ``frontend_mismatch``: every one of 30 samples reads within
+       1.06 C of its corner's nominal 30 C reading (row trim_spread, at most 2.0 C).
+   * - F3
+     - Test mode took its +VBE and -VBE from different units, normal mode from one, so the K
+       trim cancelled a term that normal mode lacks.
+     - Moderate
+     - The controller decodes the two VBE units' plates. They exchange roles at the chop, so
+       their mismatch flips with CHOP like OTA1's offset and the same K cancels both. In normal
+       mode the N-half unit serves before K and the P-half unit after it, with equal weights.
+     - ``ctrl`` and ``tests/test_reference.py`` check the charge of every sample. Recorded run
+       outside CI (schematic, tt, test mode, no injected offset): D - W/2 is 0, 0 and 0 LSB at
+       K = 20, 38 and 60. With a copy of integ1 whose N-half unit is 0.5 % larger it is -4, 0
+       and +4 LSB, as the ideal loop predicts for a flipped offset (-4.4, +0.1 and +4.5).
+   * - F4
+     - The loop benches biased OTA1 from an ideal source and loaded it with guessed
+       capacitances.
+     - Moderate
+     - ``ota1_loop`` and ``ota2_loop`` take bias, VCMI and VCMO from the bias cell and carry
+       copies of the integ1 and integ2 networks and the comparator.
+     - All margins at tt, ss_cold and ff_hot: OTA1 integrating 91.8 / 100.7 / 89.4 deg, hold
+       60.1 / 60.8 / 63.0 deg, gain 79.1 / 77.2 / 76.7 dB; OTA2 integrating 67.2 / 67.6 /
+       68.0 deg, hold 63.1 / 62.6 / 64.6 deg (schematic).
+   * - F5
+     - OTA1 offset sigma of 1.25 mV against 0.7 mV.
+     - Moderate
+     - The input pair dominated. Pair 480/2 um, sinks and sources at long L.
+     - ``ota_offset``, 30 samples: sigma 0.57 / 0.59 / 0.56 mV (row ota1_offset), OTA2 0.54 /
+       0.55 / 0.53 mV (row ota2_offset). ``comparator_offset``: 4.8 / 5.0 / 4.5 mV (row
+       comparator_offset).
+   * - F6
+     - ngspice lowers trtol to 1 with XSPICE devices, which costs a third of each conversion.
+     - Moderate
+     - The whole-circuit benches set ``xtrtol = 7``.
+     - XTRTOL_RESULT
