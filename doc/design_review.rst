@@ -174,5 +174,8 @@ landed netlists. Where a test is not built yet, the row says so.
    * - F6
      - ngspice lowers trtol to 1 with XSPICE devices, which costs a third of each conversion.
      - Moderate
-     - The whole-circuit benches set ``xtrtol = 7``.
-     - XTRTOL_RESULT
+     - Not taken. The whole-circuit benches keep ngspice's default.
+     - ``convert`` with and without ``xtrtol = 7`` (extracted front end, schematic of the rest):
+       at tt 3803 against 3802 with U1 residues of -0.168 and -0.007 V, at ss_cold 2985 against
+       2979 with a U2 residue of -0.70 V against +0.005 V. The codes differ, so the condition for
+       the setting is not met. The runs with the setting took 519 to 531 s of CPU each.
