@@ -7,9 +7,10 @@ once, at clock K of N, so that its offset cancels in the double sum. The control
 D = Σ Σ s(j), and the temperature is T = A·D/W + B with W = N(N+1)/2. The part is trimmed
 once, at 30 C.
 
-This is the first cut: every analog block exists as transistors and the loop converts on
-them at the typical corner. Nothing is drawn yet, and the real-number model, the trim
-procedure and the datasheet are still to come (see `signoff/pending`).
+Every analog block exists as transistors and the loop converts on them at every corner. The
+front end, whose matching sets the 1:5 current ratio, is drawn and every bench simulates its
+extraction. The real-number model, the trim procedure, the controller's run through the stock
+flow and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -25,16 +26,16 @@ procedure and the datasheet are still to come (see `signoff/pending`).
 
 | Block | File | Form |
 |---|---|---|
-| bias | `cells/bias.sch` | cascoded beta multiplier on res_xhigh_po, start-up, 5-bit trim of the front-end current, VCMI and VCMO followers |
-| frontend | `cells/frontend.sch` | Q1, Q2 as four pnp_05v5 W3p40 each; six 20/15 um unit sources with LVT cascodes, 1 unit to Q1 and 5 to Q2 |
-| ota1 | `cells/ota1.sch` | folded cascode, LVT PMOS pair, double-sampled SC CMFB, input and output choppers |
+| bias | `cells/bias.sch` | cascoded beta multiplier on res_xhigh_po, start-up, VCMI and VCMO followers; the front-end current is a core copy times (53 + code)/(65 - code), counts of equal units |
+| frontend | `cells/frontend.sch`, `layout/frontend.tcl` | Q1, Q2 as four pnp_05v5 W3p40 each; six 20/15 um unit sources with LVT cascodes, 1 unit to Q1 and 5 to Q2; drawn as common-centroid arrays with dummies |
+| ota1 | `cells/ota1.sch` | folded cascode, 480/2 um LVT PMOS pair, double-sampled SC CMFB, input and output choppers |
 | ota2 | `cells/ota2.sch` | the same topology scaled down, no chopper |
 | comparator | `cells/comparator.sch` | StrongARM latch with two equal input pairs (U1 + U2), NOR latch |
-| clockgen | `cells/clockgen.sch` | non-overlapping phases with early phases and complements |
-| swdrive | `cells/swdrive.sch` | gates the selection with the phases, buffers TEST, CHOP and reset |
+| clockgen | `cells/clockgen.sch` | non-overlapping phases with early phases and complements; the comparator strobe follows the end of the late phase 2 |
+| swdrive | `cells/swdrive.sch` | gates the selection and the VBE units' plates with the phases, buffers TEST, CHOP and reset |
 | integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.4 pF), switches, Cint, reset |
 | tsense_core | `spice/tsense_core.spice` | the macro |
-| tsense_ctrl | `rtl/tsense_ctrl.sv` | controller; in transistor runs it acts through ngspice's d_cosim with Icarus (`spice/tsense_ctrl.spice`) |
+| tsense_ctrl | `rtl/tsense_ctrl.sv` | controller, which also decodes the VBE units' plates; in transistor runs it acts through ngspice's d_cosim with Icarus (`spice/tsense_ctrl.spice`) |
 
 ## Ports
 
@@ -53,7 +54,7 @@ procedure and the datasheet are still to come (see `signoff/pending`).
 | DONE | out | high for one clock when D is valid |
 | KERR | out | K was outside 1 to N - 1 and was clamped |
 
-The reading uses A = 686.12 C and B = -288.88 C (`tsense/calibration.py`, written by
+The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, written by
 `make calibration` from schematic front-end runs at tt, code 16, -40 to 125 C in 5 C steps).
 
 ## Results
@@ -94,16 +95,19 @@ supply deck.
 The project needs the `signoff` command, which judges every figure against the locked limits
 of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog, xschem, GNU make, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+Icarus Verilog, xschem, Magic, GNU make, Python 3 with pytest, and the sky130A PDK under
+`$PDK_ROOT`. The layout picture needs the klayout Python module.
 
 - `make convert` runs one whole-circuit conversion at tt (27, -40 and 125 C) and prints the
   code, the reading (`reading_c`) and its error against the die temperature.
 - `make test` builds everything and runs the tests. CI (`.ci/run`) runs it and then
   `signoff run` on each configuration in `signoff/`.
 
-Other targets: `make cells` (xschem netlists into `build/cells`), `make rtl`, `make ctrl`
-(controller bench), `make sweep` (ideal-loop quantization sweep), `make calibration`
-(front-end fit).
+Other targets: `make cells` (xschem netlists into `build/cells`), `make layout` (the front end's
+GDS from `layout/frontend.tcl`), `make rtl`, `make ctrl` (controller bench), `make sweep`
+(ideal-loop quantization sweep), `make calibration` (front-end fit), `make plots` (the layout
+picture, `doc/frontend_layout.png`) and `make crossings` (the crossings of the specification's
+ranges, outside CI, recorded in `doc/crossings.rst`).
 
 ## Notes for users
 
@@ -114,5 +118,10 @@ Other targets: `make cells` (xschem netlists into `build/cells`), `make rtl`, `m
   R(T) against the card. This is the coefficient simulated in every figure here.
 - The comparing benches (supply, aggressor) also print `shift_corrected_c`, the shift of the
   readings corrected by the final U1 and U2, as a diagnostic of quantization.
+- The two VBE units of the first integrator exchange roles at the chop, so a mismatch between
+  them flips with CHOP like OTA1's offset, and the K found in test mode cancels both.
+- At 30 C the reading rises 2.5 to 2.8 C from code 16 to code 0 and falls 1.75 to 2.2 C to
+  code 31 (schematic bias cell, extracted front end). The fall is short of the 2.5 C planned,
+  but covers the widest spread of 30 mismatch samples (1.27 C).
 - Design failures met on the way are in `doc/design_notes.rst`, the design review in
   `doc/design_review.rst`.
