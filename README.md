@@ -59,36 +59,44 @@ The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, writte
 
 ## Results
 
-The figures below come from one `signoff run signoff/tsense.toml` (the CI run recorded at the end
-of this section), simulated from the schematics because no layout is drawn yet. The ideal-loop
-sweep comes from the model (`make sweep`). Rows of the specification that are still open are
-listed in `signoff/pending`.
+The figures below come from the CI run of `.ci/run` on a clean clone of this version (its time
+is given at the end of this section). Every bench simulates the front end from its extracted
+layout and every other block from its schematic; the source column says which of the two a
+figure depends on. The ideal-loop sweep comes from the model (`make sweep`). Rows that are
+still open are listed in `signoff/pending`.
 
-| Figure | Value | Limit | Corner | Source |
+| Figure | Value | Limit | Corner | Source, bench |
 |---|---|---|---|---|
-| Untrimmed reading error, -40 / 27 / 125 C | 0.23 / 0.09 / 0.18 C | 1.5 C at the ends | tt | schematic, `convert` |
-| Untrimmed reading error at the corner's temperature | 1.39 C (ss_cold, -40 C), 0.81 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | schematic, `convert` |
-| Analog power during conversion, code 16 | 218.6 uW | 300 uW | tt, 27 C | schematic, `convert` |
-| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.083 C (tt), 0.17 C (ss_cold), 0.083 C (ff_hot), one or two LSB | 0.5 C | tt, ss_cold, ff_hot | schematic, `supply` |
-| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (1 LSB); 0.016 C corrected by the residues | 0.3 C | tt | schematic, `aggressor` |
-| Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.52 / +0.47 % | 1.0 % on the extracted layout (open) | tt | schematic, `ratio` |
-| OTA1 phase margin, integrating / holding | 99.2 to 102.7 / 69.4 to 69.8 deg | 60 deg | all | schematic, `ota1_loop` |
-| OTA2 phase margin, integrating / holding | 84.0 to 86.5 / 80.1 to 83.2 deg | 60 deg | all | schematic, `ota2_loop` |
-| OTA1 DC gain over +/- 0.5 V | 77.6 dB or more | 75 dB (own row) | all | schematic, `ota1_loop` |
-| Bias start-up after a 1 us or 1 ms ramp | 11.4 us (ss_cold), 5.0 us (ff_hot) | 20 us | all | schematic, `startup` |
-| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop | 5 LSB (missed, listed in `signoff/pending`); offset flip ratio -1.00 | 4 LSB (own row) | tt | schematic and model, `chop` |
+| Untrimmed reading error, -40 / 27 / 125 C | 0.34 / 0.10 / 0.35 C | 1.5 C at the ends | tt | extracted front end, `convert` |
+| Untrimmed reading error at the corner's temperature | 1.17 C (ss_cold, -40 C), 0.57 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
+| Code against W mu of the static front end | 0.18 LSB (tt), 9.1 LSB (ss_cold, listed), 0.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
+| Analog power during conversion, code 16 | 255.4 uW | 300 uW | tt, 27 C | extracted front end, `convert` |
+| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0 C (tt), 0.17 C (ss_cold), 0 C (ff_hot) | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
+| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.995 C (code 3814 against 3802), 1.04 C corrected by the residues; missed, listed | 0.3 C | tt | extracted front end, `aggressor` |
+| Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.47 / +0.53 % (tt), -0.70 / +0.78 % (ss_cold), -0.32 / +0.32 % (ff_hot) | 1.0 % | tt, ss_cold, ff_hot | extracted layout, `ratio` in `signoff/frontend.toml` |
+| Front-end DRC, LVS, area | 0 errors, 20 devices and 6 ports match, 23 742 um2 | 0 errors, match | - | layout, `signoff/frontend.toml` |
+| OTA1 phase margin, integrating / holding | 91.8 / 60.1 (tt), 100.4 / 60.8 (ss_cold), 89.5 / 63.0 deg (ff_hot) | 60 deg | all | `ota1_loop` |
+| OTA1 DC gain over +/- 0.5 V, GBW at a feedback factor near 0.3 | 79.1 / 77.2 / 76.7 dB, 12.8 / 7.6 / 23.9 MHz | 75 dB (own row), 10 MHz (plan, listed) | tt / ss_cold / ff_hot | `ota1_loop` |
+| OTA2 phase margin, integrating / holding | 67.2 / 63.1 (tt), 67.6 / 62.6 (ss_cold), 68.0 / 64.6 deg (ff_hot) | 60 deg | all | `ota2_loop` |
+| OTA1 / OTA2 offset, sigma of 30 samples | 0.50 / 0.52 / 0.48 mV and 0.59 / 0.60 / 0.57 mV | 0.7 / 1.0 mV (own rows) | tt / ss_cold / ff_hot | `ota_offset` |
+| Comparator trip point, sigma of 30 samples | 4.7 / 5.0 / 4.6 mV | 10 mV (own row) | all | `comparator_offset` |
+| Bias start-up after a 1 us or 1 ms ramp | 7.5 / 11.4 / 4.9 us | 20 us | all | `startup` |
+| Largest trim step, rise to code 0, fall to code 31, at 30 C | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 C | 0.2 C, 2.5 C, 2.5 C (own rows, fall listed) | all | extracted front end, `frontend` |
+| 30 C reading at code 16 over 30 samples, against the corner's nominal | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 CPREAD | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
+| Leakage of the open array switches out of VBE1 and VBE2 | 0.001 / 0.0003 / 0.91 nA | 10 nA (own row) | all | extracted front end, `leakage` |
+| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 1 LSB; -1.004 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
 | Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
 | Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | model, `make sweep` |
 
 In reset the integrators short their outputs and tie their inputs to VCMI, so no differential
-loop exists there (peak loop gain -30.9 dB for OTA1, -46.8 dB for OTA2); the common-mode margins
-in reset are 86.5 and 87.5 deg or more.
+loop exists there (peak loop gain -17.9 dB or less for OTA1 and -40.0 dB or less for OTA2); the common-mode
+margins in reset are 94.7 and 89.8 deg or more.
 
-CPU time: one whole-circuit conversion at ss_cold took 628 s of CPU (`ngspice -b` on the
-`convert` deck, timed with `/usr/bin/time` on an 8-core machine with other simulations running),
-against the 4 minutes budgeted. A whole CI run (`.ci/run` on a clean clone) took 1672 s on the same machine (1721 and 1959 s in
-earlier runs), almost all of it in `signoff run`, whose longest job is the three-conversion
-supply deck.
+CPU time: one whole-circuit conversion at ss_cold took 1133 s of CPU in the CI run, where eight
+simulations shared the eight cores, against the 4 minutes budgeted. With `xtrtol = 7` the same
+deck took 519 s in a run beside two or three others, about 2.2 times less, but it moved the
+code by 6 LSB, so the benches keep ngspice's default (design review F6). The whole CI run took
+3708 s on the same machine.
 
 ## Tools and set-up
 
