@@ -49,8 +49,8 @@ landed netlists. Where a test is not built yet, the row says so.
      - Four PNPs a side, units for about 0.7 % 3 sigma, budget split into systematic and random
        terms.
      - The inaccuracy row on the model (not built yet). ``ratio`` on the extracted front end,
-       30 samples: 3 sigma of -0.57 / +0.53 % (tt), -0.86 / +0.80 % (ss_cold) and -0.37 /
-       +0.31 % (ff_hot).
+       30 samples in the CI run: 3 sigma of -0.47 / +0.53 % (tt), -0.70 / +0.78 % (ss_cold)
+       and -0.32 / +0.32 % (ff_hot).
    * - R5
      - At ss_cold the VBE1 node did not settle to 1e-4 within 450 ns.
      - Moderate
@@ -131,9 +131,9 @@ landed netlists. Where a test is not built yet, the row says so.
        CLK edge, 4 ns before the top plates opened, and its kickback reached Cint1. The strobe
        now waits for the late phase 2 to end. OTA1 settled with a 105 ns time constant at
        ss_cold (GBW 6.7 MHz), and the resized OTA1 reaches 7.65 MHz there.
-     - Row loop_error_lsb on ``convert``: 0.18 LSB at tt. At ss_cold 10.0 LSB after the strobe
-       change and 9.1 LSB with the new OTA1 (schematic, merged design), still above 3 LSB and
-       listed in ``signoff/pending``.
+     - Row loop_error_lsb on ``convert`` in the CI run: 0.18 LSB at tt and 0.99 LSB at ff_hot.
+       At ss_cold 10.0 LSB after the strobe change and 9.1 LSB with the new OTA1, the same with
+       reltol = 1e-4, still above 3 LSB and listed in ``signoff/pending``.
    * - F2
      - Binary trim sinks gave steps of 0.46 C at mid-code and only 1.24 to 1.40 C of fall.
      - Serious
@@ -143,7 +143,7 @@ landed netlists. Where a test is not built yet, the row says so.
        to code 0 of 2.71 / 2.82 / 2.54 C at tt / ss_cold / ff_hot (rows trim_step_max and
        trim_range_up). The fall to code 31 is 2.01 / 2.21 / 1.75 C against 2.5 C (row
        trim_range_down, listed). ``frontend_mismatch``: every one of 30 samples reads within
-       1.06 C of its corner's nominal 30 C reading (row trim_spread, at most 2.0 C).
+       1.13 C of its corner's nominal 30 C reading (row trim_spread, at most 2.0 C).
    * - F3
      - Test mode took its +VBE and -VBE from different units, normal mode from one, so the K
        trim cancelled a term that normal mode lacks.
@@ -161,16 +161,16 @@ landed netlists. Where a test is not built yet, the row says so.
      - Moderate
      - ``ota1_loop`` and ``ota2_loop`` take bias, VCMI and VCMO from the bias cell and carry
        copies of the integ1 and integ2 networks and the comparator.
-     - All margins at tt, ss_cold and ff_hot: OTA1 integrating 91.8 / 100.7 / 89.4 deg, hold
-       60.1 / 60.8 / 63.0 deg, gain 79.1 / 77.2 / 76.7 dB; OTA2 integrating 67.2 / 67.6 /
-       68.0 deg, hold 63.1 / 62.6 / 64.6 deg (schematic).
+     - All margins at tt, ss_cold and ff_hot in the CI run: OTA1 integrating 91.8 / 100.4 /
+       89.5 deg, hold 60.1 / 60.8 / 63.0 deg, gain 79.1 / 77.2 / 76.7 dB; OTA2 integrating
+       67.2 / 67.6 / 68.0 deg, hold 63.1 / 62.6 / 64.6 deg (schematic OTAs).
    * - F5
      - OTA1 offset sigma of 1.25 mV against 0.7 mV.
      - Moderate
      - The input pair dominated. Pair 480/2 um, sinks and sources at long L.
-     - ``ota_offset``, 30 samples: sigma 0.57 / 0.59 / 0.56 mV (row ota1_offset), OTA2 0.54 /
-       0.55 / 0.53 mV (row ota2_offset). ``comparator_offset``: 4.8 / 5.0 / 4.5 mV (row
-       comparator_offset).
+     - ``ota_offset``, 30 samples at tt / ss_cold / ff_hot in the CI run: sigma 0.50 / 0.52 /
+       0.48 mV (row ota1_offset), OTA2 0.59 / 0.60 / 0.57 mV (row ota2_offset).
+       ``comparator_offset``: 4.7 / 5.0 / 4.6 mV (row comparator_offset).
    * - F6
      - ngspice lowers trtol to 1 with XSPICE devices, which costs a third of each conversion.
      - Moderate
