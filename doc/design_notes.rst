@@ -253,7 +253,6 @@ These miss a budget of the plan but no row of the specification, and stay open:
 - The bias cell draws 13.5 uA of its own at tt against about 10 uA.
 - VCMO's source impedance is 29 kOhm at ss_cold against 20 kOhm, and VCMO leaves 0.8 to 1.0 V
   at two crossings (0.70 V at ff_hot with 1.62 V, 1.08 V at ss_cold with 1.98 V).
-- OTA1's GBW at ss_cold is 6.7 MHz against 10 MHz, and its offset sigma is 1.25 mV against
-  0.7 mV.
-- OTA2's gain at ff_hot is 53.7 dB at +/- 0.5 V output, above its own 50 dB.
-- One conversion costs 628 s of CPU at ss_cold against 4 minutes.
+- OTA1's GBW at ss_cold is 7.65 MHz against 10 MHz, and it draws 106 uW at tt against 72 uW.
+- OTA2's gain at ff_hot is 54.7 dB at +/- 0.5 V output, above its own 50 dB.
+- One conversion costs 1133 s of CPU at ss_cold in the CI run against 4 minutes.
