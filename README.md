@@ -59,8 +59,8 @@ The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, writte
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of this version (its time
-is given at the end of this section). Every bench simulates the front end from its extracted
+The figures below come from a run of `.ci/run` on a clean clone of the version before these
+documents and the pending list were last edited (its time is given at the end of this section). Every bench simulates the front end from its extracted
 layout and every other block from its schematic; the source column says which of the two a
 figure depends on. The ideal-loop sweep comes from the model (`make sweep`). Rows that are
 still open are listed in `signoff/pending`.
