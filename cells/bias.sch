@@ -161,12 +161,12 @@ C {sky130_fd_pr/res_xhigh_po.sym} 400 1800 0 0 {name=RB W=0.35 L="'(179 - 0.0592
 C {devices/lab_pin.sym} 400 1770 0 0 {name=l153 lab=SI}
 C {devices/lab_pin.sym} 400 1830 0 0 {name=l154 lab=VSSA}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l155 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MFI L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MFI L=1 W=20 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l156 lab=VDDA}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l157 lab=GI}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l158 lab=VCMI}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l159 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MSI L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MSI L=4 W=20 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l160 lab=VCMI}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l161 lab=N1}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l162 lab=VSSA}
@@ -426,3 +426,8 @@ C {devices/lab_pin.sym} 2500 1830 0 0 {name=l437 lab=VSSA}
 C {devices/capa.sym} 2600 1800 0 0 {name=CW11 m=1 value=20f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 2600 1770 0 0 {name=l438 lab=GC}
 C {devices/lab_pin.sym} 2600 1830 0 0 {name=l439 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1170 0 0 {name=l900 lab=GI}
+C {devices/lab_pin.sym} 2000 1230 0 0 {name=l901 lab=VSSA}
+T {MFI and MSI are five copies each: 13 uA at tt, so the follower's 1/gm (3 kohm) restores VCMI within phase 1 after the top plates return from the virtual ground} 1600 810 0 0 0.2 0.2 {}
+T {CG filters the divider, so VDDA ripple does not reach VCMI and the arrays} 1900 1100 0 0 0.2 0.2 {}

@@ -94,14 +94,14 @@ T {a quarter of M6, 1.25 uA} 1840 640 0 0 0.2 0.2 {}
 T {FOLDED CASCODE} 300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 L=2 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l41 lab=TAIL}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l42 lab=VDDA}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l42 lab=TAIL}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l43 lab=GP}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l44 lab=FN}
-T {LVT keeps the tail saturated at ss_cold, body on VDDA keeps drain headroom at ff_hot} 340 340 0 0 0.2 0.2 {}
+T {LVT keeps the tail saturated at ss_cold. The bodies sit on TAIL: on VDDA, the pair's gate-to-body capacitance in weak inversion (about 2 pF a side) coupled supply ripple into the virtual grounds} 340 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M11 L=2 W=480 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l45 lab=TAIL}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l46 lab=VDDA}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l46 lab=TAIL}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l47 lab=GN}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l48 lab=FP}
 T {480/2 um: the pair dominates the offset, about 0.5 mV sigma at this area} 640 340 0 0 0.2 0.2 {}

@@ -169,6 +169,32 @@ Loop lost charge at ss_cold
    there. The loss fell to 10.0 LSB after the strobe change and to 9.1 LSB with the new OTA1,
    which still misses the 3 LSB row (listed).
 
+Loop loss at ss_cold: the top plates' common mode
+   The steps of U1 in a whole-circuit run at ss_cold, grouped by the selection, show the
+   delta-VBE charge 0.37 % short against the VBE charge, 121 uV of delta-VBE. The settling bench,
+   with its waves written out, shows why. The arrays sit on one half only, so every sample moves
+   the top plates' common mode by 12 to 18 mV. At each phase 1 that charge lands on VCMI, whose
+   follower ran at 1.5 uA there and recovered with a time constant of 0.37 us. In phase 2 the
+   virtual grounds' common mode drifts as the slow common-mode loop of OTA1 (0.2 MHz at ss_cold)
+   restores the outputs. Either motion drives a current through the arrays into VBE1 and VBE2,
+   whose emitter resistance turns it into 30 to 170 uV at the end of the phase. The VCMI
+   follower now runs at five times the current, and a capacitor filters its divider. That took
+   the loss from 9.1 to 8.1 LSB, and the input-pair body change below took it to 7.1 LSB. The row
+   stays listed. A common-mode loop fast enough to settle in phase 2 needs about ten times the
+   crossover. The other way out is sampling whose common-mode charge is zero, with
+   common-mode units on both halves, which changes the arrays and the switch logic.
+
+Conversion moved by supply ripple after OTA1 was resized
+   Under the 3.3 MHz square wave the conversion read 3814 against 3802, where the first cut
+   moved by 1 LSB. With the ripple on one block's supply at a time, no block moved the code
+   by more than 2 LSB, but together they moved it by 8. Putting the first cut's OTA1 back gave
+   3803, and its comparator, OTA2 or clock generator did not help. The 480/2 um input pair had
+   its bodies on VDDA. In weak inversion its gate-to-body capacitance is about a quarter of
+   the gate capacitance, near 2 pF a side, so every ripple edge reached the virtual grounds. The
+   bodies now sit on TAIL. The same deck reads 3803 with that change alone and 3802 with the
+   VCMI follower change as well (single conversions with the ripple phase of the aggressor
+   bench's second conversion, at tt).
+
 Comparator shift after its input pairs grew
    With 8/0.5 um input pairs and the old strobe timing the macro read 1.25 C high at 27 C,
    because the larger kickback reached Cint1. With the strobe after phase 2 it reads 0.10 C off.

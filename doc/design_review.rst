@@ -130,7 +130,9 @@ landed netlists. Where a test is not built yet, the row says so.
      - The settling bench found two causes. The comparator was strobed 0.5 ns after the rising
        CLK edge, 4 ns before the top plates opened, and its kickback reached Cint1. The strobe
        now waits for the late phase 2 to end. OTA1 settled with a 105 ns time constant at
-       ss_cold (GBW 6.7 MHz), and the resized OTA1 reaches 7.65 MHz there.
+       ss_cold (GBW 6.7 MHz), and the resized OTA1 reaches 7.65 MHz there. The top plates'
+       common-mode steps land on VCMI and drift in phase 2, and drive current through the
+       arrays into VBE1 and VBE2. The VCMI follower now runs at five times the current.
      - Row loop_error_lsb on ``convert`` in the CI run: 0.18 LSB at tt and 0.99 LSB at ff_hot.
        At ss_cold 10.0 LSB after the strobe change and 9.1 LSB with the new OTA1, the same with
        reltol = 1e-4, still above 3 LSB and listed in ``signoff/pending``.
