@@ -51,7 +51,7 @@ Falling trim range short of 2.5 C
    code 16 near 26 uA, and the ss_cold units running out of gate drive at 13.9 uA (2.53 C). Three
    DAC forms were tried (binary sinks, equal units on a linear code, the ratio of counts with
    its counts searched against the measured reading curves), so no DAC of this front end reaches
-   2.5 C at every corner. The widest 30 C error over 30 mismatch samples needs 1.27 C of fall
+   2.5 C at every corner. The widest 30 C error over 30 mismatch samples needs 0.51 C of fall
    (ff_hot), which the range covers. The row stays listed.
 
 DAC ratio tilted over temperature
@@ -183,6 +183,14 @@ Loop loss at ss_cold: the top plates' common mode
    stays listed. A common-mode loop fast enough to settle in phase 2 needs about ten times the
    crossover. The other way out is sampling whose common-mode charge is zero, with
    common-mode units on both halves, which changes the arrays and the switch logic.
+
+Mismatch samples moved with the bias netlist
+   After the VCMI follower and the divider filter were added to the bias cell, the widest 30 C
+   error over 30 samples went from -1.12 to +0.86 C to -0.50 to +0.51 C, and the comparator's
+   trip-point sigma from 4.7 to 5.8 mV, though the comparator did not change. So the draws moved
+   rather than the circuits; a device added to the netlist is taken to shift the draws of the
+   devices after it (not checked by a run of its own). Thirty samples fix a sigma to about 13 %
+   (one standard error), so these rows are read with that spread in mind.
 
 Conversion moved by supply ripple after OTA1 was resized
    Under the 3.3 MHz square wave the conversion read 3814 against 3802, where the first cut

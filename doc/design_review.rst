@@ -49,8 +49,8 @@ landed netlists. Where a test is not built yet, the row says so.
      - Four PNPs a side, units for about 0.7 % 3 sigma, budget split into systematic and random
        terms.
      - The inaccuracy row on the model (not built yet). ``ratio`` on the extracted front end,
-       30 samples in the CI run: 3 sigma of -0.47 / +0.53 % (tt), -0.70 / +0.78 % (ss_cold)
-       and -0.32 / +0.32 % (ff_hot).
+       30 samples in the CI run: 3 sigma of -0.36 / +0.39 % (tt), -0.52 / +0.57 % (ss_cold)
+       and -0.24 / +0.23 % (ff_hot).
    * - R5
      - At ss_cold the VBE1 node did not settle to 1e-4 within 450 ns.
      - Moderate
@@ -64,8 +64,8 @@ landed netlists. Where a test is not built yet, the row says so.
      - Moderate
      - Four PNPs a side; alpha, A, B and the trim step come from front-end runs.
      - ``frontend`` prints ``dvbe_err_pct`` and ``c_per_code``, held by the project rows
-       delta_vbe and trim_step. Schematic: +2.2 %, +1.5 % and +4.3 % at tt, ss_cold and
-       ff_hot, and -0.109, -0.095 and -0.120 C per code at 30 C.
+       delta_vbe and trim_step. Extracted front end, CI run: +2.2 %, +1.5 % and +4.2 % at tt,
+       ss_cold and ff_hot, and -0.151, -0.161 and -0.138 C per code at 30 C.
    * - R7
      - Switch leakage into the VBE nodes shifts the reading at 125 C, where the trim cannot
        reach it.
@@ -134,8 +134,9 @@ landed netlists. Where a test is not built yet, the row says so.
        common-mode steps land on VCMI and drift in phase 2, and drive current through the
        arrays into VBE1 and VBE2. The VCMI follower now runs at five times the current.
      - Row loop_error_lsb on ``convert`` in the CI run: 0.18 LSB at tt and 0.99 LSB at ff_hot.
-       At ss_cold 10.0 LSB after the strobe change and 9.1 LSB with the new OTA1, the same with
-       reltol = 1e-4, still above 3 LSB and listed in ``signoff/pending``.
+       At ss_cold 10.0 LSB after the strobe change, 9.1 LSB with the new OTA1 (the same with
+       reltol = 1e-4), 8.1 LSB with the VCMI follower and 7.1 LSB in the CI run with OTA1's
+       pair bodies on the tail, still above 3 LSB and listed in ``signoff/pending``.
    * - F2
      - Binary trim sinks gave steps of 0.46 C at mid-code and only 1.24 to 1.40 C of fall.
      - Serious
@@ -145,7 +146,7 @@ landed netlists. Where a test is not built yet, the row says so.
        to code 0 of 2.71 / 2.82 / 2.54 C at tt / ss_cold / ff_hot (rows trim_step_max and
        trim_range_up). The fall to code 31 is 2.01 / 2.21 / 1.75 C against 2.5 C (row
        trim_range_down, listed). ``frontend_mismatch``: every one of 30 samples reads within
-       1.13 C of its corner's nominal 30 C reading (row trim_spread, at most 2.0 C).
+       0.51 C of its corner's nominal 30 C reading (row trim_spread, at most 2.0 C).
    * - F3
      - Test mode took its +VBE and -VBE from different units, normal mode from one, so the K
        trim cancelled a term that normal mode lacks.
@@ -154,7 +155,8 @@ landed netlists. Where a test is not built yet, the row says so.
        their mismatch flips with CHOP like OTA1's offset and the same K cancels both. In normal
        mode the N-half unit serves before K and the P-half unit after it, with equal weights.
      - ``ctrl`` and ``tests/test_reference.py`` check the charge of every sample. Recorded run
-       outside CI (schematic, tt, test mode, no injected offset): D - W/2 is 0, 0 and 0 LSB at
+       outside CI (schematic, tt, test mode, no injected offset, made before OTA1's pair bodies
+       moved to the tail): D - W/2 is 0, 0 and 0 LSB at
        K = 20, 38 and 60. With a copy of integ1 whose N-half unit is 0.5 % larger it is -4, 0
        and +4 LSB, as the ideal loop predicts for a flipped offset (-4.4, +0.1 and +4.5).
    * - F4
@@ -163,16 +165,16 @@ landed netlists. Where a test is not built yet, the row says so.
      - Moderate
      - ``ota1_loop`` and ``ota2_loop`` take bias, VCMI and VCMO from the bias cell and carry
        copies of the integ1 and integ2 networks and the comparator.
-     - All margins at tt, ss_cold and ff_hot in the CI run: OTA1 integrating 91.8 / 100.4 /
-       89.5 deg, hold 60.1 / 60.8 / 63.0 deg, gain 79.1 / 77.2 / 76.7 dB; OTA2 integrating
+     - All margins at tt, ss_cold and ff_hot in the CI run: OTA1 integrating 90.0 / 98.7 /
+       87.0 deg, hold 63.4 / 63.3 / 66.2 deg, gain 78.9 / 77.0 / 75.7 dB; OTA2 integrating
        67.2 / 67.6 / 68.0 deg, hold 63.1 / 62.6 / 64.6 deg (schematic OTAs).
    * - F5
      - OTA1 offset sigma of 1.25 mV against 0.7 mV.
      - Moderate
      - The input pair dominated. Pair 480/2 um, sinks and sources at long L.
-     - ``ota_offset``, 30 samples at tt / ss_cold / ff_hot in the CI run: sigma 0.50 / 0.52 /
-       0.48 mV (row ota1_offset), OTA2 0.59 / 0.60 / 0.57 mV (row ota2_offset).
-       ``comparator_offset``: 4.7 / 5.0 / 4.6 mV (row comparator_offset).
+     - ``ota_offset``, 30 samples at tt / ss_cold / ff_hot in the CI run: sigma 0.45 / 0.46 /
+       0.43 mV (row ota1_offset), OTA2 0.53 / 0.56 / 0.51 mV (row ota2_offset).
+       ``comparator_offset``: 5.8 / 6.1 / 5.6 mV (row comparator_offset).
    * - F6
      - ngspice lowers trtol to 1 with XSPICE devices, which costs a third of each conversion.
      - Moderate

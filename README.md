@@ -28,7 +28,7 @@ flow and the datasheet are still to come (see `signoff/pending`).
 |---|---|---|
 | bias | `cells/bias.sch` | cascoded beta multiplier on res_xhigh_po, start-up, VCMI and VCMO followers; the front-end current is a core copy times (53 + code)/(65 - code), counts of equal units |
 | frontend | `cells/frontend.sch`, `layout/frontend.tcl` | Q1, Q2 as four pnp_05v5 W3p40 each; six 20/15 um unit sources with LVT cascodes, 1 unit to Q1 and 5 to Q2; drawn as common-centroid arrays with dummies |
-| ota1 | `cells/ota1.sch` | folded cascode, 480/2 um LVT PMOS pair, double-sampled SC CMFB, input and output choppers |
+| ota1 | `cells/ota1.sch` | folded cascode, 480/2 um LVT PMOS pair with its bodies on the tail, double-sampled SC CMFB, input and output choppers |
 | ota2 | `cells/ota2.sch` | the same topology scaled down, no chopper |
 | comparator | `cells/comparator.sch` | StrongARM latch with two equal input pairs (U1 + U2), NOR latch |
 | clockgen | `cells/clockgen.sch` | non-overlapping phases with early phases and complements; the comparator strobe follows the end of the late phase 2 |
@@ -67,36 +67,36 @@ still open are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Source, bench |
 |---|---|---|---|---|
-| Untrimmed reading error, -40 / 27 / 125 C | 0.34 / 0.10 / 0.35 C | 1.5 C at the ends | tt | extracted front end, `convert` |
-| Untrimmed reading error at the corner's temperature | 1.17 C (ss_cold, -40 C), 0.57 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
-| Code against W mu of the static front end | 0.18 LSB (tt), 9.1 LSB (ss_cold, listed), 0.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
-| Analog power during conversion, code 16 | 255.4 uW | 300 uW | tt, 27 C | extracted front end, `convert` |
-| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0 C (tt), 0.17 C (ss_cold), 0 C (ff_hot) | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
-| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.995 C (code 3814 against 3802), 1.04 C corrected by the residues; missed, listed | 0.3 C | tt | extracted front end, `aggressor` |
-| Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.47 / +0.53 % (tt), -0.70 / +0.78 % (ss_cold), -0.32 / +0.32 % (ff_hot) | 1.0 % | tt, ss_cold, ff_hot | extracted layout, `ratio` in `signoff/frontend.toml` |
+| Untrimmed reading error, -40 / 27 / 125 C | 0.26 / 0.10 / 0.26 C | 1.5 C at the ends | tt | extracted front end, `convert` |
+| Untrimmed reading error at the corner's temperature | 1.00 C (ss_cold, -40 C), 0.57 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
+| Code against W mu of the static front end | 0.18 LSB (tt), 7.1 LSB (ss_cold, listed), 0.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
+| Analog power during conversion, code 16 | 274.1 uW | 300 uW | tt, 27 C | extracted front end, `convert` |
+| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.17 C (tt), 0.41 C (ss_cold), 0.17 C (ff_hot) | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
+| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (code 3803 against 3802) | 0.3 C | tt | extracted front end, `aggressor` |
+| Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.36 / +0.39 % (tt), -0.52 / +0.57 % (ss_cold), -0.24 / +0.23 % (ff_hot) | 1.0 % | tt, ss_cold, ff_hot | extracted layout, `ratio` in `signoff/frontend.toml` |
 | Front-end DRC, LVS, area | 0 errors, 20 devices and 6 ports match, 23 742 um2 | 0 errors, match | - | layout, `signoff/frontend.toml` |
-| OTA1 phase margin, integrating / holding | 91.8 / 60.1 (tt), 100.4 / 60.8 (ss_cold), 89.5 / 63.0 deg (ff_hot) | 60 deg | all | `ota1_loop` |
-| OTA1 DC gain over +/- 0.5 V, GBW at a feedback factor near 0.3 | 79.1 / 77.2 / 76.7 dB, 12.8 / 7.6 / 23.9 MHz | 75 dB (own row), 10 MHz (plan, listed) | tt / ss_cold / ff_hot | `ota1_loop` |
+| OTA1 phase margin, integrating / holding | 90.0 / 63.4 (tt), 98.7 / 63.3 (ss_cold), 87.0 / 66.2 deg (ff_hot) | 60 deg | all | `ota1_loop` |
+| OTA1 DC gain over +/- 0.5 V, GBW at a feedback factor near 0.3 | 78.9 / 77.0 / 75.7 dB, 12.0 / 7.3 / 21.5 MHz | 75 dB (own row), 10 MHz (plan, listed) | tt / ss_cold / ff_hot | `ota1_loop` |
 | OTA2 phase margin, integrating / holding | 67.2 / 63.1 (tt), 67.6 / 62.6 (ss_cold), 68.0 / 64.6 deg (ff_hot) | 60 deg | all | `ota2_loop` |
-| OTA1 / OTA2 offset, sigma of 30 samples | 0.50 / 0.52 / 0.48 mV and 0.59 / 0.60 / 0.57 mV | 0.7 / 1.0 mV (own rows) | tt / ss_cold / ff_hot | `ota_offset` |
-| Comparator trip point, sigma of 30 samples | 4.7 / 5.0 / 4.6 mV | 10 mV (own row) | all | `comparator_offset` |
-| Bias start-up after a 1 us or 1 ms ramp | 7.5 / 11.4 / 4.9 us | 20 us | all | `startup` |
+| OTA1 / OTA2 offset, sigma of 30 samples | 0.45 / 0.46 / 0.43 mV and 0.53 / 0.56 / 0.51 mV | 0.7 / 1.0 mV (own rows) | tt / ss_cold / ff_hot | `ota_offset` |
+| Comparator trip point, sigma of 30 samples | 5.8 / 6.1 / 5.6 mV | 10 mV (own row) | all | `comparator_offset` |
+| Bias start-up after a 1 us or 1 ms ramp | 7.6 / 11.5 / 5.1 us | 20 us | all | `startup` |
 | Largest trim step, rise to code 0, fall to code 31, at 30 C | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 C | 0.2 C, 2.5 C, 2.5 C (own rows, fall listed) | all | extracted front end, `frontend` |
-| 30 C reading at code 16 over 30 samples, against the corner's nominal | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 CPREAD | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
+| 30 C reading at code 16 over 30 samples, against the corner's nominal | -0.49 to +0.47 C (tt), -0.50 to +0.44 C (ss_cold), -0.47 to +0.51 C (ff_hot) | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
 | Leakage of the open array switches out of VBE1 and VBE2 | 0.001 / 0.0003 / 0.91 nA | 10 nA (own row) | all | extracted front end, `leakage` |
-| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 1 LSB; -1.004 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
+| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
 | Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
 | Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | model, `make sweep` |
 
 In reset the integrators short their outputs and tie their inputs to VCMI, so no differential
-loop exists there (peak loop gain -17.9 dB or less for OTA1 and -40.0 dB or less for OTA2); the common-mode
-margins in reset are 94.7 and 89.8 deg or more.
+loop exists there (peak loop gain -18.4 dB or less for OTA1 and -40.0 dB or less for OTA2); the common-mode
+margins in reset are 90.9 and 89.0 deg or more.
 
-CPU time: one whole-circuit conversion at ss_cold took 1133 s of CPU in the CI run, where eight
-simulations shared the eight cores, against the 4 minutes budgeted. With `xtrtol = 7` the same
-deck took 519 s in a run beside two or three others, about 2.2 times less, but it moved the
-code by 6 LSB, so the benches keep ngspice's default (design review F6). The whole CI run took
-3708 s on the same machine.
+CPU time: one whole-circuit conversion at ss_cold took 1120 s of wall-clock time in the CI run,
+where eight simulations shared the eight cores, against the 4 minutes budgeted. With
+`xtrtol = 7` the same deck took 519 s of CPU in an earlier run beside two or three others, about
+2.2 times less, but it moved the code by 6 LSB, so the benches keep ngspice's default (design
+review F6). The whole CI run took 3974 s on the same machine.
 
 ## Tools and set-up
 
@@ -130,6 +130,6 @@ ranges, outside CI, recorded in `doc/crossings.rst`).
   them flips with CHOP like OTA1's offset, and the K found in test mode cancels both.
 - At 30 C the reading rises 2.5 to 2.8 C from code 16 to code 0 and falls 1.75 to 2.2 C to
   code 31 (schematic bias cell, extracted front end). The fall is short of the 2.5 C planned,
-  but covers the widest spread of 30 mismatch samples (1.27 C).
+  but covers the widest spread of 30 mismatch samples (0.51 C).
 - Design failures met on the way are in `doc/design_notes.rst`, the design review in
   `doc/design_review.rst`.
