@@ -430,4 +430,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=CG model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l900 lab=GI}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l901 lab=VSSA}
 T {MFI and MSI are five copies each: 13 uA at tt, so the follower's 1/gm (3 kohm) restores VCMI within phase 1 after the top plates return from the virtual ground} 1600 810 0 0 0.2 0.2 {}
-T {CG filters the divider, so VDDA ripple does not reach VCMI and the arrays} 1900 1100 0 0 0.2 0.2 {}
+T {CG (about 1.8 pF) and the divider (0.84 Mohm at tt: RA 2.08, RB 1.31 Mohm) put a pole near 105 kHz in the path of VDDA ripple to VCMI} 1900 1100 0 0 0.2 0.2 {}

@@ -194,14 +194,16 @@ Mismatch samples moved with the bias netlist
 
 Conversion moved by supply ripple after OTA1 was resized
    Under the 3.3 MHz square wave the conversion read 3814 against 3802, where the first cut
-   moved by 1 LSB. With the ripple on one block's supply at a time, no block moved the code
-   by more than 2 LSB, but together they moved it by 8. Putting the first cut's OTA1 back gave
-   3803, and its comparator, OTA2 or clock generator did not help. The 480/2 um input pair had
-   its bodies on VDDA. In weak inversion its gate-to-body capacitance is about a quarter of
-   the gate capacitance, near 2 pF a side, so every ripple edge reached the virtual grounds. The
-   bodies now sit on TAIL. The same deck reads 3803 with that change alone and 3802 with the
-   VCMI follower change as well (single conversions with the ripple phase of the aggressor
-   bench's second conversion, at tt).
+   moved by 1 LSB. Single conversions with the ripple on one block's supply at a time moved the
+   code by at most 2 LSB, and by 7 LSB with the ripple on all of them (tt, a ripple phase other
+   than the bench's). At the ripple phase of the bench's second conversion, the same single
+   conversion read 3810; with the first cut's OTA1 put back it read 3803, while the first cut's
+   comparator, OTA2 or clock generator did not help. OTA1's input pair, six times the first
+   cut's area, had its bodies on VDDA. In weak inversion its gate-to-body capacitance is about a
+   quarter of the gate capacitance, near 2 pF a side by estimate, so every ripple edge reached
+   the virtual grounds. The bodies now sit on TAIL. The single conversion reads 3803 with that
+   change alone and 3802 with the VCMI follower change as well, and the aggressor bench in the CI
+   run reads 3803 against 3802 (0.083 C).
 
 Comparator shift after its input pairs grew
    With 8/0.5 um input pairs and the old strobe timing the macro read 1.25 C high at 27 C,
