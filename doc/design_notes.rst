@@ -171,8 +171,8 @@ Loop lost charge at ss_cold
 
 Loop loss at ss_cold: the top plates' common mode
    The steps of U1 in a whole-circuit run at ss_cold, grouped by the selection, show the
-   delta-VBE charge 0.37 % short against the VBE charge, 121 uV of delta-VBE. The settling bench,
-   with its waves written out, shows why. The arrays sit on one half only, so every sample moves
+   delta-VBE charge 0.37 % short against the VBE charge, 121 uV of delta-VBE. A scratch copy of the
+   settling bench that writes its waves (kept outside the project) shows why. The arrays sit on one half only, so every sample moves
    the top plates' common mode by 12 to 18 mV. At each phase 1 that charge lands on VCMI, whose
    follower ran at 1.5 uA there and recovered with a time constant of 0.37 us. In phase 2 the
    virtual grounds' common mode drifts as the slow common-mode loop of OTA1 (0.2 MHz at ss_cold)
