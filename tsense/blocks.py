@@ -1,0 +1,407 @@
+"""Block runs that give the real-number model its parameters at one corner and sample."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "benches" / "model"
+INTEG1 = ROOT / "spice" / "integ1.spice"
+INTEG2 = ROOT / "spice" / "integ2.spice"
+
+# signoff's own start-up lines, so that these runs are the signed-off simulation
+SPICEINIT = (
+    "set num_threads=1\n"
+    "set ng_nomodcheck\n"
+    "set norefvalue\n"
+    "set numdgt=10\n"
+    "set ngbehavior=hsa\n"
+)
+
+OFFSET_TEMPS = (-40.0, 30.0, 125.0)
+GAIN_BETA = 0.01
+COMPARATOR_STEPS = 9  # +/- 50 mV down to 0.2 mV, about 0.002 LSB at the quantizer
+GAIN_STEP = 1e-3
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+class Simulator:
+    """Writes and runs ngspice decks in one folder, on the header and netlist that signoff gives."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            folder = os.environ["SIGNOFF_DIR"]
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            vdd = os.environ["SIGNOFF_VDD"]
+        except KeyError as error:
+            raise BlockError(f"{error.args[0]} is not set; run this through signoff") from error
+        return cls(folder, header, netlist, vdd)
+
+    def run(self, name, title, body, includes=()):
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {path}" for path in includes]
+        deck = "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=900)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BlockError(f"ngspice did not finish {path}: {error}") from error
+        output = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        if result.returncode != 0:
+            raise BlockError(f"ngspice exited with {result.returncode} on {path}")
+        for line in output.splitlines():
+            lowered = line.lower()
+            if re.search(r"\berror\b", lowered) or "no convergence" in lowered or "singular" in lowered:
+                raise BlockError(f"{path.name}: ngspice reported: {line.strip()}")
+        return output
+
+
+def records(output, tag, fields, deck):
+    """Lines 'tag value value ...' as tuples of floats; a garbled one fails."""
+    pattern = re.compile(rf"^{tag}((?:\s+{_NUMBER})+)\s*$")
+    rows = []
+    for line in output.splitlines():
+        if not line.startswith(tag + " "):
+            continue
+        match = pattern.match(line.strip())
+        values = match.group(1).split() if match else []
+        if len(values) != fields:
+            raise BlockError(f"{deck}: garbled line {line.strip()!r}")
+        rows.append(tuple(float(value) for value in values))
+    return rows
+
+
+def temperature_step(temp):
+    # The bias cell takes the card's resistor coefficient from xhigh_temp, and option temp also
+    # sets $temp, so both follow each point.
+    return [f"alterparam xhigh_temp = {temp:g}", "reset", f"option temp = {temp:g}"]
+
+
+# FRONT END
+def frontend(simulator, points):
+    """VBE1 and VBE2 at each (temperature, code)."""
+    points = sorted(set((float(temp), int(code)) for temp, code in points))
+    body = [".control", "save v(VBE1) v(VBE2)"]
+    for temp in sorted(set(temp for temp, _ in points)):
+        body += temperature_step(temp)
+        # A code changes only the trim pins' sources, which alter sets without a reset.
+        for code in sorted(code for point_temp, code in points if point_temp == temp):
+            for bit in range(5):
+                body.append(f"alter @vt{bit}[dc] = {simulator.vdd * ((code >> bit) & 1):g}")
+            body += [
+                "op",
+                "let vb1 = v(VBE1)",
+                "let vb2 = v(VBE2)",
+                f'echo "fe_point {temp:g} {code} $&vb1 $&vb2"',
+            ]
+    body.append(".endc")
+    output = simulator.run("frontend", "Front end for the model", "\n".join(body),
+                           includes=[CIRCUITS / "frontend.cir"])
+    table = {}
+    for temp, code, vbe1, vbe2 in records(output, "fe_point", 4, "frontend"):
+        if not (0.2 < vbe1 < 1.2 and 0.0 < vbe2 - vbe1 < 0.2):
+            raise BlockError(f"implausible front end at {temp:g} C, code {code:g}: {vbe1} V, {vbe2} V")
+        table[(temp, int(code))] = (vbe1, vbe2)
+    missing = [point for point in points if point not in table]
+    if missing:
+        raise BlockError(f"frontend gave no point at {missing}")
+    return table
+
+
+# OTAS
+def otas(simulator, temps=OFFSET_TEMPS):
+    """OTA1 and OTA2 offsets (V) and DC gains at each temperature."""
+    body = [".control", "save v(outp1) v(outn1) v(outp2) v(outn2)"]
+    steps = (("offset", 1, 0.0), ("low", GAIN_BETA, 0.0), ("high", GAIN_BETA, GAIN_STEP))
+    for temp in temps:
+        body += temperature_step(temp)
+        for label, beta, vx in steps:
+            body += [
+                f"alter @vbeta[dc] = {beta:g}",
+                f"alter @vvx[dc] = {vx:g}",
+                "op",
+                "let out1 = v(outp1) - v(outn1)",
+                "let out2 = v(outp2) - v(outn2)",
+                f'set {label}1 = "$&out1"',
+                f'set {label}2 = "$&out2"',
+            ]
+        body += ["let common = v(vcmo)", 'set vcmo = "$&common"']
+        body.append(f'echo "ota_point {temp:g} $offset1 $offset2 $low1 $high1 $low2 $high2 $vcmo"')
+    body.append(".endc")
+    output = simulator.run("otas", "OTA offsets and gains for the model", "\n".join(body),
+                           includes=[CIRCUITS / "otas.cir"])
+    table = {}
+    for temp, vos1, vos2, low1, high1, low2, high2, vcmo in records(output, "ota_point", 8, "otas"):
+        table[temp] = {
+            "vcmo": vcmo,
+            "vos1": vos1,
+            "vos2": vos2,
+            "gain1": closed_loop_gain(low1, high1),
+            "gain2": closed_loop_gain(low2, high2),
+        }
+    missing = [temp for temp in temps if float(temp) not in table]
+    if missing:
+        raise BlockError(f"otas gave no point at {missing} C")
+    return table
+
+
+def closed_loop_gain(low, high, beta=GAIN_BETA, step=GAIN_STEP):
+    # The output moves by step/(beta + 1/A) for a step of vx.
+    change = high - low
+    if change <= 0:
+        raise BlockError(f"the OTA output did not follow the input step ({low} to {high} V)")
+    inverse = step / change - beta
+    if inverse <= 0:
+        raise BlockError(f"the OTA gain is beyond what the step resolves ({low} to {high} V)")
+    return 1.0 / inverse
+
+
+# COMPARATOR
+def comparator(simulator, common_modes):
+    """Comparator trip point on U1 + U2 (V) at each temperature, inputs at VCMO."""
+    temps = sorted(common_modes)
+    body = [".control", "save v(y) v(vdda)"]
+    for temp in temps:
+        body += [f"option temp = {temp:g}", f"alter @vcm[dc] = {common_modes[temp]:.6f}"] + [
+            "alter @vdif[dc] = 50m",
+            "tran 0.05n 20n",
+            "meas tran y_pos find v(y) at=19n",
+            "let half = 0.5*v(vdda)[0]",
+            'set y_half = "$&half"',
+            "let pos = y_pos gt half",
+            'set pos_high = "$&pos"',
+            "alter @vdif[dc] = -50m",
+            "tran 0.05n 20n",
+            "meas tran y_neg find v(y) at=19n",
+            "let neg = y_neg gt $y_half",
+            'set neg_high = "$&neg"',
+            "set low = -0.05",
+            "set high = 0.05",
+            f"repeat {COMPARATOR_STEPS}",
+            "  let middle = 0.5*($low + $high)",
+            '  set mid = "$&middle"',
+            "  alter @vdif[dc] = $mid",
+            "  tran 0.05n 20n",
+            "  meas tran y_now find v(y) at=19n",
+            "  let now = y_now gt $y_half",
+            "  if now eq $pos_high",
+            "    set high = $mid",
+            "  else",
+            "    set low = $mid",
+            "  end",
+            "end",
+            "let trip = 0.5*($low + $high)",
+            f'echo "cmp_point {temp:g} $&trip $pos_high $neg_high"',
+        ]
+    body.append(".endc")
+    output = simulator.run("comparator", "Comparator trip point for the model", "\n".join(body),
+                           includes=[CIRCUITS / "comparator.cir"])
+    table = {}
+    for temp, trip, pos_high, neg_high in records(output, "cmp_point", 4, "comparator"):
+        if pos_high != 1 or neg_high != 0:
+            raise BlockError(f"comparator at {temp:g} C does not resolve +/- 50 mV the right way round")
+        # y is high for U1 + U2 above the trip point
+        table[temp] = -trip
+    missing = [temp for temp in temps if float(temp) not in table]
+    if missing:
+        raise BlockError(f"comparator gave no point at {missing} C")
+    return table
+
+
+# CAPACITORS
+INTEG1_NODES = {
+    "VSSA": "0", "VDDA": "vdda", "P1E": "0", "P2E": "0", "P1EB": "vdda", "P2EB": "vdda",
+    "VCMI": "vcm", "INP": "vcm", "INN": "vcm", "BPD": "vbot", "BND": "vbot", "BPV": "vbot", "BNV": "vbot",
+}
+INTEG2_NODES = {
+    "VSSA": "0", "VDDA": "vdda", "P1E": "0", "P2E": "0", "P1EB": "vdda", "P2EB": "vdda",
+    "VCMI": "vcm", "INP": "vcm", "INN": "vcm", "BOTP": "vbot", "BOTN": "vbot",
+}
+MEASURE_HZ = 1e6
+
+
+def subcircuit_elements(path, name):
+    """Element lines of one .subckt, continuation lines joined."""
+    text = Path(path).read_text()
+    lines = []
+    inside = False
+    in_header = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            inside = lowered.split()[1] == name
+            in_header = True
+            continue
+        if lowered.startswith(".ends"):
+            inside = False
+            continue
+        if line.startswith("+"):
+            if in_header or not inside:
+                continue
+            if not lines:
+                raise BlockError(f"{path}: continuation before any element")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        in_header = False
+        if inside:
+            lines.append(line)
+    if not lines:
+        raise BlockError(f"{path} holds no subcircuit {name}")
+    return lines
+
+
+def mim_groups(elements):
+    """MIM instances by their (top, bottom) node pair."""
+    groups = {}
+    for line in elements:
+        fields = line.split()
+        if len(fields) >= 4 and fields[3].lower() == "sky130_fd_pr__cap_mim_m3_1":
+            groups.setdefault((fields[1].upper(), fields[2].upper()), []).append(fields[0].lower())
+    return groups
+
+
+def node_deck(elements, node, nodes, prefix):
+    """The parasitics on one node (switches, wire loads), copied with that node driven and every
+    other node held; the MIM units are measured on their own."""
+    lines = []
+    for line in elements:
+        fields = line.split()
+        name = fields[0].lower()
+        if name.startswith("x") and len(fields) >= 6 and "fet" in fields[5].lower():
+            terminals, rest = fields[1:5], fields[5:]
+        elif name.startswith("x") and len(fields) >= 4 and "cap_mim" in fields[3].lower():
+            continue
+        elif name.startswith("c") and len(fields) >= 4:
+            terminals, rest = fields[1:3], fields[3:]
+        else:
+            terminals, rest = [], []
+        upper = [terminal.upper() for terminal in terminals]
+        if node not in upper:
+            continue
+        mapped = []
+        for terminal in upper:
+            if terminal == node:
+                mapped.append(f"{prefix}_{node.lower()}")
+            elif terminal in nodes:
+                mapped.append(nodes[terminal])
+            else:
+                raise BlockError(f"node {terminal} on {node} has no bias in the capacitor deck")
+        lines.append(" ".join([f"{name}_{prefix}_{node.lower()}"] + mapped + rest))
+    if not lines:
+        raise BlockError(f"nothing is connected to {node}")
+    return lines
+
+
+def capacitors(simulator):
+    """Capacitances of both integrators from their netlists, with this sample's mismatch."""
+    integ1 = subcircuit_elements(INTEG1, "integ1")
+    integ2 = subcircuit_elements(INTEG2, "integ2")
+    groups1 = mim_groups(integ1)
+    groups2 = mim_groups(integ2)
+
+    body = [".param xhigh_temp = 27", ".param vcm = 0.9", "vdd vdda 0 {vdd}", "vcm vcm 0 {vcm}", "vbot vbot 0 0.7"]
+    plan = [("i1", integ1, INTEG1_NODES, "TOPP"), ("i1", integ1, INTEG1_NODES, "TOPN"),
+            ("i2", integ2, INTEG2_NODES, "TOPP"), ("i2", integ2, INTEG2_NODES, "TOPN")]
+    for prefix, elements, nodes, node in plan:
+        body.append(f"vdrive_{prefix}_{node.lower()} {prefix}_{node.lower()} 0 dc {{vcm}} ac 1")
+        body += node_deck(elements, node, nodes, prefix)
+
+    # Each MIM group once more on its own, between a driven node and ground.
+    for prefix, groups in (("g1", groups1), ("g2", groups2)):
+        for (top, bottom), names in sorted(groups.items()):
+            net = f"{prefix}_{top.lower()}_{bottom.lower()}"
+            body.append(f"vdrive_{net} {net} 0 dc 0 ac 1")
+            elements = integ1 if prefix == "g1" else integ2
+            for name in names:
+                body.append(f"{name}_{net} {net} 0 sky130_fd_pr__cap_mim_m3_1 "
+                            + " ".join(_instance_size(elements, name)))
+    drives = [line.split()[0] for line in body if line.startswith("vdrive_")]
+    body += [".control", f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}"]
+    for drive in drives:
+        body += [f"let c_{drive[7:]} = abs(imag(i({drive})))/(2*pi*{MEASURE_HZ:g})",
+                 f'echo "cap {drive[7:]} $&c_{drive[7:]}"']
+    body.append(".endc")
+    output = simulator.run("capacitors", "Integrator capacitances for the model", "\n".join(body))
+
+    measured = {}
+    for line in output.splitlines():
+        if line.startswith("cap "):
+            fields = line.split()
+            if len(fields) != 3 or not re.fullmatch(_NUMBER, fields[2]):
+                raise BlockError(f"capacitors: garbled line {line.strip()!r}")
+            measured[fields[1]] = float(fields[2])
+    expected = [drive[7:] for drive in drives]
+    missing = [name for name in expected if name not in measured]
+    if missing:
+        raise BlockError(f"capacitors gave no value for {missing}")
+
+    def group(prefix, top, bottom):
+        key = f"{prefix}_{top.lower()}_{bottom.lower()}"
+        if key not in measured:
+            raise BlockError(f"no capacitors between {top} and {bottom}")
+        return measured[key]
+
+    values = {
+        "c_delta_p": group("g1", "TOPP", "BPD"),
+        "c_delta_n": group("g1", "TOPN", "BND"),
+        "c_vbe_p": group("g1", "TOPP", "BPV"),
+        "c_vbe_n": group("g1", "TOPN", "BNV"),
+        "c_int1": 0.5 * (group("g1", "INP", "OUTN") + group("g1", "INN", "OUTP")),
+        "c_top_p": measured["i1_topp"],
+        "c_top_n": measured["i1_topn"],
+        "c_s2": 0.5 * (group("g2", "TOPP", "BOTP") + group("g2", "TOPN", "BOTN")),
+        "c_int2": 0.5 * (group("g2", "INP", "OUTN") + group("g2", "INN", "OUTP")),
+        "c_top2": 0.5 * (measured["i2_topp"] + measured["i2_topn"]),
+    }
+    for name, value in values.items():
+        if not (0.0 < value < 20e-12) or math.isnan(value):
+            raise BlockError(f"implausible capacitance {name} = {value} F")
+    return values
+
+
+def _instance_size(elements, name):
+    for line in elements:
+        fields = line.split()
+        if fields[0].lower() == name:
+            sizes = [field for field in fields[4:] if "=" in field]
+            if not sizes:
+                raise BlockError(f"{name} has no size")
+            return sizes
+    raise BlockError(f"no instance {name}")
+
+
+# INTERPOLATION
+def quadratic(points, temp):
+    """Value at temp through three (temperature, value) points."""
+    if len(points) != 3:
+        raise BlockError("a drift needs exactly three temperatures")
+    (t0, v0), (t1, v1), (t2, v2) = sorted(points)
+    return (v0 * (temp - t1) * (temp - t2) / ((t0 - t1) * (t0 - t2))
+            + v1 * (temp - t0) * (temp - t2) / ((t1 - t0) * (t1 - t2))
+            + v2 * (temp - t0) * (temp - t1) / ((t2 - t0) * (t2 - t1)))
