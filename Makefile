@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep datasheet-runs datasheet-plots clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -77,6 +77,35 @@ signoff: all
 # Run once outside CI; the results are kept in doc/crossings.rst.
 crossings: all
 	signoff run crossings/crossings.toml
+
+# MODEL SWEEPS AND DATASHEET CURVES
+# Run outside CI. The table and curves are committed under doc/, with the run that made them
+# named in the datasheet. The curves need matplotlib.
+KSWEEP_RUN := $(BUILD)/signoff/ksweep.sim.ksweep/spec/ksweep/tt
+ACCURACY_RUN := $(BUILD)/signoff/tsense.sim.accuracy/spec/accuracy
+DATASHEET_CORNERS := tt ss_cold ff_hot
+
+ksweep: all
+	signoff sim sweeps/ksweep.toml ksweep --corner tt
+	$(PYTHON) -m tsense.ksweep table $(KSWEEP_RUN)/ksweep.csv > doc/k_sweep_table.rst
+	$(PYTHON) doc/plots.py ksweep $(KSWEEP_RUN)/ksweep.csv doc/k_sweep.png
+
+# signoff sim empties its folder on every run, so each corner's samples are copied out.
+datasheet-runs: all
+	rm -rf $(BUILD)/datasheet
+	for corner in $(DATASHEET_CORNERS); do \
+	  signoff sim signoff/tsense.toml accuracy --corner $$corner --samples 20 || exit 1; \
+	  mkdir -p $(BUILD)/datasheet/$$corner; \
+	  for folder in $(ACCURACY_RUN)/$${corner}_sample_*; do \
+	    sample=$${folder##*_sample_}; \
+	    mkdir -p $(BUILD)/datasheet/$$corner/sample_$$sample; \
+	    cp $$folder/accuracy.csv $$folder/trim_transfer.csv $$folder/command.log $(BUILD)/datasheet/$$corner/sample_$$sample/ || exit 1; \
+	  done; \
+	done
+
+datasheet-plots: datasheet-runs
+	$(PYTHON) doc/plots.py accuracy $(BUILD)/datasheet doc/accuracy.png
+	$(PYTHON) doc/plots.py trim $(BUILD)/datasheet doc/trim_transfer.png
 
 clean:
 	rm -rf $(BUILD)

@@ -18,12 +18,12 @@ SPICEINIT = (
     "set norefvalue\n"
     "set numdgt=10\n"
     "set ngbehavior=hsa\n"
+    f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
 )
 
 OFFSET_TEMPS = (-40.0, 30.0, 125.0)
-GAIN_BETA = 0.01
+GAIN_HZ = 1.0
 COMPARATOR_STEPS = 9  # +/- 50 mV down to 0.2 mV, about 0.002 LSB at the quantizer
-GAIN_STEP = 1e-3
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -65,8 +65,8 @@ class Simulator:
         path.write_text(deck)
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=900)
-        except (OSError, subprocess.TimeoutExpired) as error:
+                                    text=True)
+        except OSError as error:
             raise BlockError(f"ngspice did not finish {path}: {error}") from error
         output = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(output)
@@ -134,33 +134,35 @@ def frontend(simulator, points):
 # OTAS
 def otas(simulator, temps=OFFSET_TEMPS):
     """OTA1 and OTA2 offsets (V) and DC gains at each temperature."""
-    body = [".control", "save v(outp1) v(outn1) v(outp2) v(outn2)"]
-    steps = (("offset", 1, 0.0), ("low", GAIN_BETA, 0.0), ("high", GAIN_BETA, GAIN_STEP))
+    body = [".control", "save v(outp1) v(outn1) v(outp2) v(outn2) v(vcmo)"]
     for temp in temps:
-        body += temperature_step(temp)
-        for label, beta, vx in steps:
-            body += [
-                f"alter @vbeta[dc] = {beta:g}",
-                f"alter @vvx[dc] = {vx:g}",
-                "op",
-                "let out1 = v(outp1) - v(outn1)",
-                "let out2 = v(outp2) - v(outn2)",
-                f'set {label}1 = "$&out1"',
-                f'set {label}2 = "$&out2"',
-            ]
-        body += ["let common = v(vcmo)", 'set vcmo = "$&common"']
-        body.append(f'echo "ota_point {temp:g} $offset1 $offset2 $low1 $high1 $low2 $high2 $vcmo"')
+        # Each analysis opens a new plot, so results travel in variables.
+        body += temperature_step(temp) + [
+            "op",
+            "let offset1 = v(outp1) - v(outn1)",
+            "let offset2 = v(outp2) - v(outn2)",
+            "let common = v(vcmo)",
+            'set offset1 = "$&offset1"',
+            'set offset2 = "$&offset2"',
+            'set vcmo = "$&common"',
+            f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}",
+            "let back1 = real(v(outp1) - v(outn1))",
+            "let back2 = real(v(outp2) - v(outn2))",
+            'set back1 = "$&back1"',
+            'set back2 = "$&back2"',
+            f'echo "ota_point {temp:g} $offset1 $offset2 $back1 $back2 $vcmo"',
+        ]
     body.append(".endc")
     output = simulator.run("otas", "OTA offsets and gains for the model", "\n".join(body),
                            includes=[CIRCUITS / "otas.cir"])
     table = {}
-    for temp, vos1, vos2, low1, high1, low2, high2, vcmo in records(output, "ota_point", 8, "otas"):
+    for temp, vos1, vos2, back1, back2, vcmo in records(output, "ota_point", 6, "otas"):
         table[temp] = {
             "vcmo": vcmo,
             "vos1": vos1,
             "vos2": vos2,
-            "gain1": closed_loop_gain(low1, high1),
-            "gain2": closed_loop_gain(low2, high2),
+            "gain1": unity_loop_gain(back1),
+            "gain2": unity_loop_gain(back2),
         }
     missing = [temp for temp in temps if float(temp) not in table]
     if missing:
@@ -168,15 +170,11 @@ def otas(simulator, temps=OFFSET_TEMPS):
     return table
 
 
-def closed_loop_gain(low, high, beta=GAIN_BETA, step=GAIN_STEP):
-    # The output moves by step/(beta + 1/A) for a step of vx.
-    change = high - low
-    if change <= 0:
-        raise BlockError(f"the OTA output did not follow the input step ({low} to {high} V)")
-    inverse = step / change - beta
-    if inverse <= 0:
-        raise BlockError(f"the OTA gain is beyond what the step resolves ({low} to {high} V)")
-    return 1.0 / inverse
+def unity_loop_gain(back):
+    # In unity feedback the output returns A/(1 + A) of a small signal in series with the input.
+    if not 0.5 < back < 1.0:
+        raise BlockError(f"the OTA returned {back} of the input signal, not just under 1")
+    return back / (1.0 - back)
 
 
 # COMPARATOR

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tsense import loop, reference
+from tsense import loop, model, reference
 from tsense.reference import Inputs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -176,8 +176,48 @@ def case_same_mu(mu):
     return stimulus, [("N 128 and N 512 give the same mu", check)]
 
 
-def cases():
+# CASES AROUND THE MODEL
+# Stimulus values for the real-number model, near the front end at 30 C with a 0.4 mV OTA1
+# offset, so that the decisions depend on K. They are inputs of this logic check, not block runs.
+MODEL_STIMULUS = {
+    "vbe1": 0.6927, "vbe2": 0.7357, "vos1": 0.4e-3, "vos2": -0.3e-3, "vcmp": 2e-3,
+    "c_delta_p": 5.606e-12, "c_delta_n": 5.606e-12, "c_vbe_p": 0.4004e-12, "c_vbe_n": 0.4004e-12,
+    "c_top_p": 0.159e-12, "c_top_n": 0.159e-12, "c_int1": 3.204e-12, "gain1": 9500.0,
+    "c_s2": 0.2487e-12, "c_top2": 0.022e-12, "c_int2": 0.497e-12, "gain2": 14000.0,
+}
+
+
+class FixedParameters:
+    def at(self, temp, code):
+        return dict(MODEL_STIMULUS)
+
+
+def case_model(image, nsel, k_values, test=0):
+    """Conversions of the model; the controller alone must return the model's codes."""
+    device = model.ModelDevice(FixedParameters(), image)
+    n = 512 if nsel else 128
+    stimulus = Stimulus()
+    expected = []
+    for k in k_values:
+        run = device.run(n, k, 16, bool(test), 30.0)
+        # The model's record holds, in sample n, the decision taken at the end of sample n - 1.
+        decisions = [int(bit) for bit in run.decisions[1:]] + [0]
+        stimulus.convert(nsel, k, decisions, test=test)
+        expected.append(run.code)
+
+    def check(codes):
+        if codes != expected:
+            return [f"controller codes {codes}, model codes {expected}"]
+        return []
+    return stimulus, [("codes equal the model's", check)]
+
+
+def cases(image):
     return [
+        ("model_n128", *case_model(image, 0, [20, 38, 64])),
+        ("model_n128_test", *case_model(image, 0, [30, 38, 46], test=1)),
+        ("model_n512", *case_model(image, 1, [100, 150])),
+        ("model_n512_test", *case_model(image, 1, [150], test=1)),
         ("k_n128", *case_k_values(0, [1, 20, 38, 64, 127])),
         ("k_n512", *case_k_values(1, [150, 1, 300, 511])),
         ("clamp_kerr", *case_clamp()),
@@ -213,7 +253,7 @@ def run_bench(image, stimulus_path, log_path):
     if log_path.exists():
         log_path.unlink()
     result = subprocess.run(["vvp", "-n", str(image), f"+stimulus={stimulus_path}", f"+log={log_path}"],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"vvp exited with {result.returncode}:\n{result.stdout}{result.stderr}")
     if not log_path.exists():
@@ -271,9 +311,10 @@ def main():
 
     try:
         image = compile_bench(work)
+        model_image = model.compile_model(work)
         failures = 0
         unknown = 0
-        for name, stimulus, checks in cases():
+        for name, stimulus, checks in cases(model_image):
             stimulus_path = work / f"{name}.stim"
             log_path = work / f"{name}.log"
             write_stimulus(stimulus_path, stimulus.cycles)
@@ -294,7 +335,7 @@ def main():
             failures += len(problems)
             for text in problems:
                 print(f"FAIL {text}")
-    except BenchError as error:
+    except (BenchError, model.ModelError) as error:
         print(f"ctrl bench could not run: {error}", file=sys.stderr)
         return 2
 

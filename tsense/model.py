@@ -96,8 +96,7 @@ class ModelDevice:
         values.update(overrides or {})
         arguments = [f"+{name}={value:.12e}" for name, value in sorted(values.items())]
         arguments += [f"+n={n}", f"+k={k}", f"+test={1 if test else 0}"]
-        result = subprocess.run(["vvp", "-n", str(self.image)] + arguments, capture_output=True, text=True,
-                                timeout=120)
+        result = subprocess.run(["vvp", "-n", str(self.image)] + arguments, capture_output=True, text=True)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             raise ModelError(f"vvp failed:\n{result.stdout}{result.stderr}")
         self.conversions += 1

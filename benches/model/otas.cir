@@ -19,8 +19,7 @@ rt0 t0s trim0 1k
 xbias vdda 0 trim4 trim3 trim2 trim1 trim0 vbpf vbcf ib1 ib2 vcmi vcmo bias
 xfe vdda 0 vbpf vbcf vbe1 vbe2 frontend
 
-vbeta beta 0 1
-vvx vx 0 0
+vvx vx 0 dc 0 ac 1
 
 * STATIC PHASES
 * Phase 2 is held, chopper off. Phases come through 1 kOhm like the drivers' outputs.
@@ -33,19 +32,18 @@ rp2b 0 p2b 1k
 rch 0 chop 1k
 
 * OTAS IN FEEDBACK
-* The differential output is fed back inverted around VCMI through v(beta), with v(vx) in series.
-* beta = 1 and vx = 0 settle the output at the input offset; beta = 0.01 and a step of vx give
-* the DC gain. Both are sources, so alter sets them without a reset. CMC is held at the steady state of the SC CMFB, BN + VOCM - VCMO, through 10 Mohm,
+* The differential output is fed back inverted around VCMI with v(vx) in series, so it settles at
+* the input offset. A small signal on vx comes back as A/(1 + A), which gives the DC gain. CMC is held at the steady state of the SC CMFB, BN + VOCM - VCMO, through 10 Mohm,
 * as the switched capacitors carry no DC.
 x1 vdda 0 ib1 inp1 inn1 outp1 outn1 vcmo chop chopb p1 p1b p2 p2b ota1
-ei1p inp1 0 value={v(vcmi) - 0.5*v(beta)*(v(outp1) - v(outn1)) + 0.5*v(vx)}
-ei1n inn1 0 value={v(vcmi) + 0.5*v(beta)*(v(outp1) - v(outn1)) - 0.5*v(vx)}
+ei1p inp1 0 value={v(vcmi) - 0.5*(v(outp1) - v(outn1)) + 0.5*v(vx)}
+ei1n inn1 0 value={v(vcmi) + 0.5*(v(outp1) - v(outn1)) - 0.5*v(vx)}
 ec1 cm1 0 value={v(x1.bn) + 0.5*(v(outp1) + v(outn1)) - v(vcmo)}
 rc1 cm1 x1.cmc 1e7
 
 x2 vdda 0 ib2 inp2 inn2 outp2 outn2 vcmo p1 p1b p2 p2b ota2
-ei2p inp2 0 value={v(vcmi) - 0.5*v(beta)*(v(outp2) - v(outn2)) + 0.5*v(vx)}
-ei2n inn2 0 value={v(vcmi) + 0.5*v(beta)*(v(outp2) - v(outn2)) - 0.5*v(vx)}
+ei2p inp2 0 value={v(vcmi) - 0.5*(v(outp2) - v(outn2)) + 0.5*v(vx)}
+ei2n inn2 0 value={v(vcmi) + 0.5*(v(outp2) - v(outn2)) - 0.5*v(vx)}
 ec2 cm2 0 value={v(x2.bn) + 0.5*(v(outp2) + v(outn2)) - v(vcmo)}
 rc2 cm2 x2.cmc 1e7
 

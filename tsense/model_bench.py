@@ -1,0 +1,147 @@
+"""Command benches on the real-number model, each fed by its own block runs."""
+
+import os
+import sys
+from pathlib import Path
+
+from tsense import blocks, measure, model, trim
+from tsense.postproc import corrected_code
+
+ROOT = Path(__file__).resolve().parent.parent
+CONVERT_DECK = ROOT / "benches" / "convert.sp"
+N = 128
+K_DEFAULT = 38
+CODE_DEFAULT = 16
+TRIM_TEMP = 30.0
+SWEEP_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise BenchError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise BenchError(f"{name} = {value!r} is not a number") from None
+
+
+# BLOCK RUNS
+def parameters(simulator, frontend_points):
+    otas = blocks.otas(simulator)
+    return model.Parameters(
+        frontend=blocks.frontend(simulator, frontend_points),
+        otas=otas,
+        comparator=blocks.comparator(simulator, {temp: row["vcmo"] for temp, row in otas.items()}),
+        capacitors=blocks.capacitors(simulator),
+    )
+
+
+def device(simulator, frontend_points):
+    return model.ModelDevice(parameters(simulator, frontend_points), model.compile_model(simulator.folder))
+
+
+# AGREEMENT
+def transistor_conversion(simulator):
+    """The convert deck's conversion (K = 38, code 16) at the corner's temperature."""
+    lines = CONVERT_DECK.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    output = simulator.run("convert", lines[0], body)
+    figures = measure.parse_figures(output)
+    vddd = environment_float("SIGNOFF_VDDD")
+    code = measure.code_from_bits(figures, vddd, "d{}", N)
+    return code, measure.figure(figures, "u1_final_v"), measure.figure(figures, "u2_final_v")
+
+
+def agreement():
+    simulator = blocks.Simulator.from_environment()
+    temp = environment_float("SIGNOFF_TEMP")
+    code, u1, u2 = transistor_conversion(simulator)
+    model_device = device(simulator, [(temp, CODE_DEFAULT)])
+    run = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
+    w = measure.full_scale(N)
+    slope = abs(measure.reading_c(w, N) - measure.reading_c(0, N)) / w
+    return {
+        "code_transistor": code,
+        "code_model": run.code,
+        "diff_c": slope * abs(code - run.code),
+        "diff_corrected_c": slope * abs(corrected_code(code, u1, u2) - corrected_code(run.code, run.u1, run.u2)),
+    }
+
+
+# TEST-MODE OFFSET
+def offset():
+    simulator = blocks.Simulator.from_environment()
+    temp = environment_float("SIGNOFF_TEMP")
+    model_device = device(simulator, [(temp, CODE_DEFAULT)])
+    found = trim.find_k(model_device, N, CODE_DEFAULT, temp)
+    return {
+        "k": found.k,
+        "residual_lsb": found.residue_lsb,
+        "bracketed": 1 if found.bracketed else 0,
+        "conversions": model_device.conversions,
+    }
+
+
+# INACCURACY AFTER THE TRIM
+def accuracy():
+    simulator = blocks.Simulator.from_environment()
+    codes = range(32)
+    model_device = device(simulator, [(TRIM_TEMP, code) for code in codes])
+    result = trim.trim(model_device, temp=TRIM_TEMP)
+
+    # The sweep needs the trimmed code at every temperature, which only the trim tells.
+    sweep = blocks.frontend(simulator, [(temp, result.code) for temp in SWEEP_TEMPS])
+    model_device.parameters.frontend.update(sweep)
+    errors = []
+    for temp in SWEEP_TEMPS:
+        code = model_device.convert(N, result.k128.k, result.code, False, temp)
+        errors.append((measure.reading_c(code, N) - temp, temp))
+    worst, worst_temp = max(errors, key=lambda item: abs(item[0]))
+
+    # CURVES FOR THE DATASHEET
+    with open(simulator.folder / "accuracy.csv", "w") as handle:
+        handle.write("temp_c,error_c\n")
+        for error, temp in errors:
+            handle.write(f"{temp:g},{error:.5f}\n")
+    with open(simulator.folder / "trim_transfer.csv", "w") as handle:
+        handle.write("code,reading_c\n")
+        for code in codes:
+            d = model_device.convert(512, result.k512.k, code, False, TRIM_TEMP)
+            handle.write(f"{code},{measure.reading_c(d, 512):.5f}\n")
+
+    return {
+        "error_c": abs(worst),
+        "error_signed_c": worst,
+        "worst_temp_c": worst_temp,
+        "trim_code": result.code,
+        "k_128": result.k128.k,
+        "k_512": result.k512.k,
+        "reading_30_c": result.reading_c,
+        "conversions": model_device.conversions,
+    }
+
+
+BENCHES = {"agreement": agreement, "offset": offset, "accuracy": accuracy}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tsense.model_bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except (BenchError, blocks.BlockError, model.ModelError, trim.TrimError, ValueError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
