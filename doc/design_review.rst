@@ -115,9 +115,13 @@ landed netlists. Where a test is not built yet, the row says so.
    * - C2
      - The K bisection can run to the end of its range and switch the chop off.
      - Moderate
-     - The trim procedure is not built yet. Its description carries the rule: search a window
-       around the nominal K and take the smallest residue in it.
-     - Not built yet (trim procedure).
+     - ``tsense.trim`` searches K only inside a window about the nominal K (30 to 46 at
+       N = 128, 118 to 182 at N = 512) and keeps the smallest residue there. A residue with
+       no sign change in the window gives the better K of the window and is flagged as not
+       bracketed.
+     - ``tests/test_trim.py``: zeros near both window edges for either sign of offset and
+       residues with no zero in the window, each against a full scan of the window, and a flat
+       residue that keeps the nominal K. No device has been trimmed on transistors yet.
    * - C3
      - Phase margin checked only in the integrating phase, where OTA1 is most stable.
      - Moderate

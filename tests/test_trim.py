@@ -106,6 +106,7 @@ def test_k_found_across_the_window(n, zero, sign):
     assert result.k == round(zero)
     assert result.bracketed
     assert (result.k, result.residue_lsb) == brute_k(device, n)
+    assert all(WINDOWS[n][0] <= call[1] <= WINDOWS[n][1] for call in device.calls[:result.conversions])
 
 
 @pytest.mark.parametrize("n", [128, 512])
