@@ -390,16 +390,16 @@ def test_log_gives_the_code():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("d5                  =  0.000000000e+00\n", "", "no line d5"),
-    ("d9                  =  1.800000000e+00", "d9                  =  1.8000x0000e+00", "cannot read"),
-    ("d2                  =  1.800000000e+00", "d2                  =  9.000000000e-01", "between the logic thresholds"),
-    ("done_level          =  1.800000000e+00", "done_level          =  0.000000000e+00", "DONE is low"),
-    ("kerr_level          =  0.000000000e+00", "kerr_level          =  1.800000000e+00", "KERR is high"),
-    ("vddd_level          =  1.800000000e+00\n", "", "no line vddd_level"),
+    ("d5                  =  0.000000e+00\n", "", "no line d5"),
+    ("d9                  =  1.800000e+00", "d9                  =  1.80x000e+00", "cannot read"),
+    ("d2                  =  1.800000e+00", "d2                  =  9.000000e-01", "between the logic thresholds"),
+    ("done_level          =  1.800000e+00", "done_level          =  0.000000e+00", "DONE is low"),
+    ("kerr_level          =  0.000000e+00", "kerr_level          =  1.800000e+00", "KERR is high"),
+    ("vddd_level          =  1.800000e+00\n", "", "no line vddd_level"),
     ("No. of Data Rows", "Error: measure  d3  find(AT) : out of interval\nNo. of Data Rows", "ngspice reported"),
     ("No. of Data Rows", " meas tran d3 find v(D3) at=133u failed!\nNo. of Data Rows", "ngspice reported"),
     ("No. of Data Rows", "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows", "ngspice reported"),
-    ("d11                 =  1.800000000e+00\n", "d11                 =  1.800000000e+00\nd11 = 0\n", "printed twice"),
+    ("d11                 =  1.800000e+00\n", "d11                 =  1.800000e+00\nd11 = 0\n", "printed twice"),
 ])
 def test_garbled_log_fails(old, new, message):
     text = fake_log()
@@ -409,7 +409,7 @@ def test_garbled_log_fails(old, new, message):
 
 
 def test_log_code_must_fit_the_length():
-    text = fake_log().replace("d13                 =  0.000000000e+00", "d13                 =  1.800000000e+00")
+    text = fake_log().replace("d13                 =  0.000000e+00", "d13                 =  1.800000e+00")
     with pytest.raises(TrimError, match="outside 0..8256"):
         trim.parse_conversion_log(text, 128)
     assert trim.parse_conversion_log(text, 512) == 3791 + 8192

@@ -185,8 +185,11 @@ def find_code(device, n, k, temp=TRIM_TEMP_C, a=None, b=None):
     """
     counted = _counted(device)
 
+    def reading(code):
+        return measure.reading_c(counted.convert(n, k, code, False, temp), n, a, b)
+
     def error(code):
-        return measure.reading_c(counted.convert(n, k, code, False, temp), n, a, b) - temp
+        return reading(code) - temp
 
     low, high = 0, CODE_COUNT - 1
     while high - low > 1:
@@ -197,7 +200,7 @@ def find_code(device, n, k, temp=TRIM_TEMP_C, a=None, b=None):
             high = middle
     best = min((low, high), key=lambda x: (abs(error(x)), abs(x - NOMINAL_CODE), x))
     best = _settle(best, error, 0, CODE_COUNT - 1, NOMINAL_CODE)
-    return best, error(best) + temp
+    return best, reading(best)
 
 
 def trim(device, temp=TRIM_TEMP_C, a=None, b=None):
