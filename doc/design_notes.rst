@@ -281,6 +281,41 @@ Failure messages read as figures
    Lines such as "N = 128" in a failure message are read by sign-off as figures. The messages
    no longer contain " = ".
 
+Model and trim
+--------------
+
+Block operating points took 2000 iterations
+   Every ``op`` of a deck holding the bias cell fell back to gmin and source stepping, 2000 to
+   4000 iterations and 0.6 to 1 s a point, so the front end's 32 codes took 36 s and one
+   model sample over three minutes. A ``.nodeset`` of the bias and OTA nodes, taken from a tt
+   operating point at 30 C, lets Newton start next to the working state: 24 iterations a point,
+   and 2.3 s for the 32 codes. The codes are changed with ``alter`` on the trim sources, so only
+   a new temperature needs a ``reset``.
+
+OTA2 gain read from a DC step came out negative
+   The gain was first taken from a 1 mV step in series with the input under a feedback of 0.01.
+   In 12 of 30 samples at tt OTA2's output moved by 102 mV, more than the 100 mV that any gain
+   allows, because its offset changed by 23 uV between -60 and +42 mV of output. That is more
+   than 1/A, so the step cannot resolve the gain. The gain now comes from a 1 Hz small signal
+   in unity feedback, which returns A/(1 + A) at the operating point.
+
+Comparator decks simulated the bias cell in every strobe
+   The trip-point search ran the whole bias cell and front end through 14 transients at each
+   of three temperatures, 100 s a sample. The comparator's inputs now sit at the VCMO that the
+   OTA deck reports at each temperature, which leaves the comparator alone in the transients
+   (5 s a sample).
+
+Noise runs redid gmin stepping
+   Each ``.noise`` started its own operating point with gmin stepping, about 2 minutes a
+   corner. The resolution bench finds each phase's operating point once and passes it to the
+   noise runs as ``.nodeset``.
+
+Poly resistors silent in .noise
+   The body of res_xhigh_po is a voltage-dependent expression that makes no noise, so only its
+   two end resistors did. In the resolution deck each body is paralleled by a resistor of its
+   own value and a noiseless conductance of -1/R, which adds its thermal noise without moving
+   the operating point.
+
 Open against the plan's budgets
 -------------------------------
 

@@ -11,6 +11,7 @@ CODE = 16
 # OTA1 offset that the chop bench reads back from the virtual grounds (vos_chop0_mv), so that the
 # model's codes at K = 20 and 60 can stand beside the transistors'.
 CHOP_BENCH_VOS1 = -1.66e-3
+UNIT_K_VALUES = (20, 38, 60)
 K_VALUES = {
     128: (1, 10, 20, 30, 34, 35, 36, 37, 38, 39, 40, 41, 45, 50, 60, 80, 100, 127),
     512: (1, 50, 100, 130, 140, 145, 148, 149, 150, 151, 152, 155, 160, 170, 200, 300, 400, 511),
@@ -44,6 +45,15 @@ def sweep():
         writer.writerow(("n", "k", "model_lsb", "predicted_lsb"))
         for n, k, residue, prediction in rows:
             writer.writerow((n, k, f"{residue:g}", f"{prediction:.2f}"))
+
+    # F3: the N-half VBE unit 0.5 % larger, no offsets, as in the transistor run beside it
+    unit = {"vos1": 0.0, "vos2": 0.0, "vcmp": 0.0, "c_vbe_n": 1.005 * values["c_vbe_n"]}
+    with open(simulator.folder / "vbe_unit.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("k", "model_lsb"))
+        for k in UNIT_K_VALUES:
+            code = model_device.run(128, k, CODE, True, temp, unit).code
+            writer.writerow((k, f"{code - measure.full_scale(128) / 2:g}"))
     return {"rows": len(rows)}
 
 

@@ -30,7 +30,6 @@ FREQUENCY_LOW = 1.0  # readings over about a second
 FREQUENCY_HIGH = 1e10
 POINTS_PER_DECADE = 20
 POINTS_PER_LOBE = 8
-TIMEOUT_S = 600
 
 # res_xhigh_po instances of the bias cell
 POLY_RESISTORS = ("xr1", "xra", "xrb", "xrc", "xrd")
@@ -521,8 +520,8 @@ def run_ngspice(workdir, name, deck, outputs):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(workdir))
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                capture_output=True, text=True)
+    except OSError as error:
         raise ResolutionError(f"ngspice did not finish {name}.sp: {error}") from error
     text = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(text)
