@@ -292,12 +292,22 @@ Block operating points took 2000 iterations
    and 2.3 s for the 32 codes. The codes are changed with ``alter`` on the trim sources, so only
    a new temperature needs a ``reset``.
 
+Bias cell at a point that a supply ramp never reaches
+   One accuracy sample at ss_cold read 13.8 C high at -40 C. Its front-end deck gave VBE1 =
+   0.744 V there against 0.801 V at -35 C, with 2.6 uA from the supply against 49 uA. The
+   operating point had converged, with or without the ``.nodeset``, to a state where the beta
+   multiplier has not started. A transient from a supply ramp starts the same sample at
+   0.810 V, as the start-up bench expects. The block decks now check the supply current after
+   every ``op`` and solve a point below 10 uA again from a 2 us supply ramp (ngspice's
+   ``optran``); the benches print the number of such points as ``bias_restarts``.
+
 OTA2 gain read from a DC step came out negative
    The gain was first taken from a 1 mV step in series with the input under a feedback of 0.01.
    In 12 of 30 samples at tt OTA2's output moved by 102 mV, more than the 100 mV that any gain
    allows, because its offset changed by 23 uV between -60 and +42 mV of output. That is more
    than 1/A, so the step cannot resolve the gain. The gain now comes from a 1 Hz small signal
-   in unity feedback, which returns A/(1 + A) at the operating point.
+   in unity feedback, which falls short of the input by 1/(1 + A) at the operating point. The
+   shortfall itself is printed, because six printed digits of A/(1 + A) resolve A only to 1 %.
 
 Comparator decks simulated the bias cell in every strobe
    The trip-point search ran the whole bias cell and front end through 14 transients at each

@@ -45,6 +45,7 @@ class Simulator:
                 raise BlockError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.restarts = 0  # operating points solved again from a supply ramp
 
     @classmethod
     def from_environment(cls):
@@ -94,6 +95,43 @@ def records(output, tag, fields, deck):
     return rows
 
 
+# A deck with the bias cell can converge to a state where the beta multiplier has not started,
+# with a few uA of supply current, which a supply ramp never leaves (seen at ss_cold, -40 C, with
+# mismatch). Such a point is solved again by a transient from a 2 us supply ramp.
+STARTED_UA = 10.0
+
+
+def started_op(tag):
+    return [
+        "op",
+        "let supply_ua = -1e6*i(vdd)",
+        f"if supply_ua lt {STARTED_UA:g}",
+        '  set first_ua = "$&supply_ua"',
+        "  optran 0 0 0 50n 20u 2u",
+        "  op",
+        "  optran 1 1 1 100n 10u 0",
+        "  let again_ua = -1e6*i(vdd)",
+        f'  echo "restart {tag} $first_ua $&again_ua"',
+        "end",
+    ]
+
+
+def restarts(output, deck):
+    """Points solved again from a supply ramp; one that still has not started fails."""
+    count = 0
+    for line in output.splitlines():
+        if line.startswith("restart "):
+            fields = line.split()
+            try:
+                again = float(fields[-1])
+            except (ValueError, IndexError):
+                raise BlockError(f"{deck}: garbled line {line.strip()!r}") from None
+            if again < STARTED_UA:
+                raise BlockError(f"{deck}: the bias cell did not start at {' '.join(fields[1:-2])}")
+            count += 1
+    return count
+
+
 def temperature_step(temp):
     # The bias cell takes the card's resistor coefficient from xhigh_temp, and option temp also
     # sets $temp, so both follow each point.
@@ -104,15 +142,14 @@ def temperature_step(temp):
 def frontend(simulator, points):
     """VBE1 and VBE2 at each (temperature, code)."""
     points = sorted(set((float(temp), int(code)) for temp, code in points))
-    body = [".control", "save v(VBE1) v(VBE2)"]
+    body = [".control", "save v(VBE1) v(VBE2) i(vdd)"]
     for temp in sorted(set(temp for temp, _ in points)):
         body += temperature_step(temp)
         # A code changes only the trim pins' sources, which alter sets without a reset.
         for code in sorted(code for point_temp, code in points if point_temp == temp):
             for bit in range(5):
                 body.append(f"alter @vt{bit}[dc] = {simulator.vdd * ((code >> bit) & 1):g}")
-            body += [
-                "op",
+            body += started_op(f"{temp:g} C code {code}") + [
                 "let vb1 = v(VBE1)",
                 "let vb2 = v(VBE2)",
                 f'echo "fe_point {temp:g} {code} $&vb1 $&vb2"',
@@ -120,6 +157,7 @@ def frontend(simulator, points):
     body.append(".endc")
     output = simulator.run("frontend", "Front end for the model", "\n".join(body),
                            includes=[CIRCUITS / "frontend.cir"])
+    simulator.restarts += restarts(output, "frontend")
     table = {}
     for temp, code, vbe1, vbe2 in records(output, "fe_point", 4, "frontend"):
         if not (0.2 < vbe1 < 1.2 and 0.0 < vbe2 - vbe1 < 0.2):
@@ -134,11 +172,10 @@ def frontend(simulator, points):
 # OTAS
 def otas(simulator, temps=OFFSET_TEMPS):
     """OTA1 and OTA2 offsets (V) and DC gains at each temperature."""
-    body = [".control", "save v(outp1) v(outn1) v(outp2) v(outn2) v(vcmo)"]
+    body = [".control", "save v(outp1) v(outn1) v(outp2) v(outn2) v(vcmo) i(vdd)"]
     for temp in temps:
         # Each analysis opens a new plot, so results travel in variables.
-        body += temperature_step(temp) + [
-            "op",
+        body += temperature_step(temp) + started_op(f"{temp:g} C") + [
             "let offset1 = v(outp1) - v(outn1)",
             "let offset2 = v(outp2) - v(outn2)",
             "let common = v(vcmo)",
@@ -146,8 +183,8 @@ def otas(simulator, temps=OFFSET_TEMPS):
             'set offset2 = "$&offset2"',
             'set vcmo = "$&common"',
             f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}",
-            "let back1 = real(v(outp1) - v(outn1))",
-            "let back2 = real(v(outp2) - v(outn2))",
+            "let back1 = 1 - real(v(outp1) - v(outn1))",
+            "let back2 = 1 - real(v(outp2) - v(outn2))",
             'set back1 = "$&back1"',
             'set back2 = "$&back2"',
             f'echo "ota_point {temp:g} $offset1 $offset2 $back1 $back2 $vcmo"',
@@ -155,14 +192,15 @@ def otas(simulator, temps=OFFSET_TEMPS):
     body.append(".endc")
     output = simulator.run("otas", "OTA offsets and gains for the model", "\n".join(body),
                            includes=[CIRCUITS / "otas.cir"])
+    simulator.restarts += restarts(output, "otas")
     table = {}
-    for temp, vos1, vos2, back1, back2, vcmo in records(output, "ota_point", 6, "otas"):
+    for temp, vos1, vos2, shortfall1, shortfall2, vcmo in records(output, "ota_point", 6, "otas"):
         table[temp] = {
             "vcmo": vcmo,
             "vos1": vos1,
             "vos2": vos2,
-            "gain1": unity_loop_gain(back1),
-            "gain2": unity_loop_gain(back2),
+            "gain1": unity_loop_gain(shortfall1),
+            "gain2": unity_loop_gain(shortfall2),
         }
     missing = [temp for temp in temps if float(temp) not in table]
     if missing:
@@ -170,11 +208,13 @@ def otas(simulator, temps=OFFSET_TEMPS):
     return table
 
 
-def unity_loop_gain(back):
-    # In unity feedback the output returns A/(1 + A) of a small signal in series with the input.
-    if not 0.5 < back < 1.0:
-        raise BlockError(f"the OTA returned {back} of the input signal, not just under 1")
-    return back / (1.0 - back)
+def unity_loop_gain(shortfall):
+    # In unity feedback the output returns A/(1 + A) of a small signal in series with the input,
+    # so it falls short by 1/(1 + A). The shortfall is printed rather than the ratio, whose
+    # printed digits would not resolve it.
+    if not 0.0 < shortfall < 0.5:
+        raise BlockError(f"the OTA fell {shortfall} short of the input signal in unity feedback")
+    return (1.0 - shortfall) / shortfall
 
 
 # COMPARATOR

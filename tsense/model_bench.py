@@ -70,6 +70,7 @@ def agreement():
         "code_model": run.code,
         "diff_c": slope * abs(code - run.code),
         "diff_corrected_c": slope * abs(corrected_code(code, u1, u2) - corrected_code(run.code, run.u1, run.u2)),
+        "bias_restarts": simulator.restarts,
     }
 
 
@@ -84,6 +85,7 @@ def offset():
         "residual_lsb": found.residue_lsb,
         "bracketed": 1 if found.bracketed else 0,
         "conversions": model_device.conversions,
+        "bias_restarts": simulator.restarts,
     }
 
 
@@ -123,6 +125,7 @@ def accuracy():
         "k_512": result.k512.k,
         "reading_30_c": result.reading_c,
         "conversions": model_device.conversions,
+        "bias_restarts": simulator.restarts,
     }
 
 
