@@ -292,6 +292,17 @@ Block operating points took 2000 iterations
    and 2.3 s for the 32 codes. The codes are changed with ``alter`` on the trim sources, so only
    a new temperature needs a ``reset``.
 
+Model 7 LSB above the transistors at ss_cold
+   The agreement bench at ss_cold reads 2981 from the transistor conversion and 2988 from the
+   model (0.58 C against 0.3 C). At tt (3802 and 3802) and ff_hot (4989 and 4989) they agree to
+   the LSB. The model integrates the charges that its block runs give: the front end's static
+   VBE1 and VBE2, the capacitors of the netlist and the OTAs' gains and offsets. The 7 LSB are
+   the loss that row loop_error_lsb records at ss_cold, where the top plates' common-mode steps
+   drive current into VBE1 and VBE2. No block run shows it, because it needs the loop's own
+   bitstream and common-mode motion (a forced-pattern settling run delivers both charges within
+   0.06 %). First attempt, the model as built: 0.58 C. The row stays listed and closes with the
+   loop loss.
+
 Bias cell at a point that a supply ramp never reaches
    One accuracy sample at ss_cold read 13.8 C high at -40 C. Its front-end deck gave VBE1 =
    0.744 V there against 0.801 V at -35 C, with 2.6 uA from the supply against 49 uA. The

@@ -106,12 +106,12 @@ landed netlists. Where a test is not built yet, the row says so.
      - No transistor conversion uses the chop with an offset present, or the test mode.
      - Serious
      - The ``chop`` bench injects 300 nA behind OTA1's input chopper (a known offset, read back
-       as -1.66 mV from the virtual grounds at the end of phase 2) and converts in test mode at
+       as -1.33 mV from the virtual grounds at the end of phase 2) and converts in test mode at
        K = 20 and K = 60 in one transient.
-     - ``chop`` at tt: the offset flips with CHOP (ratio -1.006, row chop_offset_flip). D - W/2
-       is +66 and -66 LSB against +65 and -66 from the ideal loop, which now charges the
-       top-plate parasitic with the offset (row chop_offset_model, 1 LSB against 4). The
-       comparison with the real-number model waits for the model.
+     - ``chop`` at tt: the offset flips with CHOP (ratio -1.002, row chop_offset_flip). D - W/2
+       is +52 and -53 LSB, the same as the ideal loop, which charges the top-plate parasitic with
+       the offset (row chop_offset_model, 0 LSB against 4). The real-number model with the same
+       offset gives +52 and -52 (``make ksweep``, doc/k_sweep.rst).
    * - C2
      - The K bisection can run to the end of its range and switch the chop off.
      - Moderate
@@ -121,7 +121,9 @@ landed netlists. Where a test is not built yet, the row says so.
        bracketed.
      - ``tests/test_trim.py``: zeros near both window edges for either sign of offset and
        residues with no zero in the window, each against a full scan of the window, and a flat
-       residue that keeps the nominal K. No device has been trimmed on transistors yet.
+       residue that keeps the nominal K. On the model, ``offset`` trims 30 samples at each
+       corner and ``accuracy`` 20 (rows test_mode_offset and inaccuracy). No device has been
+       trimmed on transistors.
    * - C3
      - Phase margin checked only in the integrating phase, where OTA1 is most stable.
      - Moderate
@@ -162,7 +164,9 @@ landed netlists. Where a test is not built yet, the row says so.
        outside CI (schematic, tt, test mode, no injected offset, made before OTA1's pair bodies
        moved to the tail): D - W/2 is 0, 0 and 0 LSB at
        K = 20, 38 and 60. With a copy of integ1 whose N-half unit is 0.5 % larger it is -4, 0
-       and +4 LSB, as the ideal loop predicts for a flipped offset (-4.4, +0.1 and +4.5).
+       and +4 LSB, as the ideal loop predicts for a flipped offset (-4.4, +0.1 and +4.5). The
+       model carries both units' capacitances from the netlist with the sample's mismatch and
+       gives -4, 0 and +4 LSB for the same case (``make ksweep``).
    * - F4
      - The loop benches biased OTA1 from an ideal source and loaded it with guessed
        capacitances.

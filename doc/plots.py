@@ -46,7 +46,7 @@ def sample_folders(runs, corner):
 
 
 def figure():
-    fig, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    fig, axes = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     axes.grid(True, linewidth=0.4, alpha=0.5)
     return fig, axes
 

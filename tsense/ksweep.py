@@ -10,7 +10,7 @@ from tsense.model_bench import BenchError, environment_float, device
 CODE = 16
 # OTA1 offset that the chop bench reads back from the virtual grounds (vos_chop0_mv), so that the
 # model's codes at K = 20 and 60 can stand beside the transistors'.
-CHOP_BENCH_VOS1 = -1.66e-3
+CHOP_BENCH_VOS1 = -1.326e-3
 UNIT_K_VALUES = (20, 38, 60)
 K_VALUES = {
     128: (1, 10, 20, 30, 34, 35, 36, 37, 38, 39, 40, 41, 45, 50, 60, 80, 100, 127),

@@ -1,0 +1,52 @@
+K sweep of the test-mode offset
+===============================
+
+OTA1 is chopped once, after sample K, so its offset charge carries the weight S(K) =
+K·N − K(K − 1)/2 before the chop and W − S(K) after it. The offset cancels where
+S(K) = W/2, at K = 37.6 for N = 128 and K = 150.1 for N = 512. We swept K in test mode on the
+real-number model to compare its residue with that condition.
+
+The sweep ran with ``make ksweep`` (configuration ``sweeps/ksweep.toml``, bench ``ksweep``) at
+tt, 1.8 V, 27 C and code 16. The model takes its parameters from block runs of the schematic
+bias, OTA and comparator cells and the extracted front end. OTA1's offset is set to -1.326 mV,
+the value that the ``chop`` bench reads back from the virtual grounds when it injects 300 nA
+behind OTA1's input chopper, and every other offset is zero.
+
+The "from the condition" column is the chopped share of the offset charge alone,
+(2·S(K) − W)·C_half·Vos1 / (2·C_VBE·VBE1), where C_half is every capacitor that a half of the
+array resets to VCMI in phase 1 (alpha + 1 units and the top-plate parasitic) and C_VBE is the
+VBE unit. The model also carries the step of U1 when the chop flips the virtual-ground offset,
+finite OTA gains and the second integrator. It follows the condition within 1.3 LSB at
+N = 128 and 3.9 LSB at N = 512 (0.02 C), and both cross zero between the same two values of K.
+
+.. image:: k_sweep.png
+
+.. include:: k_sweep_table.rst
+
+Transistors against the model
+-----------------------------
+
+The ``chop`` bench converts the whole circuit in test mode at K = 20 and K = 60 with the
+injected offset (``signoff sim signoff/tsense.toml chop --corner tt`` on the version of the
+circuit that these documents describe, schematic blocks and the extracted front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - K
+     - Transistors, D - W/2
+     - Model
+     - Ideal loop of the chop bench
+   * - 20
+     - +52
+     - +52
+     - +52
+   * - 60
+     - -53
+     - -52
+     - -53
+
+With the N-half VBE unit 0.5 % larger and no offset, the model gives D - W/2 = -4, 0 and
++4 LSB at K = 20, 38 and 60, the same as a transistor run with a copy of integ1 whose N-half
+unit is 0.5 % larger (design review, finding F3). The unit's mismatch flips at the chop like
+OTA1's offset, so the K found in test mode cancels both.
