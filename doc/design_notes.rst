@@ -293,15 +293,20 @@ Block operating points took 2000 iterations
    a new temperature needs a ``reset``.
 
 Model 7 LSB above the transistors at ss_cold
-   The agreement bench at ss_cold reads 2981 from the transistor conversion and 2988 from the
-   model (0.58 C against 0.3 C). At tt (3802 and 3802) and ff_hot (4989 and 4989) they agree to
-   the LSB. The model integrates the charges that its block runs give: the front end's static
-   VBE1 and VBE2, the capacitors of the netlist and the OTAs' gains and offsets. The 7 LSB are
-   the loss that row loop_error_lsb records at ss_cold, where the top plates' common-mode steps
-   drive current into VBE1 and VBE2. No block run shows it, because it needs the loop's own
-   bitstream and common-mode motion (a forced-pattern settling run delivers both charges within
-   0.06 %). First attempt, the model as built: 0.58 C. The row stays listed and closes with the
-   loop loss.
+   The agreement bench at ss_cold first read 2981 from the transistor conversion and 2988 from
+   the model (0.58 C against 0.3 C). At tt (3802 and 3802) and ff_hot (4989 and 4989) they
+   agreed to the LSB. The model integrated the charges of the static front end on the
+   netlist's capacitors, while the circuit loses part of the delta-VBE charge at ss_cold (row
+   loop_error_lsb): the top plates' common-mode steps drive current into VBE1 and VBE2. An
+   alternating forced pattern had shown no loss (within 0.06 %), but the analog core without
+   the controller, driven with the first 36 selections of the model's own conversion, takes in
+   98.79 % of the delta-VBE charge and 99.09 % of the VBE charge there, 0.30 % apart. The
+   agreement bench now runs that core deck at its corner and gives the model both
+   efficiencies: 2983 against 2981 at ss_cold (0.17 C), 3802 against 3802 at tt and 4987
+   against 4989 at ff_hot (0.17 C), from runs that reused each corner's transistor conversion.
+   The accuracy and offset benches cannot afford a transient a temperature, so their model
+   takes both efficiencies as 1 and leaves out this loss (5 LSB or -0.41 C at -40 C at ss_cold
+   before the trim).
 
 Bias cell at a point that a supply ramp never reaches
    One accuracy sample at ss_cold read 13.8 C high at -40 C. Its front-end deck gave VBE1 =

@@ -28,6 +28,7 @@ module tsense_model (
     real c_top_p, c_top_n;     // top-plate parasitics, reset in phase 1 like the units
     real c_int1;               // Cint1 a half
     real gain1;                // OTA1 DC gain
+    real eta_delta, eta_vbe;   // charge taken in per charge sampled, delta-VBE and VBE
 
     // SECOND INTEGRATOR (F)
     real c_s2, c_top2, c_int2;
@@ -52,7 +53,8 @@ module tsense_model (
     assign d = d_ctrl;
 
     // PARAMETERS
-    // Every value comes from a block run at the corner and sample, passed as a plusarg.
+    // Every value comes from a block run at the corner and sample, passed as a plusarg. The
+    // charge-transfer efficiencies are 1 where no run of the analog core gives them.
     function automatic real parameter_value(input string name);
         real value;
         if (!$value$plusargs({name, "=%f"}, value))
@@ -74,6 +76,8 @@ module tsense_model (
         c_top_n   = parameter_value("c_top_n");
         c_int1    = parameter_value("c_int1");
         gain1     = parameter_value("gain1");
+        eta_delta = parameter_value("eta_delta");
+        eta_vbe   = parameter_value("eta_vbe");
         c_s2      = parameter_value("c_s2");
         c_top2    = parameter_value("c_top2");
         c_int2    = parameter_value("c_int2");
@@ -141,9 +145,9 @@ module tsense_model (
         #1;
         if (!rsti) begin
             chop_sign = chop ? -1.0 : 1.0;
-            q_signal = c_vbe_p * (unit_plate(vbe_p2) - v_phase1_p)
-                     - c_vbe_n * (unit_plate(vbe_n2) - v_phase1_n)
-                     - c_delta_n * (delta_plate_n(1'b1, s, testq) - v_phase1_delta_n);
+            q_signal = eta_vbe * (c_vbe_p * (unit_plate(vbe_p2) - v_phase1_p)
+                                  - c_vbe_n * (unit_plate(vbe_n2) - v_phase1_n))
+                     - eta_delta * c_delta_n * (delta_plate_n(1'b1, s, testq) - v_phase1_delta_n);
             c_sampled1 = 0.5 * (c_delta_p + c_vbe_p + c_top_p + c_delta_n + c_vbe_n + c_top_n);
             q_offset = chop_sign * c_sampled1 * vos1;
             q1 = settle(q1, q_signal + q_offset, c_sampled1, c_int1, gain1);

@@ -434,6 +434,84 @@ def _instance_size(elements, name):
     raise BlockError(f"no instance {name}")
 
 
+# CHARGE TRANSFER
+TRANSFER_SAMPLES = 36  # before the chop at the nominal K, so the N-half VBE unit takes every step
+FIRST_FALL_US = 3.0  # falling CLK edge of sample 1 in the core deck
+
+
+def selection_source(selections, vdd):
+    """PWL of the selections, each changing 0.3 ns after its sample's falling edge."""
+    points = ["0 0"]
+    level = 0
+    for sample, selection in enumerate(selections, 1):
+        if selection != level:
+            t = (FIRST_FALL_US + sample - 1) * 1e-6 + 0.3e-9
+            points += [f"{t:.10e} {level * vdd:g}", f"{t + 1e-9:.10e} {selection * vdd:g}"]
+            level = selection
+    return "vsel sel_src 0 pwl(" + " ".join(points) + ")"
+
+
+def charge_transfer(simulator, selections, capacitors, gain1):
+    """Charge that integ1 takes in per charge sampled, for delta-VBE and for VBE, with the
+    selections of one conversion forced on the analog core without the controller.
+
+    The steps of U1 at the end of phase 2 are fitted to the charges that the static VBE1 and
+    VBE2 would give on the netlist's capacitors. Sample 1 is left out, because U1 starts there
+    from the reset.
+    """
+    selections = [int(bit) for bit in selections[:TRANSFER_SAMPLES]]
+    if len(selections) < TRANSFER_SAMPLES or selections[0] != 0:
+        raise BlockError("the charge-transfer run needs the selections of a whole conversion, starting at 0")
+    stop_us = FIRST_FALL_US + TRANSFER_SAMPLES
+    body = [selection_source(selections, simulator.vdd), ".control", "save v(U1P) v(U1N) v(VBE1) v(VBE2) i(vdd)"]
+    body += ["alterparam xhigh_temp = $temp", "reset"] + started_op("static") + [
+        "let vb1 = v(VBE1)", "let vb2 = v(VBE2)", 'echo "core_static $&vb1 $&vb2"',
+        f"tran 2n {stop_us:g}u"]
+    for sample in range(1, TRANSFER_SAMPLES + 1):
+        t = (FIRST_FALL_US + sample - 1 + 0.495) * 1e-6
+        body += [f"meas tran up{sample} find v(U1P) at={t:.6e}", f"meas tran un{sample} find v(U1N) at={t:.6e}",
+                 f"let u{sample} = up{sample} - un{sample}", f'echo "core_u1 {sample} $&u{sample}"']
+    body.append(".endc")
+    output = simulator.run("core", "Analog core with forced selections for the model", "\n".join(body),
+                           includes=[ROOT / "spice" / "integ1.spice", ROOT / "spice" / "integ2.spice",
+                                     CIRCUITS / "core.cir"])
+    simulator.restarts += restarts(output, "core")
+    static = records(output, "core_static", 2, "core")
+    steps = dict((int(sample), u1) for sample, u1 in records(output, "core_u1", 2, "core"))
+    if len(static) != 1 or sorted(steps) != list(range(1, TRANSFER_SAMPLES + 1)):
+        raise BlockError("core gave no static front end or not every sample's U1")
+    vbe1, vbe2 = static[0]
+    return fit_transfer(steps, selections, vbe1, vbe2, capacitors, gain1)
+
+
+def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1):
+    """Efficiencies from U1 at the end of each sample's phase 2 (u1[sample], sample from 1).
+
+    Each step is charge over the finite-gain integrator's capacitance; delta-VBE steps and VBE
+    steps are fitted separately by least squares.
+    """
+    c_sampled = 0.5 * sum(capacitors[name] for name in ("c_delta_p", "c_vbe_p", "c_top_p",
+                                                        "c_delta_n", "c_vbe_n", "c_top_n"))
+    c_effective = capacitors["c_int1"] * (1.0 + 1.0 / gain1) + c_sampled / gain1
+    expected = {0: capacitors["c_delta_n"] * (vbe2 - vbe1) / c_effective,
+                1: -capacitors["c_vbe_n"] * vbe1 / c_effective}
+    products = {0: 0.0, 1: 0.0}
+    squares = {0: 0.0, 1: 0.0}
+    for sample in range(2, len(selections) + 1):
+        selection = selections[sample - 1]
+        step = u1[sample] - u1[sample - 1]
+        products[selection] += expected[selection] * step
+        squares[selection] += expected[selection] ** 2
+    if not squares[0] or not squares[1]:
+        raise BlockError("the charge-transfer run needs samples of both selections")
+    eta_delta = products[0] / squares[0]
+    eta_vbe = products[1] / squares[1]
+    for name, value in (("delta-VBE", eta_delta), ("VBE", eta_vbe)):
+        if not 0.9 < value < 1.1:
+            raise BlockError(f"implausible {name} charge transfer {value}")
+    return {"eta_delta": eta_delta, "eta_vbe": eta_vbe}
+
+
 # INTERPOLATION
 def quadratic(points, temp):
     """Value at temp through three (temperature, value) points."""

@@ -184,6 +184,7 @@ MODEL_STIMULUS = {
     "c_delta_p": 5.606e-12, "c_delta_n": 5.606e-12, "c_vbe_p": 0.4004e-12, "c_vbe_n": 0.4004e-12,
     "c_top_p": 0.159e-12, "c_top_n": 0.159e-12, "c_int1": 3.204e-12, "gain1": 9500.0,
     "c_s2": 0.2487e-12, "c_top2": 0.022e-12, "c_int2": 0.497e-12, "gain2": 14000.0,
+    "eta_delta": 1.0, "eta_vbe": 1.0,
 }
 
 

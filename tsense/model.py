@@ -3,7 +3,7 @@
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from tsense import blocks
@@ -11,6 +11,7 @@ from tsense import blocks
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/tsense_ctrl.sv", "model/tsense_model.sv", "model/model_tb.sv")
 LENGTHS = (128, 512)
+IDEAL_TRANSFER = {"eta_delta": 1.0, "eta_vbe": 1.0}  # where no run of the analog core gives them
 
 
 class ModelError(RuntimeError):
@@ -36,6 +37,7 @@ class Parameters:
     otas: dict        # temperature -> vos1, vos2, gain1, gain2
     comparator: dict  # temperature -> vcmp
     capacitors: dict  # name -> F
+    transfer: dict = field(default_factory=lambda: dict(IDEAL_TRANSFER))  # eta_delta, eta_vbe
 
     def at(self, temp, code):
         key = (float(temp), int(code))
@@ -47,6 +49,7 @@ class Parameters:
             values[name] = blocks.quadratic([(t, row[name]) for t, row in self.otas.items()], temp)
         values["vcmp"] = blocks.quadratic(list(self.comparator.items()), temp)
         values.update(self.capacitors)
+        values.update(self.transfer)
         return values
 
 

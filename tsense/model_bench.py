@@ -62,12 +62,25 @@ def agreement():
     temp = environment_float("SIGNOFF_TEMP")
     code, u1, u2 = transistor_conversion(simulator)
     model_device = device(simulator, [(temp, CODE_DEFAULT)])
+
+    # The analog core takes the model's own selections, which gives the charge transfer of
+    # this bitstream; the model then converts again with it.
+    first = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
+    selections = [0] + [int(bit) for bit in first.decisions[1:]]
+    values = model_device.parameters.at(temp, CODE_DEFAULT)
+    model_device.parameters.transfer = blocks.charge_transfer(simulator, selections,
+                                                              model_device.parameters.capacitors,
+                                                              values["gain1"])
     run = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
+
     w = measure.full_scale(N)
     slope = abs(measure.reading_c(w, N) - measure.reading_c(0, N)) / w
     return {
         "code_transistor": code,
         "code_model": run.code,
+        "code_model_full_transfer": first.code,
+        "eta_delta": model_device.parameters.transfer["eta_delta"],
+        "eta_vbe": model_device.parameters.transfer["eta_vbe"],
         "diff_c": slope * abs(code - run.code),
         "diff_corrected_c": slope * abs(corrected_code(code, u1, u2) - corrected_code(run.code, run.u1, run.u2)),
         "bias_restarts": simulator.restarts,
@@ -103,7 +116,7 @@ def accuracy():
     for temp in SWEEP_TEMPS:
         code = model_device.convert(N, result.k128.k, result.code, False, temp)
         errors.append((measure.reading_c(code, N) - temp, temp))
-    worst, worst_temp = max(errors, key=lambda item: abs(item[0]))
+    worst, worst_temp = worst_error(errors)
 
     # CURVES FOR THE DATASHEET
     with open(simulator.folder / "accuracy.csv", "w") as handle:
@@ -127,6 +140,13 @@ def accuracy():
         "conversions": model_device.conversions,
         "bias_restarts": simulator.restarts,
     }
+
+
+def worst_error(errors):
+    """The (error, temperature) pair of the largest error magnitude; the first wins a tie."""
+    if not errors:
+        raise BenchError("no readings to judge")
+    return max(errors, key=lambda item: abs(item[0]))
 
 
 BENCHES = {"agreement": agreement, "offset": offset, "accuracy": accuracy}

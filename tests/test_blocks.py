@@ -1,0 +1,139 @@
+import pytest
+
+from tsense import blocks
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+
+
+# RECORDS
+def test_records_reads_each_tagged_line():
+    output = "noise\nfe_point 30 16 0.6927 0.7357\nfe_point -40 0 0.81 0.842\n"
+    rows = blocks.records(output, "fe_point", 4, "deck")
+    assert rows == [(30.0, 16.0, 0.6927, 0.7357), (-40.0, 0.0, 0.81, 0.842)]
+
+
+@pytest.mark.parametrize("line", ["fe_point 30 16 0.69", "fe_point 30 16 0.69 nan_volts", "fe_point 30 16 0.69 0.73 1"])
+def test_records_garbled_line_fails(line):
+    with pytest.raises(blocks.BlockError, match="garbled"):
+        blocks.records(line + "\n", "fe_point", 4, "deck")
+
+
+# RESTARTS
+def test_restart_counted_when_the_bias_started():
+    assert blocks.restarts("restart -40 C code 16 2.59 49.4\nrestart 30 C 3.1 41.0\n", "deck") == 2
+
+
+def test_restart_that_never_started_fails():
+    with pytest.raises(blocks.BlockError, match="did not start at -40 C code 16"):
+        blocks.restarts("restart -40 C code 16 2.59 3.0\n", "deck")
+
+
+def test_garbled_restart_fails():
+    with pytest.raises(blocks.BlockError, match="garbled"):
+        blocks.restarts("restart -40 C code 16 2.59 lots\n", "deck")
+
+
+# GAIN
+@pytest.mark.parametrize("gain", [100.0, 9500.0, 2e5])
+def test_unity_loop_gain_inverts_the_shortfall(gain):
+    assert blocks.unity_loop_gain(1.0 / (1.0 + gain)) == pytest.approx(gain, rel=1e-9)
+
+
+@pytest.mark.parametrize("shortfall", [0.0, -1e-4, 0.6])
+def test_unity_loop_gain_refuses_a_shortfall_no_ota_gives(shortfall):
+    with pytest.raises(blocks.BlockError):
+        blocks.unity_loop_gain(shortfall)
+
+
+# DRIFT
+def test_quadratic_passes_through_its_points_and_a_known_parabola():
+    points = [(125.0, 3.0), (-40.0, 1.0), (30.0, 2.0)]
+    for temp, value in points:
+        assert blocks.quadratic(points, temp) == pytest.approx(value)
+    parabola = [(t, 0.5 + 0.01 * t + 2e-5 * t * t) for t in (-40.0, 30.0, 125.0)]
+    assert blocks.quadratic(parabola, 80.0) == pytest.approx(0.5 + 0.8 + 2e-5 * 6400)
+
+
+def test_quadratic_needs_three_points():
+    with pytest.raises(blocks.BlockError):
+        blocks.quadratic([(0.0, 1.0), (1.0, 2.0)], 0.5)
+
+
+# NETLIST
+def test_subcircuit_elements_joins_continuations_and_keeps_one_subcircuit():
+    elements = blocks.subcircuit_elements(CASES / "integ_small.spice", "integ_small")
+    assert elements[1] == "xcb TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
+    assert all(not line.startswith("xco") for line in elements)
+    assert len(elements) == 5
+
+
+def test_mim_groups_by_node_pair():
+    elements = blocks.subcircuit_elements(CASES / "integ_small.spice", "integ_small")
+    assert blocks.mim_groups(elements) == {("TOPP", "BPD"): ["xca", "xcb"], ("TOPN", "BND"): ["xcn"]}
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(blocks.BlockError, match="no subcircuit"):
+        blocks.subcircuit_elements(CASES / "integ_small.spice", "integ1")
+
+
+def test_node_deck_copies_the_parasitics_and_holds_the_other_nodes():
+    elements = blocks.subcircuit_elements(CASES / "integ_small.spice", "integ_small")
+    nodes = {"VSSA": "0", "P1E": "0", "INP": "vcm"}
+    lines = blocks.node_deck(elements, "TOPP", nodes, "i1")
+    assert lines == ["xsw_i1_topp i1_topp 0 vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4",
+                     "cwtp_i1_topp i1_topp 0 150f"]
+
+
+def test_node_deck_unknown_node_fails():
+    elements = blocks.subcircuit_elements(CASES / "integ_small.spice", "integ_small")
+    with pytest.raises(blocks.BlockError, match="INP"):
+        blocks.node_deck(elements, "TOPP", {"VSSA": "0", "P1E": "0"}, "i1")
+
+
+# CHARGE TRANSFER
+CAPACITORS = {"c_delta_p": 5.6e-12, "c_delta_n": 5.6e-12, "c_vbe_p": 0.4e-12, "c_vbe_n": 0.4e-12,
+              "c_top_p": 0.16e-12, "c_top_n": 0.16e-12, "c_int1": 3.2e-12}
+
+
+def synthetic_u1(selections, eta_delta, eta_vbe, vbe1=0.7, vbe2=0.742, gain1=8000.0):
+    c_sampled = 0.5 * sum(CAPACITORS[name] for name in CAPACITORS if name != "c_int1")
+    c_effective = CAPACITORS["c_int1"] * (1 + 1 / gain1) + c_sampled / gain1
+    u1 = {1: 0.0123}
+    for sample in range(2, len(selections) + 1):
+        if selections[sample - 1]:
+            step = -eta_vbe * CAPACITORS["c_vbe_n"] * vbe1 / c_effective
+        else:
+            step = eta_delta * CAPACITORS["c_delta_n"] * (vbe2 - vbe1) / c_effective
+        u1[sample] = u1[sample - 1] + step
+    return u1
+
+
+def test_fit_transfer_recovers_known_efficiencies():
+    selections = [0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1]
+    u1 = synthetic_u1(selections, 0.9963, 1.0004)
+    fitted = blocks.fit_transfer(u1, selections, 0.7, 0.742, CAPACITORS, 8000.0)
+    assert fitted["eta_delta"] == pytest.approx(0.9963, abs=1e-9)
+    assert fitted["eta_vbe"] == pytest.approx(1.0004, abs=1e-9)
+
+
+def test_fit_transfer_needs_both_selections():
+    selections = [0] * 12
+    with pytest.raises(blocks.BlockError, match="both selections"):
+        blocks.fit_transfer(synthetic_u1(selections, 1.0, 1.0), selections, 0.7, 0.742, CAPACITORS, 8000.0)
+
+
+def test_fit_transfer_refuses_a_swapped_sign():
+    selections = [0, 1, 0, 1, 0, 1]
+    u1 = {sample: -value for sample, value in synthetic_u1(selections, 1.0, 1.0).items()}
+    with pytest.raises(blocks.BlockError, match="implausible"):
+        blocks.fit_transfer(u1, selections, 0.7, 0.742, CAPACITORS, 8000.0)
+
+
+def test_selection_source_changes_after_each_falling_edge():
+    line = blocks.selection_source([0, 1, 1, 0], 1.8)
+    points = line[line.index("(") + 1:-1].split()
+    times = [float(value) for value in points[0::2]]
+    levels = [float(value) for value in points[1::2]]
+    assert times == pytest.approx([0.0, 4.0003e-6, 4.0013e-6, 6.0003e-6, 6.0013e-6])
+    assert levels == [0.0, 0.0, 1.8, 1.8, 0.0]
