@@ -64,8 +64,8 @@ Conversion
 
 A rising edge on START loads NSEL, K and TEST. The controller then holds the integrators in
 reset for two clocks and takes N samples, one a clock, so a conversion lasts 130 us at
-N = 128 and 514 us at N = 512. DONE rises on the clock after the last sample, and D is held
-until the next DONE. Each sample is taken while CLK is high and integrated while it is low.
+N = 128 and 514 us at N = 512. DONE rises with the clock edge that ends the last sample and
+stays high for one clock, and D is held until the next DONE. Each sample is taken while CLK is high and integrated while it is low.
 The comparator decides at the rising edge, and its decision selects the charge of the next
 sample. The selection register is cleared by the reset, so the first sample always takes
 α·ΔVBE.
@@ -93,12 +93,210 @@ START. The procedure talks to a device interface, which can be the real-number m
 Results
 -------
 
-RESULTS TABLE
+Every row of the specification is listed at each corner it is judged at. "Transistors"
+means every analog block from its schematic and the front end from its extracted layout, with
+the controller RTL in Icarus through ngspice's d_cosim. "Model" means the real-number model
+fed by block runs of the same netlists at the corner and mismatch sample. The runs are:
+
+- A: ``.ci/run`` on version c61e31d, for every transistor and layout row. The analog netlists
+  and these decks are unchanged since, and run B gave the same figures for the benches it
+  finished.
+- B: ``.ci/run`` on version 7270747, stopped after 64 minutes, when the model, conversion,
+  loop, start-up, front-end and controller benches had finished.
+- C: ``signoff sim`` of the ``agreement`` bench at each corner on version 47dc547.
+- D: ``flow/ctrl_flow.py`` on version 7270747, the flow files being unchanged since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Margin
+     - Corner
+     - Source
+     - Run
+   * - inaccuracy
+     - within ±3.0 C
+     - 0.93 / 1.09 / 0.68 C
+     - 2.07 / 1.91 / 2.32 C
+     - tt / ss_cold / ff_hot, 20 samples each
+     - model
+     - B
+   * - inaccuracy_stretch (stretch)
+     - within ±1.5 C
+     - 0.93 / 1.09 / 0.68 C
+     - 0.57 / 0.41 / 0.82 C
+     - tt / ss_cold / ff_hot, 20 samples each
+     - model
+     - B
+   * - supply_sensitivity
+     - at most 0.5 C
+     - 0.17 / 0.41 / 0.17 C
+     - 0.33 / 0.09 / 0.33 C
+     - tt / ss_cold / ff_hot at 30 C
+     - transistors
+     - A
+   * - digital_aggressor
+     - at most 0.3 C
+     - 0.083 C (3803 against 3802)
+     - 0.217 C
+     - tt
+     - transistors
+     - A
+   * - test_mode_offset
+     - within ±4 LSB, 3 sigma
+     - -0.69 to +0.83 LSB
+     - 3.17 LSB
+     - tt, 30 samples
+     - model
+     - B
+   * - current_ratio
+     - within ±1.0 %, 3 sigma
+     - -0.36 / +0.39, -0.52 / +0.57, -0.24 / +0.23 %
+     - 0.43 % (ss_cold)
+     - tt / ss_cold / ff_hot, 30 samples each
+     - extracted layout
+     - A
+   * - analog_power
+     - at most 300 uW
+     - 274.1 uW
+     - 25.9 uW
+     - tt, 1.8 V, 27 C
+     - transistors
+     - A
+   * - model_agreement
+     - at most 0.3 C
+     - 0 / 0.17 / 0.17 C
+     - 0.30 / 0.13 / 0.13 C
+     - tt / ss_cold / ff_hot
+     - model against transistors
+     - C
+   * - conversion_typical
+     - at most 1.5 C
+     - 0.26 C at -40 C, 0.26 C at 125 C
+     - 1.24 C
+     - tt
+     - transistors
+     - A
+   * - conversion_corners
+     - at most 5.0 C
+     - 0.10 / 1.00 / 0.57 C
+     - 4.00 C (ss_cold)
+     - tt / ss_cold / ff_hot
+     - transistors
+     - A
+   * - ota1_phase_margin
+     - at least 60 deg
+     - 90.0 / 98.7 / 87.0 deg
+     - 27.0 deg (ff_hot)
+     - tt / ss_cold / ff_hot
+     - transistors
+     - A
+   * - ota1_cm_phase_margin
+     - at least 45 deg
+     - 89.5 / 89.3 / 90.4 deg
+     - 44.3 deg (ss_cold)
+     - tt / ss_cold / ff_hot
+     - transistors
+     - A
+   * - ota2_phase_margin
+     - at least 60 deg
+     - 67.2 / 67.6 / 68.0 deg
+     - 7.2 deg (tt)
+     - tt / ss_cold / ff_hot
+     - transistors
+     - A
+   * - ota2_cm_phase_margin
+     - at least 45 deg
+     - 89.1 / 88.1 / 90.2 deg
+     - 43.1 deg (ss_cold)
+     - tt / ss_cold / ff_hot
+     - transistors
+     - A
+   * - bias_startup
+     - at most 20 us
+     - 7.6 / 11.5 / 5.1 us
+     - 8.5 us (ss_cold)
+     - tt / ss_cold / ff_hot
+     - transistors
+     - A
+   * - controller_bench
+     - 0 failures
+     - 0
+     - 0
+     - -
+     - logic
+     - B
+   * - controller_reset
+     - 0 unknown outputs
+     - 0
+     - 0
+     - -
+     - logic
+     - B
+   * - controller_setup_slack
+     - at least 0 ns
+     - 290.3 ns
+     - 290.3 ns
+     - ss, -40 C, 1.28 V and ff, -40 C, 1.95 V, 5 % derate
+     - logic, routed
+     - D
+   * - controller_hold_slack
+     - at least 0 ns
+     - 0.28 ns
+     - 0.28 ns
+     - ss, -40 C, 1.28 V and ff, -40 C, 1.95 V, 5 % derate
+     - logic, routed
+     - D
+   * - controller_route
+     - 0 violations
+     - 0
+     - 0
+     - sky130hd
+     - logic, routed
+     - D
+   * - resolution_512 (stretch)
+     - at most 0.02 C rms
+     - 0.038 / 0.038 / 0.038 C (missed)
+     - -0.018 C
+     - tt / ss_cold / ff_hot
+     - estimate from .noise
+     - B
 
 Curves
 ------
 
-CURVES
+The curves are drawn by ``doc/plots.py``. The first two come from ``make datasheet-plots``,
+which ran the ``accuracy`` bench with 20 mismatch samples at each corner on version d6194df
+(model fed by schematic blocks and the extracted front end; it gave the same worst errors as
+run B). Each line is one sample, trimmed at 30 C by ``tsense/trim.py``.
+
+.. image:: accuracy.png
+
+.. image:: trim_transfer.png
+
+The third comes from ``make ksweep`` (doc/k_sweep.rst): the model's test-mode result against K
+with OTA1's offset at -1.326 mV, beside the share of that offset left by the chop alone.
+
+.. image:: k_sweep.png
+
+Open rows
+---------
+
+These rows are not met and stay listed in ``signoff/pending``:
+
+- At ss_cold the conversion reads 7.1 LSB below W·μ of its own static front end, against
+  3 LSB (row loop_error_lsb). The arrays sit on one half, and the common-mode motion of their
+  top plates drives current into VBE1 and VBE2, which costs 0.3 % of the ΔVBE charge. The
+  agreement bench gives the model this loss from a run of the analog core. The accuracy
+  figures come from a model that leaves it out, because that run costs a transient at each
+  temperature, so at ss_cold they lack about -0.4 C at -40 C before the trim.
+- The falling trim range is 1.75 to 2.2 C from code 16 against 2.5 C. It covers the widest
+  30 C error of the mismatch samples (0.51 C).
+
+The resolution at N = 512 is estimated at 0.038 C rms against the 0.02 C stretch goal. The
+kT/C of the arrays alone gives 0.018 to 0.025 C.
 
 Layout
 ------

@@ -303,7 +303,8 @@ Model 7 LSB above the transistors at ss_cold
    98.79 % of the delta-VBE charge and 99.09 % of the VBE charge there, 0.30 % apart. The
    agreement bench now runs that core deck at its corner and gives the model both
    efficiencies: 2983 against 2981 at ss_cold (0.17 C), 3802 against 3802 at tt and 4987
-   against 4989 at ff_hot (0.17 C), from runs that reused each corner's transistor conversion.
+   against 4989 at ff_hot (0.17 C), from the agreement bench at each corner (``signoff sim``
+   on version 47dc547).
    The accuracy and offset benches cannot afford a transient a temperature, so their model
    takes both efficiencies as 1 and leaves out this loss (5 LSB or -0.41 C at -40 C at ss_cold
    before the trim).

@@ -6,9 +6,9 @@ K·N − K(K − 1)/2 before the chop and W − S(K) after it. The offset cancel
 S(K) = W/2, at K = 37.6 for N = 128 and K = 150.1 for N = 512. We swept K in test mode on the
 real-number model to compare its residue with that condition.
 
-The sweep ran with ``make ksweep`` (configuration ``sweeps/ksweep.toml``, bench ``ksweep``) at
-tt, 1.8 V, 27 C and code 16. The model takes its parameters from block runs of the schematic
-bias, OTA and comparator cells and the extracted front end. OTA1's offset is set to -1.326 mV,
+The sweep ran with ``make ksweep`` (configuration ``sweeps/ksweep.toml``, bench ``ksweep``) on
+version 7270747 at tt, 1.8 V, 27 C and code 16. The model takes its parameters from block runs
+of the schematic bias, OTA and comparator cells and the extracted front end. OTA1's offset is set to -1.326 mV,
 the value that the ``chop`` bench reads back from the virtual grounds when it injects 300 nA
 behind OTA1's input chopper, and every other offset is zero.
 
@@ -27,8 +27,8 @@ Transistors against the model
 -----------------------------
 
 The ``chop`` bench converts the whole circuit in test mode at K = 20 and K = 60 with the
-injected offset (``signoff sim signoff/tsense.toml chop --corner tt`` on the version of the
-circuit that these documents describe, schematic blocks and the extracted front end).
+injected offset (``signoff sim signoff/tsense.toml chop --corner tt`` on version 40836ff,
+schematic blocks and the extracted front end; the circuit is unchanged since).
 
 .. list-table::
    :header-rows: 1

@@ -9,8 +9,10 @@ once, at 30 C.
 
 Every analog block exists as transistors and the loop converts on them at every corner. The
 front end, whose matching sets the 1:5 current ratio, is drawn and every bench simulates its
-extraction. The real-number model, the trim procedure, the controller's run through the stock
-flow and the datasheet are still to come (see `signoff/pending`).
+extraction. A real-number SystemVerilog model of the loop, fed by block runs at each corner and
+mismatch sample, carries the trim and the accuracy over temperature. The controller goes
+through the stock OpenROAD flow. The datasheet is `doc/datasheet.rst`; rows still open are
+listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -36,6 +38,32 @@ flow and the datasheet are still to come (see `signoff/pending`).
 | integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.4 pF), switches, Cint, reset |
 | tsense_core | `spice/tsense_core.spice` | the macro |
 | tsense_ctrl | `rtl/tsense_ctrl.sv` | controller, which also decodes the VBE units' plates; in transistor runs it acts through ngspice's d_cosim with Icarus (`spice/tsense_ctrl.spice`) |
+| model | `model/tsense_model.sv`, `model/model_tb.sv` | real-number model of the two integrators and the comparator around the unchanged controller RTL, in Icarus |
+
+The flow script `flow/ctrl_flow.py` takes the controller through OpenROAD-flow-scripts on
+sky130hd (`flow/config.mk`, `flow/tsense_ctrl.sdc`), timed at ss, -40 C, 1.28 V and at ff,
+-40 C, 1.95 V with a 5 % derate.
+
+## Model and trim
+
+The model integrates, each clock, the charges that the array's plates move in each phase, with
+OTA1's offset flipped by CHOP, OTA2's and the comparator's offsets, finite OTA gains and the
+top-plate parasitics. Its parameters come from block decks that each bench runs itself at the
+corner and sample it is judged at (`tsense/blocks.py`, circuits in `benches/model/`):
+
+- VBE1 and VBE2 of the bias cell and extracted front end at every temperature and code used,
+- OTA1's and OTA2's offsets and DC gains at -40, 30 and 125 C, with the bias cell, and the
+  comparator's trip point at the same temperatures (each drift is taken as quadratic),
+- the integrators' capacitors from `spice/integ1.spice` and `spice/integ2.spice`, each unit
+  instance with the sample's mismatch, and the top-plate parasitics by an AC run,
+- in the agreement bench only, the share of each charge that integ1 takes in, from a run of
+  the analog core without the controller under the model's own selections (the accuracy and
+  offset benches take it as 1, because it costs a transient at each temperature).
+
+The trim (`tsense/trim.py`) finds K in test mode for N = 128 and 512 inside a window around
+the nominal K, then the bias code whose N = 512 reading at 30 C is nearest 30 C. It runs on any
+device with a `convert(n, k, code, test, temp)` call: the model (`tsense/model.py`), a
+whole-circuit ngspice run, or a table of measured codes.
 
 ## Ports
 
@@ -59,11 +87,23 @@ The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, writte
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of the version before these
-documents and the pending list were last edited (its time is given at the end of this section). Every bench simulates the front end from its extracted
-layout and every other block from its schematic; the source column says which of the two a
-figure depends on. The ideal-loop sweep comes from the model (`make sweep`). Rows that are
-still open are listed in `signoff/pending`.
+Every bench simulates the front end from its extracted layout and every other block from its
+schematic; the source column says which of the two a figure depends on, and "model" marks a
+figure of the real-number model fed by such block runs. The ideal-loop sweep comes from the
+Python ideal loop (`make sweep`). Rows that are still open are listed in `signoff/pending`.
+The figures come from these runs, each on a clean clone:
+
+- A: `.ci/run` on version c61e31d, for every transistor and layout row. The final run of the
+  previous version, 74e9fb9, gave the same figures, and so did run B for the benches it
+  finished. The analog netlists and these decks are unchanged since.
+- B: `.ci/run` on version 7270747, stopped after 64 minutes, when the model, conversion, loop,
+  start-up, front-end and controller benches had finished (the supply, aggressor, offset-deck,
+  mismatch and chop benches and the faults had not).
+- C: `signoff sim` of the `agreement` bench at each corner on version 47dc547.
+- D: `flow/ctrl_flow.py` on version 7270747 with an empty environment, and `signoff sim` of the
+  `chop` bench at tt on version 40836ff.
+
+Rows come from run A unless their source names another.
 
 | Figure | Value | Limit | Corner | Source, bench |
 |---|---|---|---|---|
@@ -84,27 +124,36 @@ still open are listed in `signoff/pending`.
 | Largest trim step, rise to code 0, fall to code 31, at 30 C | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 C | 0.2 C, 2.5 C, 2.5 C (own rows, fall listed) | all | extracted front end, `frontend` |
 | 30 C reading at code 16 over 30 samples, against the corner's nominal | -0.49 to +0.47 C (tt), -0.50 to +0.44 C (ss_cold), -0.47 to +0.51 C (ff_hot) | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
 | Leakage of the open array switches out of VBE1 and VBE2 | 0.001 / 0.0003 / 0.91 nA | 10 nA (own row) | all | extracted front end, `leakage` |
-| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
-| Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
-| Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | model, `make sweep` |
+| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop (run D) |
+| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples | 0.93 C (tt), 1.09 C (ss_cold), 0.68 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model, `accuracy` (run B) |
+| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -0.69 to +0.83 LSB | 4 LSB | tt | model, `offset` (run B) |
+| Model against transistors, untrimmed, K = 38, code 16 | 0 C (3802 and 3802, tt), 0.17 C (2983 and 2981, ss_cold), 0.17 C (4987 and 4989, ff_hot) | 0.3 C | all | model against transistors, `agreement` (run C) |
+| Resolution at N = 512, estimate from .noise | 0.038 / 0.038 / 0.038 C rms | 0.02 C (stretch, missed) | all | estimate from .noise of the schematic blocks and extracted front end, `resolution` (run B) |
+| Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` (run B) |
+| Controller setup and hold slack with 5 % derate, route violations | 290.3 ns, 0.28 ns, 0 | 0 ns, 0 ns, 0 | ss -40 C 1.28 V and ff -40 C 1.95 V | logic, `ctrl_flow` (run D) |
+| Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | Python ideal loop, `make sweep` |
 
 In reset the integrators short their outputs and tie their inputs to VCMI, so no differential
 loop exists there (peak loop gain -18.4 dB or less for OTA1 and -40.0 dB or less for OTA2); the common-mode
 margins in reset are 90.9 and 89.0 deg or more.
 
-CPU time: one whole-circuit conversion at ss_cold took 1120 s of wall-clock time in the CI run,
+CPU time: one whole-circuit conversion at ss_cold took 1120 s of wall-clock time in run A,
 where eight simulations shared the eight cores, against the 4 minutes budgeted. With
 `xtrtol = 7` the same deck took 519 s of CPU in an earlier run beside two or three others, about
 2.2 times less, but it moved the code by 6 LSB, so the benches keep ngspice's default (design
-review F6). The whole CI run took 3974 s on the same machine.
+review F6). The whole of run A took 3974 s on the same machine, against the 30 minutes that
+design review R9 aims at; the supply bench's three conversions in a row set that time. A model
+sample costs about 25 s of CPU (accuracy) or 12 s (offset), and the agreement bench a
+whole-circuit conversion and a 39 us run of the analog core at each corner.
 
 ## Tools and set-up
 
 The project needs the `signoff` command, which judges every figure against the locked limits
 of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog, xschem, Magic, GNU make, Python 3 with pytest, and the sky130A PDK under
-`$PDK_ROOT`. The layout picture needs the klayout Python module.
+Icarus Verilog, xschem, Magic, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`,
+GNU make, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`. The layout picture needs
+the klayout Python module and the datasheet curves need matplotlib.
 
 - `make convert` runs one whole-circuit conversion at tt (27, -40 and 125 C) and prints the
   code, the reading (`reading_c`) and its error against the die temperature.
@@ -114,8 +163,10 @@ Icarus Verilog, xschem, Magic, GNU make, Python 3 with pytest, and the sky130A P
 Other targets: `make cells` (xschem netlists into `build/cells`), `make layout` (the front end's
 GDS from `layout/frontend.tcl`), `make rtl`, `make ctrl` (controller bench), `make sweep`
 (ideal-loop quantization sweep), `make calibration` (front-end fit), `make plots` (the layout
-picture, `doc/frontend_layout.png`) and `make crossings` (the crossings of the specification's
-ranges, outside CI, recorded in `doc/crossings.rst`).
+picture, `doc/frontend_layout.png`), `make crossings` (the crossings of the specification's
+ranges, outside CI, recorded in `doc/crossings.rst`), `make ksweep` (the model's test-mode offset
+against K, `doc/k_sweep.rst`) and `make datasheet-plots` (20 accuracy samples of the model at
+each corner and the datasheet curves drawn from them).
 
 ## Notes for users
 
