@@ -12,7 +12,9 @@ VFIX NR FIXT 0
 XRFIX 0 FIXT 0 sky130_fd_pr__res_xhigh_po W=1 L='(34.5 - 0.0592)*xhigh_scale + 0.0592' mult=1 m=1
 
 * CARD TERMS
-* Head resistance at its nominal temperature and the body tc1, written from the card.
+* Head resistance at its nominal temperature and the body tc1, typed from the card. The bias
+* cell's scale uses the same typed tc1, so this checks the length scaling, not the card's own
+* coefficient.
 BHEAD HEAD 0 V = {188.2/(1 - 0.056 + 2*sw_polycd + 1.41)*sw_poly_head_res}
 BTC1 TC1 0 V = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
 

@@ -3,8 +3,9 @@
 
 # PLACEMENT TABLES
 # Unit source rows, top row first: 1 feeds VBE1, 2 feeds VBE2, D is a dummy.
-# Q1's unit sits at column 3 of the middle row, the centroid of Q2's five, and
-# every active unit has dummies on all four sides.
+# Q1's unit sits at column 3 of the middle row, the centroid of Q2's five. The
+# outer ring is all dummies, so every active unit has a neighbour on each side,
+# but the middle row's four active units sit next to each other.
 set source_rows {
     {D D D D D D}
     {D D D D 2 D}

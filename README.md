@@ -114,7 +114,7 @@ Rows come from run A unless their source names another.
 | Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.17 C (tt), 0.41 C (ss_cold), 0.17 C (ff_hot) | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
 | Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (code 3803 against 3802) | 0.3 C | tt | extracted front end, `aggressor` |
 | Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.36 / +0.39 % (tt), -0.52 / +0.57 % (ss_cold), -0.24 / +0.23 % (ff_hot) | 1.0 % | tt, ss_cold, ff_hot | extracted layout, `ratio` in `signoff/frontend.toml` |
-| Front-end DRC, LVS, area | 0 errors, 20 devices and 6 ports match, 23 742 um2 | 0 errors, match | - | layout, `signoff/frontend.toml` |
+| Front-end DRC, LVS, area | 0 errors; netgen matches 12 MOSFETs, two merged groups of four PNPs and 6 ports; 23 742 um2 | 0 errors, match | - | layout, `signoff/frontend.toml` |
 | OTA1 phase margin, integrating / holding | 90.0 / 63.4 (tt), 98.7 / 63.3 (ss_cold), 87.0 / 66.2 deg (ff_hot) | 60 deg | all | `ota1_loop` |
 | OTA1 DC gain over +/- 0.5 V, GBW at a feedback factor near 0.3 | 78.9 / 77.0 / 75.7 dB, 12.0 / 7.3 / 21.5 MHz | 75 dB (own row), 10 MHz (plan, listed) | tt / ss_cold / ff_hot | `ota1_loop` |
 | OTA2 phase margin, integrating / holding | 67.2 / 63.1 (tt), 67.6 / 62.6 (ss_cold), 68.0 / 64.6 deg (ff_hot) | 60 deg | all | `ota2_loop` |
