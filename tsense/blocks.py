@@ -33,13 +33,18 @@ class BlockError(RuntimeError):
 
 
 class Simulator:
-    """Writes and runs ngspice decks in one folder, on the header and netlist that signoff gives."""
+    """Writes and runs ngspice decks in one folder, on the header and netlist that signoff gives.
 
-    def __init__(self, folder, header, netlist, vdd):
+    Each run is one ngspice process, one thread by the folder's .spiceinit, and blocks until it
+    ends, so runs in several threads or folders go side by side.
+    """
+
+    def __init__(self, folder, header, netlist, vdd, command=("ngspice",)):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.vdd = float(vdd)
+        self.command = tuple(command)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BlockError(f"{path} is missing")
@@ -48,7 +53,7 @@ class Simulator:
         self.restarts = 0  # operating points solved again from a supply ramp
 
     @classmethod
-    def from_environment(cls):
+    def from_environment(cls, command=("ngspice",)):
         try:
             folder = os.environ["SIGNOFF_DIR"]
             header = os.environ["SIGNOFF_HEADER"]
@@ -56,21 +61,32 @@ class Simulator:
             vdd = os.environ["SIGNOFF_VDD"]
         except KeyError as error:
             raise BlockError(f"{error.args[0]} is not set; run this through signoff") from error
-        return cls(folder, header, netlist, vdd)
+        return cls(folder, header, netlist, vdd, command)
 
-    def run(self, name, title, body, includes=()):
+    def subfolder(self, name):
+        """A simulator on the same header and netlist in a folder of this one's."""
+        return Simulator(self.folder / name, self.header, self.netlist, self.vdd, self.command)
+
+    def write(self, name, title, body, includes=()):
+        """The deck name.sp: title, header, netlist, includes, body and .end."""
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {path}" for path in includes]
         deck = "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
+        return path
+
+    def run(self, name, title, body, includes=()):
+        """Runs the deck and returns its log (name.log, written as ngspice goes)."""
+        path = self.write(name, title, body, includes)
+        log_path = self.folder / f"{name}.log"
         try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
-                                    text=True)
+            with open(log_path, "w") as log:
+                result = subprocess.run([*self.command, "-b", path.name], cwd=self.folder, stdout=log,
+                                        stderr=subprocess.STDOUT)
         except OSError as error:
             raise BlockError(f"ngspice did not finish {path}: {error}") from error
-        output = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(output)
+        output = log_path.read_text(errors="replace")
         if result.returncode != 0:
             raise BlockError(f"ngspice exited with {result.returncode} on {path}")
         for line in output.splitlines():
