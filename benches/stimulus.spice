@@ -3,9 +3,9 @@
 
 * CLOCK AND RESET
 * Rising edges at 0.5 us + n us, and RST_N is low across the first one. A START edge at
-* 2.2 us + 150 us * i begins sample 1 of conversion i at 4.5 us + 150 us * i, and its DONE
-* rises 128 us later. Ngspice cannot restart the co-simulated controller after a reset, so a
-* bench that compares conversions runs them one after another in one transient.
+* 2.2 us begins sample 1 at 4.5 us, and DONE rises 128 us later. Ngspice cannot restart the
+* co-simulated controller after a reset, so a bench that compares conversions runs one deck
+* for each, side by side (tsense/conversions.py).
 vclk clk_src 0 pulse(0 {vddd} 500n 1n 1n 499n 1u)
 rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 1.2u 0 1.201u {vddd})

@@ -1,6 +1,6 @@
 import pytest
 
-from tsense import measure, postproc
+from tsense import loop, measure, postproc
 
 VDDD = 1.8
 STEP_US = 0.05
@@ -90,40 +90,77 @@ def test_spread_in_both_orders(codes):
     assert postproc.spread_c(codes) == pytest.approx(abs(slope) * 2.7)
 
 
-def supply_log(path, codes, residues=(0.0, 0.0)):
-    lines = []
-    for prefix, code in zip(("low", "nominal", "high"), codes):
-        for bit in range(18):
-            lines.append(f"{prefix}_d{bit}             =  {level((code >> bit) & 1):.6e}")
-        lines.append(f"{prefix}_u1 = {residues[0]:.6e}")
-        lines.append(f"{prefix}_u2 = {residues[1]:.6e}")
-    path.write_text("\n".join(lines) + "\n")
+def conversion_log(code, residues=(0.0, 0.0), done=True, kerr=False, extra=()):
+    """A conversion deck's log in ngspice's print format: bit voltages, DONE, KERR, residues."""
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "No. of Data Rows : 26701"]
+    lines += [f"d{bit}                  =  {level((code >> bit) & 1):.6e}" for bit in range(18)]
+    lines += [f"done_level          =  {level(done):.6e}", f"kerr_level          =  {level(kerr):.6e}",
+              f"u1_final_v = {residues[0]:.6e}", f"u2_final_v = {residues[1]:.6e}"]
+    lines += list(extra)
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(code, **options):
+    return measure.parse_figures(conversion_log(code, **options))
+
+
+def test_conversion_reads_the_code_and_corrects_it_by_the_residues():
+    code, corrected = postproc.conversion(figures_of(3802, residues=(0.015, 0.03)), VDDD)
+    assert code == 3802
+    assert corrected == pytest.approx(3802.5)
+
+
+@pytest.mark.parametrize("options, message", [({"done": False}, "DONE is low"), ({"kerr": True}, "KERR is high")])
+def test_conversion_needs_done_and_no_clamped_k(options, message):
+    with pytest.raises(ValueError, match=message):
+        postproc.conversion(figures_of(3802, **options), VDDD)
+
+
+@pytest.mark.parametrize("name", ["d5", "done_level", "kerr_level", "u1_final_v", "u2_final_v"])
+def test_conversion_with_a_missing_figure_fails(name):
+    figures = figures_of(3802)
+    del figures[name]
+    with pytest.raises(ValueError, match=name):
+        postproc.conversion(figures, VDDD)
+
+
+def test_garbled_bit_fails():
+    text = conversion_log(3802).replace("d7                  =  ", "d7 = volts ")
+    with pytest.raises(ValueError, match="d7"):
+        measure.parse_figures(text)
+
+
+def test_bit_between_the_logic_levels_fails():
+    figures = figures_of(3802)
+    figures["d3"] = 0.9
+    with pytest.raises(ValueError, match="d3"):
+        postproc.conversion(figures, VDDD)
+
+
+def runs_of(codes, names, residues=None):
+    residues = residues or [0.0] * len(codes)
+    return {name: (code, code + residue) for name, code, residue in zip(names, codes, residues)}
 
 
 @pytest.mark.parametrize("codes", [(4100, 4104, 4097), (4097, 4104, 4100)])
-def test_supply_shift_in_both_orders(tmp_path, monkeypatch, codes):
-    supply_log(tmp_path / "run.log", codes)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    results = postproc.supply(tmp_path)
+def test_supply_shift_in_both_orders(codes):
+    results = postproc.supply(runs_of(codes, postproc.SUPPLY_RUNS))
     assert results["shift_c"] == pytest.approx(measure.shift_c([4097, 4104], 128))
     assert results["code_low"] == codes[0]
+    assert results["code_nominal"] == 4104
+    assert results["code_high"] == codes[2]
 
 
-def test_supply_without_vddd_fails(tmp_path, monkeypatch):
-    supply_log(tmp_path / "run.log", (4100, 4104, 4097))
-    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
-    with pytest.raises(ValueError, match="SIGNOFF_VDDD"):
-        postproc.supply(tmp_path)
+def test_supply_corrected_shift_from_the_residues():
+    results = postproc.supply(runs_of((4100, 4101, 4100), postproc.SUPPLY_RUNS, (0.4, -0.5, 0.3)))
+    assert results["shift_corrected_c"] == pytest.approx(postproc.spread_c([4100.4, 4100.5, 4100.3]))
 
 
-def test_supply_with_a_missing_run_fails(tmp_path, monkeypatch):
-    supply_log(tmp_path / "run.log", (4100, 4104, 4097))
-    text = "\n".join(line for line in (tmp_path / "run.log").read_text().splitlines()
-                     if not line.startswith("high_d5 "))
-    (tmp_path / "run.log").write_text(text + "\n")
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    with pytest.raises(ValueError, match="high_d5"):
-        postproc.supply(tmp_path)
+def test_supply_with_a_missing_run_fails():
+    runs = runs_of((4100, 4104, 4097), postproc.SUPPLY_RUNS)
+    del runs["high"]
+    with pytest.raises(ValueError, match="high"):
+        postproc.supply(runs)
 
 
 def write_ground_waves(path, vos, chop_sample=21):
@@ -154,48 +191,106 @@ def test_virtual_ground_offset_checks_the_chop(tmp_path):
         postproc.virtual_ground_offset(waves, VDDD, range(6, 19), 0)
 
 
-def aggressor_log(path, codes):
-    lines = []
-    for prefix, code in zip(("quiet", "noisy"), codes):
-        for bit in range(18):
-            lines.append(f"{prefix}_d{bit} = {level((code >> bit) & 1):.6e}")
-        lines.append(f"{prefix}_u1 = 0.0")
-        lines.append(f"{prefix}_u2 = 0.0")
-    path.write_text("\n".join(lines) + "\n")
-
-
 @pytest.mark.parametrize("codes", [(3802, 3806), (3806, 3802)])
-def test_aggressor_shift_in_both_orders(tmp_path, monkeypatch, codes):
-    aggressor_log(tmp_path / "run.log", codes)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    assert postproc.aggressor(tmp_path)["shift_c"] == pytest.approx(measure.shift_c([3802, 3806], 128))
+def test_aggressor_shift_in_both_orders(codes):
+    noisy = figures_of(codes[1], extra=["ripple_v            =  5.012000e-02 from=  4.500000e-06 to=  1.325000e-04"])
+    results = postproc.aggressor(runs_of(codes, postproc.AGGRESSOR_RUNS), noisy)
+    assert results["shift_c"] == pytest.approx(measure.shift_c([3802, 3806], 128))
+    assert (results["code_quiet"], results["code_noisy"]) == codes
+    assert results["ripple_v"] == pytest.approx(0.05012)
 
 
-def convert_log(path, code, vbe1=0.7, vbe2=0.736):
-    lines = [f"d{bit} = {level((code >> bit) & 1):.6e}" for bit in range(18)]
-    lines += [f"vbe1_static = {vbe1:.9e}", f"vbe2_static = {vbe2:.9e}", "power_uw = 210.0"]
-    path.write_text("\n".join(lines) + "\n")
+def test_aggressor_without_the_ripple_fails():
+    with pytest.raises(ValueError, match="ripple_v"):
+        postproc.aggressor(runs_of((3802, 3803), postproc.AGGRESSOR_RUNS), figures_of(3803))
+
+
+def convert_figures(code, vbe1=0.7, vbe2=0.736, drop=()):
+    extra = [f"vbe1_static = {vbe1:.9e} from= 5.0e-08 to= 4.5e-07", f"vbe2_static = {vbe2:.9e}",
+             "power_uw = 2.741e+02"]
+    figures = figures_of(code, residues=(-0.004, 0.033), extra=extra)
+    for name in drop:
+        del figures[name]
+    return figures
 
 
 # mu = 14 * 0.036 / (0.7 + 14 * 0.036) = 0.504 / 1.204, so W mu = 3456.0
 @pytest.mark.parametrize("code, error", [(3450, 6.0), (3463, 7.0), (3456, 0.0)])
-def test_convert_loop_error_against_the_static_front_end(tmp_path, monkeypatch, code, error):
-    convert_log(tmp_path / "run.log", code)
-    write_waves(tmp_path / "convert_waves.txt", DECISIONS)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    results = postproc.convert(tmp_path)
+def test_convert_loop_error_against_the_static_front_end(tmp_path, code, error):
+    waves = postproc.read_waves(write_waves(tmp_path / "convert_waves.txt", DECISIONS))
+    results = postproc.convert(convert_figures(code), waves, VDDD, 27.0)
     assert results["code"] == code
     assert results["loop_error_lsb"] == pytest.approx(error, abs=1e-3)
+    assert results["reading_c"] == pytest.approx(measure.reading_c(code, 128))
+    assert results["error_c"] == pytest.approx(abs(measure.reading_c(code, 128) - 27.0))
+    assert results["power_uw"] == pytest.approx(274.1)
+    assert (results["u1_final_v"], results["u2_final_v"]) == (pytest.approx(-0.004), pytest.approx(0.033))
+    assert results["sel_errors"] == 0 and results["chop_sample"] == 39
 
 
-def test_convert_without_the_static_front_end_fails(tmp_path, monkeypatch):
-    convert_log(tmp_path / "run.log", 3450)
-    text = "\n".join(line for line in (tmp_path / "run.log").read_text().splitlines()
-                     if not line.startswith("vbe2_static"))
-    (tmp_path / "run.log").write_text(text + "\n")
-    write_waves(tmp_path / "convert_waves.txt", DECISIONS)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    with pytest.raises(ValueError, match="vbe2_static"):
-        postproc.convert(tmp_path)
+def test_convert_prints_every_figure_in_order(tmp_path):
+    waves = postproc.read_waves(write_waves(tmp_path / "convert_waves.txt", DECISIONS))
+    results = postproc.convert(convert_figures(3802), waves, VDDD, 27.0)
+    assert list(results) == ["code", "reading_c", "error_c", "loop_error_lsb", "sel_errors", "chop_sample",
+                             "u1_peak_v", "u2_peak_v", "power_uw", "u1_final_v", "u2_final_v"]
+
+
+@pytest.mark.parametrize("name", ["vbe2_static", "power_uw"])
+def test_convert_without_a_figure_fails(tmp_path, name):
+    waves = postproc.read_waves(write_waves(tmp_path / "convert_waves.txt", DECISIONS))
+    with pytest.raises(ValueError, match=name):
+        postproc.convert(convert_figures(3450, drop=[name]), waves, VDDD, 27.0)
+
+
+# MODEL AGAINST TRANSISTORS
+@pytest.mark.parametrize("code, model_code", [(3802, 3805), (3805, 3802)])
+def test_model_difference_in_both_orders(code, model_code):
+    results = postproc.model_agreement(code, 0.0, 0.0, model_code, 0.0, 0.0)
+    slope = (measure.reading_c(W, 128) - measure.reading_c(0, 128)) / W
+    assert results["code_model"] == model_code
+    assert results["model_diff_c"] == pytest.approx(3 * slope)
+    assert results["model_diff_corrected_c"] == pytest.approx(3 * slope)
+
+
+def test_model_difference_of_equal_codes_is_zero_and_the_residues_a_diagnostic():
+    results = postproc.model_agreement(3802, 0.015, 0.03, 3802, 0.0, 0.0)
+    assert results["model_diff_c"] == 0.0
+    assert results["model_diff_corrected_c"] == pytest.approx(0.5 * postproc.slope_c())
+
+
+def test_model_difference_refuses_a_code_outside_the_range():
+    with pytest.raises(ValueError):
+        postproc.model_agreement(3802, 0.0, 0.0, 9000, 0.0, 0.0)
+
+
+# CHOP
+def chop_runs(k20, k60):
+    return {"k20": (k20, float(k20)), "k60": (k60, float(k60))}
+
+
+@pytest.mark.parametrize("step", [0, 12])
+def test_chop_step_against_the_ideal_loop(tmp_path, step):
+    vos = 1.5e-3
+    waves = postproc.read_waves(write_ground_waves(tmp_path / "chop_waves.txt", vos))
+    figures = figures_of(4128, extra=["vbe_v = 6.95e-01 from= 4.5e-06 to= 1.325e-04"])
+    ideal = {k: loop.run(0.695, 0.0, n=128, k=k, test=True, vos1=vos).d for k in (20, 60)}
+    results = postproc.chop(chop_runs(ideal[20], ideal[60] + step), figures, waves, VDDD)
+    assert results["vos_chop0_mv"] == pytest.approx(1.5)
+    assert results["vos_flip"] == pytest.approx(-1.0)
+    assert results["k_step_error_lsb"] == pytest.approx(step)
+    assert results["k20_offset_lsb"] == ideal[20] - W / 2
+
+
+def test_chop_without_a_conversion_fails(tmp_path):
+    waves = postproc.read_waves(write_ground_waves(tmp_path / "chop_waves.txt", 1.5e-3))
+    figures = figures_of(4128, extra=["vbe_v = 0.695"])
+    runs = chop_runs(4100, 4120)
+    del runs["k60"]
+    with pytest.raises(ValueError, match="k60"):
+        postproc.chop(runs, figures, waves, VDDD)
+
+
+def test_chop_without_vbe_fails(tmp_path):
+    waves = postproc.read_waves(write_ground_waves(tmp_path / "chop_waves.txt", 1.5e-3))
+    with pytest.raises(ValueError, match="vbe_v"):
+        postproc.chop(chop_runs(4100, 4120), figures_of(4128), waves, VDDD)

@@ -337,9 +337,14 @@ def test_deck_ties_the_pins(n, k, code, test):
 
 
 def test_deck_ties_match_the_project_benches():
-    # K = 38 and TEST = 0 from the K file, code 16 and NSEL = 0 from the stimulus
-    project = ties((ROOT / "benches" / "k38.spice").read_text() + (ROOT / "benches" / "stimulus.spice").read_text())
-    assert ties(deck(128, 38, 16, False)) == project
+    # code 16 and NSEL = 0 from the stimulus, K = 38 and TEST = 0 from the convert deck's .param lines
+    project = ties((ROOT / "benches" / "stimulus.spice").read_text())
+    settings = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", (ROOT / "benches" / "convert.sp").read_text(),
+                               re.MULTILINE))
+    pins = ties(deck(128, 38, 16, False))
+    assert {pin: pins[pin] for pin in project} == project
+    assert decoded(pins, "K", 9) == int(settings["kcode"]) == 38
+    assert pins["TEST"] == int(settings["test"]) == 0
 
 
 @pytest.mark.parametrize("n, read_us, stop_us", [(128, 133.0, 133.5), (512, 517.0, 517.5)])

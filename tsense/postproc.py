@@ -1,6 +1,5 @@
-"""Figures of the whole-circuit benches, from what their decks wrote in the run folder."""
-import os
-import sys
+"""Figures of the whole-circuit benches (tsense/conversions.py), from the logs and waves of their
+one-conversion decks."""
 from pathlib import Path
 
 from tsense import loop, measure
@@ -9,29 +8,12 @@ N = 128
 C1 = 0.125  # Cs / Cint1
 A2 = 0.5  # Cs2 / Cint2
 VREF = 1.2  # VBE + alpha dVBE, near enough for the residue diagnostic
-FIRST_SAMPLE_US = 4.5  # rising CLK edge that begins sample 1 in the benches' timing
+FIRST_SAMPLE_US = 4.5  # rising CLK edge that begins sample 1 in every conversion deck
 PERIOD_US = 1.0
-CONVERSION_PERIOD_US = 150.0  # START edges of successive conversions in one transient
 CHECKED_SAMPLES = 16
 CHOP_POSITIONS = (20, 60)  # K of the two test-mode conversions in the chop bench
-
-
-# RUN FOLDER
-def run_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    return Path(folder)
-
-
-def environment_float(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise ValueError(f"{name} is not set")
-    try:
-        return float(value)
-    except ValueError:
-        raise ValueError(f"{name} = {value!r} is not a number") from None
+SUPPLY_RUNS = ("low", "nominal", "high")
+AGGRESSOR_RUNS = ("quiet", "noisy")
 
 
 # WAVES
@@ -82,8 +64,8 @@ def value_at(times, values, t):
     return values[low] + share * (values[high] - values[low])
 
 
-def sample_start(sample, conversion=0):
-    return (FIRST_SAMPLE_US + conversion * CONVERSION_PERIOD_US + (sample - 1) * PERIOD_US) * 1e-6
+def sample_start(sample):
+    return (FIRST_SAMPLE_US + (sample - 1) * PERIOD_US) * 1e-6
 
 
 def logic_level(voltage, vddd, name):
@@ -135,10 +117,18 @@ def corrected_code(code, u1, u2):
     return code + (u1 + u2 / A2) / (C1 * VREF)
 
 
-def conversion(figures, prefix, vddd):
-    code = measure.code_from_bits(figures, vddd, prefix + "_d{}", N)
-    u1 = measure.figure(figures, prefix + "_u1")
-    u2 = measure.figure(figures, prefix + "_u2")
+def conversion(figures, vddd, n=N):
+    """Code of one conversion deck's log figures and the code corrected by its final residues.
+
+    DONE must be high and KERR low when D is read.
+    """
+    if logic_level(measure.figure(figures, "done_level"), vddd, "DONE") != 1:
+        raise ValueError("DONE is low when D is read")
+    if logic_level(measure.figure(figures, "kerr_level"), vddd, "KERR") != 0:
+        raise ValueError("KERR is high: the controller clamped K")
+    code = measure.code_from_bits(figures, vddd, "d{}", n)
+    u1 = measure.figure(figures, "u1_final_v")
+    u2 = measure.figure(figures, "u2_final_v")
     return code, corrected_code(code, u1, u2)
 
 
@@ -149,39 +139,65 @@ def spread_c(codes):
     return abs(slope) * (max(codes) - min(codes)) / w
 
 
+def slope_c():
+    """C per LSB at N = 128, as the model comparison takes it."""
+    w = measure.full_scale(N)
+    return abs(measure.reading_c(w, N) - measure.reading_c(0, N)) / w
+
+
 # BENCHES
-def convert(folder):
-    figures = measure.parse_figures(measure.read_log(folder / "run.log"))
-    vddd = environment_float("SIGNOFF_VDDD")
-    code = measure.code_from_bits(figures, vddd, "d{}", N)
-    die = environment_float("SIGNOFF_TEMP")
+# Each takes the figures that measure.parse_figures read from a conversion's log (and the waves
+# that its deck wrote), and returns the bench's figures in the order they are printed.
+def convert(figures, waves, vddd, die_temp):
+    code, _ = conversion(figures, vddd)
     reading = measure.reading_c(code, N)
     vbe1 = measure.figure(figures, "vbe1_static")
     mu = loop.mu_of(vbe1, measure.figure(figures, "vbe2_static") - vbe1)
-    results = {"code": code, "reading_c": reading, "error_c": abs(reading - die),
+    results = {"code": code, "reading_c": reading, "error_c": abs(reading - die_temp),
                "loop_error_lsb": abs(code - mu * loop.full_scale(N))}
-    results.update(loop_checks(read_waves(folder / "convert_waves.txt"), vddd))
+    results.update(loop_checks(waves, vddd))
+    results["power_uw"] = measure.figure(figures, "power_uw")
+    results["u1_final_v"] = measure.figure(figures, "u1_final_v")
+    results["u2_final_v"] = measure.figure(figures, "u2_final_v")
     return results
 
 
-def supply(folder):
-    figures = measure.parse_figures(measure.read_log(folder / "run.log"))
-    vddd = environment_float("SIGNOFF_VDDD")
-    runs = [conversion(figures, prefix, vddd) for prefix in ("low", "nominal", "high")]
-    codes = [code for code, _ in runs]
-    return {"code_low": codes[0], "code_nominal": codes[1], "code_high": codes[2],
-            "shift_c": measure.shift_c(codes, N),
-            "shift_corrected_c": spread_c([corrected for _, corrected in runs])}
+def model_agreement(code, u1, u2, model_code, model_u1, model_u2):
+    """The model's code against the transistors' at the same corner, temperature, K and trim code.
+
+    model_diff_c is judged; the difference of the residue-corrected codes is a diagnostic.
+    """
+    measure.check_code(code, N)
+    measure.check_code(model_code, N)
+    slope = slope_c()
+    return {"code_model": model_code,
+            "model_diff_c": slope * abs(code - model_code),
+            "model_diff_corrected_c": slope * abs(corrected_code(code, u1, u2)
+                                                  - corrected_code(model_code, model_u1, model_u2))}
 
 
-def aggressor(folder):
-    figures = measure.parse_figures(measure.read_log(folder / "run.log"))
-    vddd = environment_float("SIGNOFF_VDDD")
-    runs = [conversion(figures, prefix, vddd) for prefix in ("quiet", "noisy")]
-    codes = [code for code, _ in runs]
-    return {"code_quiet": codes[0], "code_noisy": codes[1],
-            "shift_c": measure.shift_c(codes, N),
-            "shift_corrected_c": spread_c([corrected for _, corrected in runs])}
+def comparison(runs, names):
+    """Codes of conversions that differ in one condition, and the shift of their readings."""
+    missing = [name for name in names if name not in runs]
+    if missing:
+        raise ValueError(f"no conversion {', '.join(missing)}")
+    codes = [runs[name][0] for name in names]
+    results = {f"code_{name}": code for name, code in zip(names, codes)}
+    results["shift_c"] = measure.shift_c(codes, N)
+    results["shift_corrected_c"] = spread_c([runs[name][1] for name in names])
+    return results
+
+
+def supply(runs):
+    """runs: (code, corrected code) of the conversions at VDDA 1.62, 1.80 and 1.98 V."""
+    return comparison(runs, SUPPLY_RUNS)
+
+
+def aggressor(runs, noisy_figures):
+    """runs: (code, corrected code) of the quiet and noisy conversions; the ripple is printed."""
+    results = comparison(runs, AGGRESSOR_RUNS)
+    results["ripple_v"] = measure.figure(noisy_figures, "ripple_v")
+    return results
 
 
 def virtual_ground_offset(waves, vddd, samples, chop_level):
@@ -198,48 +214,31 @@ def virtual_ground_offset(waves, vddd, samples, chop_level):
     return sum(values) / len(values)
 
 
-def chop(folder):
+def chop(runs, figures, waves, vddd):
     """Test-mode codes at two K against the ideal loop with the OTA1 offset read in the circuit.
 
+    runs: (code, corrected code) of the conversions at K = 20 and 60, named k20 and k60;
+    figures and waves: the log figures and virtual grounds of the K = 20 conversion.
     Offsets that the chop does not flip (OTA2, comparator, charge injection) are the same at
     both K, so the judged figure compares the change of the code between the two K.
     """
-    figures = measure.parse_figures(measure.read_log(folder / "run.log"))
-    vddd = environment_float("SIGNOFF_VDDD")
-    waves = read_waves(folder / "chop_waves.txt")
     low, high = CHOP_POSITIONS
+    missing = [f"k{k}" for k in CHOP_POSITIONS if f"k{k}" not in runs]
+    if missing:
+        raise ValueError(f"no conversion {', '.join(missing)}")
     vos = virtual_ground_offset(waves, vddd, range(6, low - 1), 0)
     vos_chopped = virtual_ground_offset(waves, vddd, range(low + 4, N - 7), 1)
+    if vos == 0:
+        raise ValueError("the virtual grounds show no offset with CHOP = 0")
     vbe = measure.figure(figures, "vbe_v")
     w = N * (N + 1) // 2
     results = {"vos_chop0_mv": 1e3 * vos, "vos_chop1_mv": 1e3 * vos_chopped,
                "vos_flip": vos_chopped / vos}
     measured, predicted = {}, {}
     for k in CHOP_POSITIONS:
-        measured[k] = measure.code_from_bits(figures, vddd, f"k{k}_d{{}}", N) - w / 2
+        measured[k] = runs[f"k{k}"][0] - w / 2
         predicted[k] = loop.run(vbe, 0.0, n=N, k=k, test=True, vos1=vos).d - w / 2
         results[f"k{k}_offset_lsb"] = measured[k]
         results[f"k{k}_model_lsb"] = predicted[k]
     results["k_step_error_lsb"] = abs((measured[high] - measured[low]) - (predicted[high] - predicted[low]))
     return results
-
-
-BENCHES = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m tsense.postproc {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        results = BENCHES[argv[1]](run_dir())
-    except ValueError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -1,0 +1,229 @@
+"""Whole-circuit conversion benches: convert, supply, aggressor and chop.
+
+Each bench writes one plain ngspice deck a conversion from its template in benches/ (the
+template's .param lines carry VDDA, the aggressor or K), with signoff's header and cell netlist
+in front, and runs its conversions side by side as one-thread ngspice processes, each in its
+own folder under $SIGNOFF_DIR. It waits for all of them and prints its figures; a conversion
+that fails or leaves a figure out fails the bench. convert runs the real-number model beside
+its conversion, as the accuracy and offset benches run it.
+
+    python3 -m tsense.conversions {convert|supply|aggressor|chop}
+"""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from tsense import blocks, measure, model, model_bench, postproc
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+N = postproc.N
+K_NOMINAL = 38
+CODE_NOMINAL = 16
+SUPPLY_VOLTS = {"low": 1.62, "nominal": 1.80, "high": 1.98}
+
+
+class ConversionError(RuntimeError):
+    pass
+
+
+# ENVIRONMENT
+@dataclass(frozen=True)
+class Environment:
+    """What signoff gives a command bench: its folder, header, netlist, supplies and temperature."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    vddd: float
+    temp: float
+    command: tuple = ("ngspice",)
+
+    @classmethod
+    def from_os(cls):
+        values = {}
+        for key, name in (("folder", "SIGNOFF_DIR"), ("header", "SIGNOFF_HEADER"),
+                          ("netlist", "SIGNOFF_NETLIST"), ("vdd", "SIGNOFF_VDD"),
+                          ("vddd", "SIGNOFF_VDDD"), ("temp", "SIGNOFF_TEMP")):
+            value = os.environ.get(name)
+            if not value:
+                raise ConversionError(f"{name} is not set; run this through signoff")
+            values[key] = value
+        try:
+            vdd, vddd, temp = (float(values[key]) for key in ("vdd", "vddd", "temp"))
+        except ValueError:
+            raise ConversionError(f"SIGNOFF_VDD, _VDDD or _TEMP is not a number: {values}") from None
+        return cls(Path(values["folder"]), Path(values["header"]), Path(values["netlist"]), vdd, vddd, temp)
+
+    def simulator(self):
+        return blocks.Simulator(self.folder, self.header, self.netlist, self.vdd, self.command)
+
+
+# DECKS
+@dataclass(frozen=True)
+class Run:
+    """One conversion: its name (and folder), its deck template, and the .param values it sets."""
+
+    name: str
+    template: Path
+    settings: tuple = ()  # (name, value) pairs
+
+
+def _value(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def deck(template, settings=(), root=ROOT):
+    """Title and body of one conversion deck from its template.
+
+    Each setting replaces the value of the template's one '.param NAME = ...' line, and $ROOT
+    becomes the project's root; the template's .end and anything after it are left to the
+    Simulator, which writes the header and netlist includes after the title.
+    """
+    path = Path(template)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ConversionError(f"{path} is empty")
+    title, body = lines[0], lines[1:]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if ends:
+        body = body[:ends[0]]
+    for name, value in settings:
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
+        found = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(found) != 1:
+            raise ConversionError(f"{path.name}: expected one '.param {name} = ...' line, found {len(found)}")
+        body[found[0]] = f".param {name} = {_value(value)}"
+    text = "\n".join(body).replace("$ROOT", str(Path(root).resolve()))
+    return title, text
+
+
+# RUNS
+@dataclass
+class Result:
+    """One finished conversion: its folder, its log's figures, its code and corrected code."""
+
+    folder: Path
+    figures: dict
+    code: int
+    corrected: float
+
+
+def convert_one(simulator, run, vddd, root=ROOT):
+    """One conversion in its own folder under the simulator's; fails on an ngspice error or a
+    missing or garbled figure."""
+    own = simulator.subfolder(run.name)
+    title, body = deck(run.template, run.settings, root)
+    output = own.run(run.name, title, body)
+    figures = measure.parse_figures(output)
+    code, corrected = postproc.conversion(figures, vddd)
+    return Result(own.folder, figures, code, corrected)
+
+
+def side_by_side(tasks):
+    """Runs the callables of tasks (name: callable) in threads at once and waits for all.
+
+    Returns name: result. If any raised, the whole fails with every failure named.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+    results, failures = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except (ConversionError, blocks.BlockError, model.ModelError, model_bench.BenchError, ValueError, OSError) as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise ConversionError("; ".join(failures))
+    return results
+
+
+def run_conversions(environment, runs, beside=None):
+    """The runs' conversions side by side, with any other tasks (name: callable) beside them."""
+    simulator = environment.simulator()
+    tasks = {run.name: (lambda run=run: convert_one(simulator, run, environment.vddd)) for run in runs}
+    for name, task in (beside or {}).items():
+        if name in tasks:
+            raise ConversionError(f"task {name} is also a conversion")
+        tasks[name] = task
+    return side_by_side(tasks)
+
+
+def codes(results, names):
+    return {name: (results[name].code, results[name].corrected) for name in names}
+
+
+# BENCHES
+def convert(environment):
+    """One conversion at K = 38 and code 16, and the model beside it with no charge-transfer refit."""
+    model_simulator = environment.simulator()
+
+    def model_conversion():
+        device = model_bench.device(model_simulator, [(environment.temp, CODE_NOMINAL)])
+        return device.run(N, K_NOMINAL, CODE_NOMINAL, False, environment.temp)
+
+    runs = [Run("convert", BENCHES / "convert.sp")]
+    results = run_conversions(environment, runs, beside={"model": model_conversion})
+    conversion = results["convert"]
+    waves = postproc.read_waves(conversion.folder / "convert_waves.txt")
+    figures = postproc.convert(conversion.figures, waves, environment.vddd, environment.temp)
+    modelled = results["model"]
+    figures.update(postproc.model_agreement(figures["code"], figures["u1_final_v"], figures["u2_final_v"],
+                                            modelled.code, modelled.u1, modelled.u2))
+    figures["model_bias_restarts"] = model_simulator.restarts
+    return figures
+
+
+def supply(environment):
+    """Conversions with VDDA held at 1.62, 1.80 and 1.98 V."""
+    runs = [Run(name, BENCHES / "supply.sp", (("vdda", volts),)) for name, volts in SUPPLY_VOLTS.items()]
+    results = run_conversions(environment, runs)
+    return postproc.supply(codes(results, SUPPLY_VOLTS))
+
+
+def aggressor(environment):
+    """A quiet conversion and one under the square wave on VDDA."""
+    runs = [Run("quiet", BENCHES / "aggressor.sp", (("aggressor", 0),)),
+            Run("noisy", BENCHES / "aggressor.sp", (("aggressor", 1),))]
+    results = run_conversions(environment, runs)
+    return postproc.aggressor(codes(results, postproc.AGGRESSOR_RUNS), results["noisy"].figures)
+
+
+def chop(environment):
+    """Test mode with the known offset at K = 20 and K = 60."""
+    runs = [Run(f"k{k}", BENCHES / "chop.sp", (("kcode", k),)) for k in postproc.CHOP_POSITIONS]
+    results = run_conversions(environment, runs)
+    first = results[f"k{postproc.CHOP_POSITIONS[0]}"]
+    waves = postproc.read_waves(first.folder / "chop_waves.txt")
+    return postproc.chop(codes(results, [run.name for run in runs]), first.figures, waves, environment.vddd)
+
+
+BENCH_FUNCTIONS = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop}
+
+
+def print_figures(figures, stream=None):
+    stream = stream or sys.stdout
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=stream)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCH_FUNCTIONS:
+        print(f"usage: python3 -m tsense.conversions {{{'|'.join(BENCH_FUNCTIONS)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCH_FUNCTIONS[argv[1]](Environment.from_os())
+    except (ConversionError, blocks.BlockError, model.ModelError, model_bench.BenchError, ValueError, OSError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
