@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep datasheet-runs datasheet-plots clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep transfer datasheet-runs datasheet-plots clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -89,6 +89,13 @@ ksweep: all
 	signoff sim sweeps/ksweep.toml ksweep --corner tt
 	$(PYTHON) -m tsense.ksweep table $(KSWEEP_RUN)/ksweep.csv > doc/k_sweep_table.rst
 	$(PYTHON) doc/plots.py ksweep $(KSWEEP_RUN)/ksweep.csv doc/k_sweep.png
+
+# Charge transfer of the first integrator at one corner (tt, ss_cold or ff_hot), from a run of
+# the analog core under the model's selections; it prints eta_delta and eta_vbe.
+CORNER ?= tt
+
+transfer: all
+	signoff sim sweeps/transfer.toml transfer --corner $(CORNER)
 
 # signoff sim empties its folder on every run, so each corner's samples are copied out.
 datasheet-runs: all

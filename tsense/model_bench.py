@@ -5,10 +5,8 @@ import sys
 from pathlib import Path
 
 from tsense import blocks, measure, model, trim
-from tsense.postproc import corrected_code
 
 ROOT = Path(__file__).resolve().parent.parent
-CONVERT_DECK = ROOT / "benches" / "convert.sp"
 N = 128
 K_DEFAULT = 38
 CODE_DEFAULT = 16
@@ -45,26 +43,14 @@ def device(simulator, frontend_points):
     return model.ModelDevice(parameters(simulator, frontend_points), model.compile_model(simulator.folder))
 
 
-# AGREEMENT
-def transistor_conversion(simulator):
-    """The convert deck's conversion (K = 38, code 16) at the corner's temperature."""
-    lines = CONVERT_DECK.read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    output = simulator.run("convert", lines[0], body)
-    figures = measure.parse_figures(output)
-    vddd = environment_float("SIGNOFF_VDDD")
-    code = measure.code_from_bits(figures, vddd, "d{}", N)
-    return code, measure.figure(figures, "u1_final_v"), measure.figure(figures, "u2_final_v")
-
-
-def agreement():
+# CHARGE TRANSFER
+# A diagnostic outside CI (sweeps/transfer.toml, make transfer): the share of each charge that
+# integ1 takes in, from a run of the analog core under the model's own selections. The binding
+# benches run the model with both efficiencies at 1, as the convert bench compares it.
+def transfer():
     simulator = blocks.Simulator.from_environment()
     temp = environment_float("SIGNOFF_TEMP")
-    code, u1, u2 = transistor_conversion(simulator)
     model_device = device(simulator, [(temp, CODE_DEFAULT)])
-
-    # The analog core takes the model's own selections, which gives the charge transfer of
-    # this bitstream; the model then converts again with it.
     first = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
     selections = [0] + [int(bit) for bit in first.decisions[1:]]
     values = model_device.parameters.at(temp, CODE_DEFAULT)
@@ -72,17 +58,11 @@ def agreement():
                                                               model_device.parameters.capacitors,
                                                               values["gain1"])
     run = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
-
-    w = measure.full_scale(N)
-    slope = abs(measure.reading_c(w, N) - measure.reading_c(0, N)) / w
     return {
-        "code_transistor": code,
-        "code_model": run.code,
-        "code_model_full_transfer": first.code,
         "eta_delta": model_device.parameters.transfer["eta_delta"],
         "eta_vbe": model_device.parameters.transfer["eta_vbe"],
-        "diff_c": slope * abs(code - run.code),
-        "diff_corrected_c": slope * abs(corrected_code(code, u1, u2) - corrected_code(run.code, run.u1, run.u2)),
+        "code_model": first.code,
+        "code_model_transfer": run.code,
         "bias_restarts": simulator.restarts,
     }
 
@@ -149,7 +129,7 @@ def worst_error(errors):
     return max(errors, key=lambda item: abs(item[0]))
 
 
-BENCHES = {"agreement": agreement, "offset": offset, "accuracy": accuracy}
+BENCHES = {"offset": offset, "accuracy": accuracy, "transfer": transfer}
 
 
 def main(argv):

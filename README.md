@@ -156,7 +156,8 @@ GNU make, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`. The layou
 the klayout Python module and the datasheet curves need matplotlib.
 
 - `make convert` runs one whole-circuit conversion at tt (27, -40 and 125 C) and prints the
-  code, the reading (`reading_c`) and its error against the die temperature.
+  code, the reading (`reading_c`) and its error against the die temperature, and the model's
+  code beside it (`code_model`, `model_diff_c`).
 - `make test` builds everything and runs the tests. CI (`.ci/run`) runs it and then
   `signoff run` on each configuration in `signoff/`.
 
@@ -165,8 +166,9 @@ GDS from `layout/frontend.tcl`), `make rtl`, `make ctrl` (controller bench), `ma
 (ideal-loop quantization sweep), `make calibration` (front-end fit), `make plots` (the layout
 picture, `doc/frontend_layout.png`), `make crossings` (the crossings of the specification's
 ranges, outside CI, recorded in `doc/crossings.rst`), `make ksweep` (the model's test-mode offset
-against K, `doc/k_sweep.rst`) and `make datasheet-plots` (20 accuracy samples of the model at
-each corner and the datasheet curves drawn from them).
+against K, `doc/k_sweep.rst`), `make transfer CORNER=tt` (the first integrator's charge-transfer
+efficiencies from a run of the analog core, outside CI) and `make datasheet-plots` (20 accuracy
+samples of the model at each corner and the datasheet curves drawn from them).
 
 ## Notes for users
 
