@@ -131,6 +131,8 @@ FAKE_NGSPICE = textwrap.dedent('''
     if mode == "exit-" + name:
         print("Error: the circuit blew up")
         sys.exit(3)
+    if mode == "error-" + name:
+        print("Error: measure  d0  find(AT) : out of interval")
     if mode != "silent-" + name:
         for bit in range(18):
             print(f"d{bit}                  =  {1.8 * ((code >> bit) & 1):.6e}")
@@ -198,8 +200,9 @@ def test_a_run_that_fails_or_prints_no_figure_fails_the_bench(environment, monke
 
 
 def test_an_error_line_fails_the_run(environment, monkeypatch):
-    monkeypatch.setenv("FAKE_MODE", "exit-quiet")
-    with pytest.raises(conversions.ConversionError, match="quiet: ngspice exited"):
+    # ngspice goes on after a failed measure and exits with 0
+    monkeypatch.setenv("FAKE_MODE", "error-quiet")
+    with pytest.raises(conversions.ConversionError, match="quiet: quiet.sp: ngspice reported: Error: measure"):
         conversions.aggressor(environment)
 
 
