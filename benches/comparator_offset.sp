@@ -34,12 +34,24 @@ ru2n vcmo u2n 1k
 
 * STROBE
 * One strobe a run: reset for 5 ns, then evaluate. 1 ns edges through 1 kOhm, like the clock
-* generator's output.
+* generator's output. The decision is read 5 ns after the rising edge: the latch and its output
+* have settled 3 ns after it, also 1 uV from the trip point, and a transient that stops there
+* takes the same steps as a longer one, so the search finds the same trip point.
 vclk clks 0 pulse(0 {vdd} 5n 1n 1n 40n 100n)
 rclk clks cmpclk 1k
 
 xdut cmpclk u1p u1n u2p u2n y vdda 0 comparator
 cy y 0 5f
+
+* STARTING POINT
+* Without it each operating point takes about 2000 iterations of gmin stepping. These values
+* (tt, 30 C, code 16, no mismatch) let Newton start next to the working state at every corner;
+* PB is left out, as in benches/model/frontend.cir.
+.nodeset v(ib1)=0.670 v(ib2)=0.677 v(vbcf)=0.581 v(vbe1)=0.693 v(vbe2)=0.736 v(vbpf)=0.328
++ v(vcmi)=0.503 v(vcmo)=0.903 v(xbias.d)=1.051 v(xbias.dc)=0.250 v(xbias.gc)=0.244 v(xbias.gi)=1.019
++ v(xbias.go)=0.287 v(xbias.ib1c)=0.228 v(xbias.ib2c)=0.228 v(xbias.n1)=0.580 v(xbias.n2c)=0.280 v(xbias.ncas)=0.895
++ v(xbias.nd)=0.613 v(xbias.ng)=0.545 v(xbias.nr)=0.075 v(xbias.si)=0.493 v(xbias.so)=0.909
++ v(xbias.su)=0.001 v(xbias.sum)=1.579 v(xbias.vr)=1.185
 
 .control
 save v(y) v(vdda)
@@ -49,16 +61,16 @@ reset
 * POLARITY AT +/- 50 MV
 * Each tran makes a new plot, so results are carried in variables.
 alter @vdif[dc] = 50m
-tran 0.05n 30n
-meas tran y_pos find v(y) at=29n
+tran 0.05n 10.5n
+meas tran y_pos find v(y) at=10n
 let half = 0.5*v(vdda)[0]
 set y_half = "$&half"
 let pos = y_pos gt half
 set pos_high = "$&pos"
 set y_pos_v = "$&y_pos"
 alter @vdif[dc] = -50m
-tran 0.05n 30n
-meas tran y_neg find v(y) at=29n
+tran 0.05n 10.5n
+meas tran y_neg find v(y) at=10n
 let swing = abs($y_pos_v - y_neg)/(2*$y_half)
 set y_swing_v = "$&swing"
 
@@ -70,8 +82,8 @@ repeat 12
   let middle = 0.5*($low + $high)
   set mid = "$&middle"
   alter @vdif[dc] = $mid
-  tran 0.05n 30n
-  meas tran y_now find v(y) at=29n
+  tran 0.05n 10.5n
+  meas tran y_now find v(y) at=10n
   let now = y_now gt $y_half
   if now eq $pos_high
     set high = $mid

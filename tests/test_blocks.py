@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from tsense import blocks
@@ -137,3 +139,44 @@ def test_selection_source_changes_after_each_falling_edge():
     levels = [float(value) for value in points[1::2]]
     assert times == pytest.approx([0.0, 4.0003e-6, 4.0013e-6, 6.0003e-6, 6.0013e-6])
     assert levels == [0.0, 0.0, 1.8, 1.8, 0.0]
+
+
+# COMPARATOR
+class ComparatorCapture:
+    vdd = 1.8
+
+    def __init__(self, output):
+        self.output = output
+        self.decks = []
+
+    def run(self, name, title, body, includes=()):
+        self.decks.append(body)
+        return self.output
+
+
+def test_comparator_reads_each_strobe_after_it_settles_and_stops_there():
+    capture = ComparatorCapture("cmp_point -40 0.0012 1 0\ncmp_point 30 -0.0004 1 0\n")
+    table = blocks.comparator(capture, {-40.0: 0.97, 30.0: 0.91})
+    assert table == {-40.0: -0.0012, 30.0: 0.0004}
+    body = capture.decks[0]
+    trans = re.findall(r"^\s*tran 0.05n (\S+)n$", body, re.M)
+    reads = re.findall(r"find v\(y\) at=(\S+)n$", body, re.M)
+    assert len(trans) == len(reads) == 3 * 2
+    strobe = float(re.search(r"pulse\(0 \{vdd\} (\S+)n", (blocks.CIRCUITS / "comparator.cir").read_text()).group(1))
+    for stop, read in zip(trans, reads):
+        assert strobe + 4.0 <= float(read) <= float(stop)
+
+
+def test_comparator_that_resolves_the_wrong_way_round_fails():
+    with pytest.raises(blocks.BlockError, match="right way round"):
+        blocks.comparator(ComparatorCapture("cmp_point 30 0.001 0 1\n"), {30.0: 0.91})
+
+
+def test_comparator_offset_deck_reads_each_strobe_inside_its_transient():
+    deck = (blocks.ROOT / "benches" / "comparator_offset.sp").read_text()
+    strobe = float(re.search(r"^vclk clks 0 pulse\(0 \{vdd\} (\S+)n", deck, re.M).group(1))
+    trans = re.findall(r"^\s*tran 0.05n (\S+)n$", deck, re.M)
+    reads = re.findall(r"find v\(y\) at=(\S+)n$", deck, re.M)
+    assert len(trans) == len(reads) == 3
+    for stop, read in zip(trans, reads):
+        assert strobe + 4.0 <= float(read) <= float(stop)

@@ -24,6 +24,10 @@ SPICEINIT = (
 OFFSET_TEMPS = (-40.0, 30.0, 125.0)
 GAIN_HZ = 1.0
 COMPARATOR_STEPS = 9  # +/- 50 mV down to 0.2 mV, about 0.002 LSB at the quantizer
+# The strobe rises at 5 ns (comparator.cir). The decision is read 5 ns later, where the latch
+# has long settled; a transient that stops there takes the same steps as a longer one.
+COMPARATOR_READ_NS = 10.0
+COMPARATOR_STOP_NS = 10.5
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -225,15 +229,15 @@ def comparator(simulator, common_modes):
     for temp in temps:
         body += [f"option temp = {temp:g}", f"alter @vcm[dc] = {common_modes[temp]:.6f}"] + [
             "alter @vdif[dc] = 50m",
-            "tran 0.05n 20n",
-            "meas tran y_pos find v(y) at=19n",
+            f"tran 0.05n {COMPARATOR_STOP_NS:g}n",
+            f"meas tran y_pos find v(y) at={COMPARATOR_READ_NS:g}n",
             "let half = 0.5*v(vdda)[0]",
             'set y_half = "$&half"',
             "let pos = y_pos gt half",
             'set pos_high = "$&pos"',
             "alter @vdif[dc] = -50m",
-            "tran 0.05n 20n",
-            "meas tran y_neg find v(y) at=19n",
+            f"tran 0.05n {COMPARATOR_STOP_NS:g}n",
+            f"meas tran y_neg find v(y) at={COMPARATOR_READ_NS:g}n",
             "let neg = y_neg gt $y_half",
             'set neg_high = "$&neg"',
             "set low = -0.05",
@@ -242,8 +246,8 @@ def comparator(simulator, common_modes):
             "  let middle = 0.5*($low + $high)",
             '  set mid = "$&middle"',
             "  alter @vdif[dc] = $mid",
-            "  tran 0.05n 20n",
-            "  meas tran y_now find v(y) at=19n",
+            f"  tran 0.05n {COMPARATOR_STOP_NS:g}n",
+            f"  meas tran y_now find v(y) at={COMPARATOR_READ_NS:g}n",
             "  let now = y_now gt $y_half",
             "  if now eq $pos_high",
             "    set high = $mid",
