@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep datasheet-runs datasheet-plots clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep datasheet-runs datasheet-plots startpoint clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -106,6 +106,18 @@ datasheet-runs: all
 datasheet-plots: datasheet-runs
 	$(PYTHON) doc/plots.py accuracy $(BUILD)/datasheet doc/accuracy.png
 	$(PYTHON) doc/plots.py trim $(BUILD)/datasheet doc/trim_transfer.png
+
+# STARTING POINT OF THE OTA DECKS
+# Run outside CI after a change to the bias cell or the OTAs: benches/model/otas_start.cir only
+# sets where Newton starts, so a stale one costs iterations, not results.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+startpoint: all
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim sweeps/startpoint.toml startpoint --corner $$corner --out $(BUILD)/startpoint/$$corner || exit 1; \
+	done
+	$(PYTHON) -m tsense.startpoint write \
+	  $(foreach corner,$(MODEL_CORNERS),$(BUILD)/startpoint/$(corner)/spec/startpoint/$(corner)/startpoint.csv)
 
 clean:
 	rm -rf $(BUILD)

@@ -28,6 +28,15 @@ XLB2 IB2 IB2 IB2S IB2S sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 CLI VCMI 0 1p
 CLO VCMO 0 1p
 
+* STARTING POINT
+* The values of benches/model/frontend.cir; without them each op takes about 2000 iterations of
+* gmin stepping.
+.nodeset v(ib1)=0.543 v(ib2)=0.590 v(vbcf)=0.583 v(vbe1)=0.693 v(vbe2)=0.736 v(vbpf)=0.330
++ v(vcmi)=0.503 v(vcmo)=0.902 v(xbias.d)=1.053 v(xbias.dc)=0.249 v(xbias.gc)=0.244 v(xbias.gi)=1.019
++ v(xbias.go)=0.287 v(xbias.ib1c)=0.227 v(xbias.ib2c)=0.227 v(xbias.n1)=0.579 v(xbias.n2c)=0.279 v(xbias.ncas)=0.894
++ v(xbias.nd)=0.613 v(xbias.ng)=0.545 v(xbias.nr)=0.075 v(xbias.si)=0.493 v(xbias.so)=0.908
++ v(xbias.su)=0.001 v(xbias.sum)=1.579 v(xbias.vr)=1.186
+
 .control
 save v(VBE1) v(VBE2)
 * ALPHA, A and B of the front-end calibration, kept equal to it by a unit test

@@ -45,7 +45,15 @@ ei2n inn2 0 value={v(vcmi) + 0.5*(v(outp2) - v(outn2))}
 ec2 cm2 0 value={v(x2.bn) + 0.5*(v(outp2) + v(outn2)) - v(vcmo)}
 rc2 cm2 x2.cmc 1e7
 
-.option itl1=1000
+* TOLERANCES
+* The offsets are differences of two outputs near 0.9 V. At the default reltol of 1e-3 Newton may
+* stop 10 uV from the answer when it starts close to it, as it does from the starting point below.
+.option itl1=1000 reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* STARTING POINT
+* Fitted to the corners and temperatures (python3 -m tsense.startpoint); without it each op
+* takes about 2000 iterations of gmin stepping.
+.include model/otas_start.cir
 
 .control
 save v(outp1) v(outn1) v(outp2) v(outn2) v(vcmo) v(vcmi) i(vdd)

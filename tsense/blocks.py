@@ -195,7 +195,7 @@ def otas(simulator, temps=OFFSET_TEMPS):
         ]
     body.append(".endc")
     output = simulator.run("otas", "OTA offsets and gains for the model", "\n".join(body),
-                           includes=[CIRCUITS / "otas.cir"])
+                           includes=[CIRCUITS / "otas.cir", CIRCUITS / "otas_start.cir"])
     simulator.restarts += restarts(output, "otas")
     table = {}
     for temp, vos1, vos2, shortfall1, shortfall2, vcmo in records(output, "ota_point", 6, "otas"):

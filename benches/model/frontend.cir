@@ -29,9 +29,11 @@ CLO VCMO 0 1p
 
 * STARTING POINT
 * Without it each op takes 2000 to 4000 iterations of gmin and source stepping. These values
-* (tt, 30 C, code 16) let Newton start next to the working state at every corner.
+* (tt, 30 C, code 16) let Newton start next to the working state at every corner. The beta
+* multiplier's PMOS gate PB is left out: it sits a |VGS| below VDDA, 0.24 V lower at ss_cold than at
+* tt, and started there the ss_cold points fell back to gmin stepping.
 .nodeset v(ib1)=0.543 v(ib2)=0.590 v(vbcf)=0.583 v(vbe1)=0.693 v(vbe2)=0.736 v(vbpf)=0.330
 + v(vcmi)=0.503 v(vcmo)=0.902 v(xbias.d)=1.053 v(xbias.dc)=0.249 v(xbias.gc)=0.244 v(xbias.gi)=1.019
 + v(xbias.go)=0.287 v(xbias.ib1c)=0.227 v(xbias.ib2c)=0.227 v(xbias.n1)=0.579 v(xbias.n2c)=0.279 v(xbias.ncas)=0.894
-+ v(xbias.nd)=0.613 v(xbias.ng)=0.545 v(xbias.nr)=0.075 v(xbias.pb)=0.620 v(xbias.si)=0.493 v(xbias.so)=0.908
++ v(xbias.nd)=0.613 v(xbias.ng)=0.545 v(xbias.nr)=0.075 v(xbias.si)=0.493 v(xbias.so)=0.908
 + v(xbias.su)=0.001 v(xbias.sum)=1.579 v(xbias.vr)=1.186

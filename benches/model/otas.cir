@@ -47,21 +47,12 @@ ei2n inn2 0 value={v(vcmi) + 0.5*(v(outp2) - v(outn2)) - 0.5*v(vx)}
 ec2 cm2 0 value={v(x2.bn) + 0.5*(v(outp2) + v(outn2)) - v(vcmo)}
 rc2 cm2 x2.cmc 1e7
 
-.option itl1=1000
+* TOLERANCES
+* The offsets are differences of two outputs near 0.9 V. At the default reltol of 1e-3 Newton may
+* stop 10 uV from the answer when it starts close to it, as it does from otas_start.cir.
+.option itl1=1000 reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 * STARTING POINT
-* Without it each op takes 2000 to 4000 iterations of gmin and source stepping. These values
-* (tt, 30 C, code 16) let Newton start next to the working state at every corner.
-.nodeset v(ib1)=0.543 v(ib2)=0.590 v(vbcf)=0.583 v(vbe1)=0.693 v(vbe2)=0.736 v(vbpf)=0.330
-+ v(vcmi)=0.503 v(vcmo)=0.902 v(xbias.d)=1.053 v(xbias.dc)=0.249 v(xbias.gc)=0.244 v(xbias.gi)=1.019
-+ v(xbias.go)=0.287 v(xbias.ib1c)=0.227 v(xbias.ib2c)=0.227 v(xbias.n1)=0.579 v(xbias.n2c)=0.279 v(xbias.ncas)=0.894
-+ v(xbias.nd)=0.613 v(xbias.ng)=0.545 v(xbias.nr)=0.075 v(xbias.pb)=0.620 v(xbias.si)=0.493 v(xbias.so)=0.908
-+ v(xbias.su)=0.001 v(xbias.sum)=1.579 v(xbias.vr)=1.186 v(cm1)=0.658 v(cm2)=0.598 v(inn1)=0.503
-+ v(inn2)=0.503 v(inp1)=0.503 v(inp2)=0.503 v(outn1)=0.911 v(outn2)=0.880 v(outp1)=0.911
-+ v(outp2)=0.880 v(x1.acn)=0.658 v(x1.acp)=0.658 v(x1.aon)=0.911 v(x1.aop)=0.911 v(x1.bcn)=0.650
-+ v(x1.bcp)=0.650 v(x1.bn)=0.650 v(x1.bnc)=0.888 v(x1.bon)=0.903 v(x1.bop)=0.903 v(x1.bpc)=0.340
-+ v(x1.cmc)=0.658 v(x1.fn)=0.228 v(x1.fp)=0.228 v(x1.gn)=0.503 v(x1.gp)=0.503 v(x1.sn)=1.548
-+ v(x1.sp)=1.548 v(x1.tail)=0.926 v(x1.xn)=0.911 v(x1.xp)=0.911 v(x2.acn)=0.598 v(x2.acp)=0.598
-+ v(x2.aon)=0.880 v(x2.aop)=0.880 v(x2.bcn)=0.621 v(x2.bcp)=0.621 v(x2.bn)=0.621 v(x2.bnc)=0.981
-+ v(x2.bon)=0.903 v(x2.bop)=0.903 v(x2.bpc)=0.380 v(x2.cmc)=0.598 v(x2.fn)=0.288 v(x2.fp)=0.288
-+ v(x2.sn)=1.495 v(x2.sp)=1.495 v(x2.tail)=1.048
+* otas_start.cir, which the decks include after this file, starts Newton next to the working state
+* at each corner and temperature (python3 -m tsense.startpoint). Without it each op takes 2000 to
+* 4000 iterations of gmin and source stepping.
