@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep datasheet-runs datasheet-plots startpoint clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep datasheet-runs datasheet-plots startpoint interpolation clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -91,10 +91,11 @@ ksweep: all
 	$(PYTHON) doc/plots.py ksweep $(KSWEEP_RUN)/ksweep.csv doc/k_sweep.png
 
 # signoff sim empties its folder on every run, so each corner's samples are copied out.
+# TSENSE_CURVES=1 makes the accuracy bench write trim_transfer.csv, which CI runs leave out.
 datasheet-runs: all
 	rm -rf $(BUILD)/datasheet
 	for corner in $(DATASHEET_CORNERS); do \
-	  signoff sim signoff/tsense.toml accuracy --corner $$corner --samples 20 || exit 1; \
+	  TSENSE_CURVES=1 signoff sim signoff/tsense.toml accuracy --corner $$corner --samples 20 || exit 1; \
 	  mkdir -p $(BUILD)/datasheet/$$corner; \
 	  for folder in $(ACCURACY_RUN)/$${corner}_sample_*; do \
 	    sample=$${folder##*_sample_}; \
@@ -118,6 +119,17 @@ startpoint: all
 	done
 	$(PYTHON) -m tsense.startpoint write \
 	  $(foreach corner,$(MODEL_CORNERS),$(BUILD)/startpoint/$(corner)/spec/startpoint/$(corner)/startpoint.csv)
+
+# FRONT END OF THE ACCURACY SWEEP AGAINST ITS INTERPOLATION
+# Run outside CI; the table is kept in doc/interpolation_table.rst.
+interpolation: all
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim sweeps/interpolation.toml interpolation --corner $$corner --samples 3 \
+	    --out $(BUILD)/interpolation/$$corner || exit 1; \
+	done
+	$(PYTHON) -m tsense.interpolation table \
+	  $(foreach corner,$(MODEL_CORNERS),$(BUILD)/interpolation/$(corner)/spec/interpolation/*/interpolation.csv) \
+	  > doc/interpolation_table.rst
 
 clean:
 	rm -rf $(BUILD)

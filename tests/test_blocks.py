@@ -141,6 +141,75 @@ def test_selection_source_changes_after_each_falling_edge():
     assert levels == [0.0, 0.0, 1.8, 1.8, 0.0]
 
 
+# FRONT-END RECORDS
+def test_frontend_records_join_microvolts_and_fraction():
+    output = "fe_point 30 16 693059 0.36982 736101 0.5\nfe_point -40 0 811000 0 844000 1\n"
+    rows = blocks.frontend_records(output)
+    assert rows[0][:2] == (30.0, 16.0)
+    assert rows[0][2] == pytest.approx(0.69305936982, abs=1e-15)
+    assert rows[0][3] == pytest.approx(0.7361015, abs=1e-15)
+    assert rows[1][2:] == pytest.approx((0.811, 0.844001), abs=1e-15)
+
+
+@pytest.mark.parametrize("line", ["fe_point 30 16 0.693 0.736",  # the old four-field form
+                                  "fe_point 30 16 693059 1.5 736101 0.5",  # a fraction past one
+                                  "fe_point 30 16 693059.5 0.1 736101 0.5",  # microvolts not whole
+                                  "fe_point 30 16 693059 -0.1 736101 0.5"])
+def test_frontend_records_garbled_fail(line):
+    with pytest.raises(blocks.BlockError, match="garbled"):
+        blocks.frontend_records(line + "\n")
+
+
+def test_frontend_deck_prints_whole_microvolts_and_their_fraction(tmp_path):
+    decks = []
+
+    class Capture:
+        vdd = 1.8
+        restarts = 0
+
+        def run(self, name, title, body, includes=()):
+            decks.append(body)
+            return "fe_point 30 16 693059 0.25 736101 0.75\n"
+
+    table = blocks.frontend(Capture(), [(30.0, 16)])
+    assert table == {(30.0, 16): pytest.approx((0.69305925, 0.73610175), abs=1e-15)}
+    assert "let fr1 = 1e6*v(VBE1) - uv1" in decks[0]
+    assert 'echo "fe_point 30 16 $&uv1 $&fr1 $&uv2 $&fr2"' in decks[0]
+
+
+# CUBIC
+def test_cubic_is_exact_for_a_cubic_in_either_order():
+    def curve(t):
+        return 0.7 - 1.7e-3 * t + 3e-7 * t * t - 2e-9 * t ** 3
+
+    knots = [(t, curve(t)) for t in (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0)]
+    for points in (knots, list(reversed(knots))):
+        for temp in (-40.0, -37.5, 0.0, 30.0, 72.0, 117.0, 125.0):
+            assert blocks.cubic(points, temp) == pytest.approx(curve(temp), abs=1e-14)
+
+
+def test_cubic_passes_through_its_points_and_stays_local():
+    points = [(0.0, 1.0), (10.0, 2.0), (20.0, 0.5), (30.0, 4.0), (40.0, 3.0), (50.0, 1.0), (60.0, 2.5)]
+    for temp, value in points:
+        assert blocks.cubic(points, temp) == pytest.approx(value)
+    moved = [(t, v + (5.0 if t == 60.0 else 0.0)) for t, v in points]
+    # 60 C lies more than two intervals above 25 C, so the curve there does not move
+    assert blocks.cubic(moved, 25.0) == blocks.cubic(points, 25.0)
+    assert blocks.cubic(moved, 45.0) != blocks.cubic(points, 45.0)
+
+
+@pytest.mark.parametrize("points, temp, message", [
+    ([(0.0, 1.0), (10.0, 2.0), (20.0, 3.0)], 5.0, "four"),
+    ([(0.0, 1.0), (10.0, 2.0), (10.0, 3.0), (20.0, 1.0)], 5.0, "distinct"),
+    ([(0.0, 1.0), (10.0, float("nan")), (20.0, 3.0), (30.0, 1.0)], 5.0, "finite"),
+    ([(0.0, 1.0), (10.0, 2.0), (20.0, 3.0), (30.0, 1.0)], 31.0, "outside"),
+    ([(0.0, 1.0), (10.0, 2.0), (20.0, 3.0), (30.0, 1.0)], -0.5, "outside"),
+])
+def test_cubic_refuses_what_it_cannot_interpolate(points, temp, message):
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.cubic(points, temp)
+
+
 # COMPARATOR
 class ComparatorCapture:
     vdd = 1.8

@@ -154,16 +154,20 @@ def frontend(simulator, points):
             for bit in range(5):
                 body.append(f"alter @vt{bit}[dc] = {simulator.vdd * ((code >> bit) & 1):g}")
             body += started_op(f"{temp:g} C code {code}") + [
-                "let vb1 = v(VBE1)",
-                "let vb2 = v(VBE2)",
-                f'echo "fe_point {temp:g} {code} $&vb1 $&vb2"',
+                # echo prints six digits, 1 uV here, which is 0.004 C on the reading; whole
+                # microvolts and their fraction keep the operating point's own precision.
+                "let uv1 = floor(1e6*v(VBE1))",
+                "let fr1 = 1e6*v(VBE1) - uv1",
+                "let uv2 = floor(1e6*v(VBE2))",
+                "let fr2 = 1e6*v(VBE2) - uv2",
+                f'echo "fe_point {temp:g} {code} $&uv1 $&fr1 $&uv2 $&fr2"',
             ]
     body.append(".endc")
     output = simulator.run("frontend", "Front end for the model", "\n".join(body),
                            includes=[CIRCUITS / "frontend.cir"])
     simulator.restarts += restarts(output, "frontend")
     table = {}
-    for temp, code, vbe1, vbe2 in records(output, "fe_point", 4, "frontend"):
+    for temp, code, vbe1, vbe2 in frontend_records(output):
         if not (0.2 < vbe1 < 1.2 and 0.0 < vbe2 - vbe1 < 0.2):
             raise BlockError(f"implausible front end at {temp:g} C, code {code:g}: {vbe1} V, {vbe2} V")
         table[(temp, int(code))] = (vbe1, vbe2)
@@ -171,6 +175,16 @@ def frontend(simulator, points):
     if missing:
         raise BlockError(f"frontend gave no point at {missing}")
     return table
+
+
+def frontend_records(output):
+    """(temperature, code, VBE1, VBE2) from lines 'fe_point T code uV1 fraction1 uV2 fraction2'."""
+    rows = []
+    for temp, code, uv1, fraction1, uv2, fraction2 in records(output, "fe_point", 6, "frontend"):
+        if not (0.0 <= fraction1 <= 1.0 and 0.0 <= fraction2 <= 1.0) or uv1 != int(uv1) or uv2 != int(uv2):
+            raise BlockError(f"frontend: garbled point at {temp:g} C, code {code:g}")
+        rows.append((temp, code, 1e-6 * (uv1 + fraction1), 1e-6 * (uv2 + fraction2)))
+    return rows
 
 
 # OTAS
@@ -517,6 +531,34 @@ def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1):
 
 
 # INTERPOLATION
+def cubic(points, temp):
+    """Value at temp on the cubic through the four points nearest to it, from (temperature,
+    value) points in any order. Local, so a point moves only the curve within two intervals of
+    it; the ends take the first or last four points. No extrapolation."""
+    points = sorted((float(t), float(v)) for t, v in points)
+    temps = [t for t, _ in points]
+    if len(points) < 4:
+        raise BlockError("a cubic needs at least four temperatures")
+    if len(set(temps)) != len(temps):
+        raise BlockError("a cubic needs distinct temperatures")
+    if any(math.isnan(v) or math.isinf(v) for _, v in points):
+        raise BlockError("a cubic needs finite values")
+    temp = float(temp)
+    if not temps[0] <= temp <= temps[-1]:
+        raise BlockError(f"{temp:g} C lies outside {temps[0]:g} to {temps[-1]:g} C")
+    below = max(i for i, t in enumerate(temps) if t <= temp)
+    start = min(max(below - 1, 0), len(points) - 4)
+    window = points[start:start + 4]
+    value = 0.0
+    for i, (ti, vi) in enumerate(window):
+        weight = 1.0
+        for j, (tj, _) in enumerate(window):
+            if i != j:
+                weight *= (temp - tj) / (ti - tj)
+        value += weight * vi
+    return value
+
+
 def quadratic(points, temp):
     """Value at temp through three (temperature, value) points."""
     if len(points) != 3:

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from tsense import blocks, measure, model, trim
+from tsense import blocks, calibration, loop, measure, model, trim
 from tsense.postproc import corrected_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +14,15 @@ K_DEFAULT = 38
 CODE_DEFAULT = 16
 TRIM_TEMP = 30.0
 SWEEP_TEMPS = tuple(float(t) for t in range(-40, 126, 5))
+# The front end is simulated at these temperatures of the sweep and read at the others from a
+# local cubic. Against a run at every temperature the reading moves by at most 0.004 C, the size
+# of the operating points' own scatter (doc/interpolation.rst). Where the cubic through the other
+# runs misses one of them by more than SWEEP_CHECK_C on the reading (a kink, as where the units
+# run out of headroom at ss_cold and code 31), the rest of the sweep is simulated too.
+FRONTEND_TEMPS = (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0)
+SWEEP_CHECK_C = 0.006
+# The trim transfer at all 32 codes (N = 512) is a datasheet curve, written when this is set.
+CURVES_VARIABLE = "TSENSE_CURVES"
 
 
 class BenchError(RuntimeError):
@@ -110,8 +119,15 @@ def accuracy():
     result = trim.trim(model_device, temp=TRIM_TEMP)
 
     # The sweep needs the trimmed code at every temperature, which only the trim tells.
-    sweep = blocks.frontend(simulator, [(temp, result.code) for temp in SWEEP_TEMPS])
-    model_device.parameters.frontend.update(sweep)
+    # The trim's own run gives 30 C; the other temperatures come from runs at FRONTEND_TEMPS.
+    known = model_device.parameters.frontend
+    known.update(blocks.frontend(simulator, [(temp, result.code) for temp in FRONTEND_TEMPS]))
+    check = cubic_miss(known, result.code)
+    if check > SWEEP_CHECK_C:
+        known.update(blocks.frontend(simulator, [(temp, result.code) for temp in SWEEP_TEMPS
+                                                 if (temp, result.code) not in known]))
+    frontend_runs = sum(1 for temp in SWEEP_TEMPS if (temp, result.code) in known)
+    known.update(sweep_points(known, result.code, SWEEP_TEMPS))
     errors = []
     for temp in SWEEP_TEMPS:
         code = model_device.convert(N, result.k128.k, result.code, False, temp)
@@ -123,11 +139,12 @@ def accuracy():
         handle.write("temp_c,error_c\n")
         for error, temp in errors:
             handle.write(f"{temp:g},{error:.5f}\n")
-    with open(simulator.folder / "trim_transfer.csv", "w") as handle:
-        handle.write("code,reading_c\n")
-        for code in codes:
-            d = model_device.convert(512, result.k512.k, code, False, TRIM_TEMP)
-            handle.write(f"{code},{measure.reading_c(d, 512):.5f}\n")
+    if os.environ.get(CURVES_VARIABLE) == "1":
+        with open(simulator.folder / "trim_transfer.csv", "w") as handle:
+            handle.write("code,reading_c\n")
+            for code in codes:
+                d = model_device.convert(512, result.k512.k, code, False, TRIM_TEMP)
+                handle.write(f"{code},{measure.reading_c(d, 512):.5f}\n")
 
     return {
         "error_c": abs(worst),
@@ -138,8 +155,53 @@ def accuracy():
         "k_512": result.k512.k,
         "reading_30_c": result.reading_c,
         "conversions": model_device.conversions,
+        "sweep_check_c": check,
+        "frontend_runs": frontend_runs,
         "bias_restarts": simulator.restarts,
     }
+
+
+def ideal_reading_c(vbe1, vbe2):
+    """Reading of an ideal loop on a front end, A mu + B with the calibration's alpha."""
+    return calibration.A * loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA) + calibration.B
+
+
+def cubic_miss(simulated, code, knots=FRONTEND_TEMPS):
+    """Largest reading miss of the cubic through the other knots at each inner knot, in C."""
+    code = int(code)
+    missing = [temp for temp in knots if (float(temp), code) not in simulated]
+    if missing:
+        raise BenchError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
+    runs = sorted((float(temp), simulated[(float(temp), code)]) for temp in knots)
+    if len(runs) < 5:
+        raise BenchError("checking the cubic needs five temperatures or more")
+    worst = 0.0
+    for index in range(1, len(runs) - 1):
+        temp, (vbe1, vbe2) = runs[index]
+        others = runs[:index] + runs[index + 1:]
+        guess = [blocks.cubic([(t, values[field]) for t, values in others], temp) for field in (0, 1)]
+        worst = max(worst, abs(ideal_reading_c(*guess) - ideal_reading_c(vbe1, vbe2)))
+    return worst
+
+
+def sweep_points(simulated, code, temps, knots=FRONTEND_TEMPS):
+    """(VBE1, VBE2) at each temperature and one code, keyed (temperature, code): a run's own
+    point where simulated holds one, else the local cubic (blocks.cubic) through the runs at the
+    knots. simulated maps (temperature, code) to (VBE1, VBE2)."""
+    code = int(code)
+    missing = [temp for temp in knots if (float(temp), code) not in simulated]
+    if missing:
+        raise BenchError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
+    runs = [(float(temp), simulated[(float(temp), code)]) for temp in knots]
+    points = {}
+    for temp in temps:
+        key = (float(temp), code)
+        if key in simulated:
+            points[key] = simulated[key]
+        else:
+            points[key] = tuple(blocks.cubic([(run_temp, values[index]) for run_temp, values in runs], temp)
+                                for index in (0, 1))
+    return points
 
 
 def worst_error(errors):
