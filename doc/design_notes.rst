@@ -343,6 +343,41 @@ Poly resistors silent in .noise
    own value and a noiseless conductance of -1/R, which adds its thermal noise without moving
    the operating point.
 
+Bias decks fell back to gmin stepping at ss_cold
+   The block decks' ``.nodeset`` held the beta multiplier's PMOS gate PB at its tt value,
+   0.62 V. It sits a |VGS| below VDDA, 0.38 V at ss_cold, so Newton started with that PMOS
+   nearly off and every operating point at ss_cold went through gmin stepping (about 2000
+   iterations): an accuracy sample cost 38 s there against 12 s at tt. PB is left out of the
+   fixed nodesets now (front end, comparator offset, front-end mismatch and ratio decks), and
+   Newton converges in under 40 iterations at all three corners. The OTA decks still failed at
+   -40 and 125 C at ss_cold with any subset of fixed values, so their starting point is fitted
+   to the operating points at the three corners and -40, 30 and 125 C as a function of the
+   supply and xhigh_temp (``benches/model/otas_start.cir``, ``make startpoint``).
+
+OTA offsets off by 12 uV when Newton starts close
+   ``ota_offset.sp`` and ``otas.cir`` solved at ngspice's default reltol of 1e-3. The offsets
+   are differences of two outputs near 0.9 V, and Newton stops once its steps fall below
+   about 1 mV there. After gmin stepping the last Newton steps had converged far below that,
+   which is why the old figures were right, but from the fitted starting point Newton stopped
+   early: OTA2's offset of tt sample 2 read 0.72342 mV against 0.73501 mV. Both decks now solve
+   at reltol = 1e-6, vntol = 1 nV, and give the gmin-stepped values to six digits from either
+   start.
+
+Front-end points printed to 1 uV
+   ``echo`` prints six digits, so the front-end deck handed the model VBE1 and VBE2 rounded to
+   1 uV, up to 0.004 C on the reading. The deck now prints whole microvolts and their fraction.
+   Across seven accuracy samples at tt and ss_cold this moved 5 of 238 codes by one LSB
+   (0.083 C at N = 128) and no worst error.
+
+Accuracy sweep bends at ss_cold and code 31
+   The accuracy bench simulates the front end at 8 of the 34 temperatures of its sweep and
+   reads the others from a local cubic, within 0.004 C of the runs at every temperature where
+   the curve is smooth (``doc/interpolation.rst``). At ss_cold the highest code bends near
+   45 C, where the units run out of headroom, and the cubic missed the reading by 0.055 C. The
+   bench now predicts each inner run from the cubic through the others; where one misses by
+   more than 0.006 C on the reading (the smooth curves stay under 0.0035 C), it simulates the
+   rest of the sweep.
+
 Open against the plan's budgets
 -------------------------------
 
