@@ -249,3 +249,19 @@ def test_comparator_offset_deck_reads_each_strobe_inside_its_transient():
     assert len(trans) == len(reads) == 3
     for stop, read in zip(trans, reads):
         assert strobe + 4.0 <= float(read) <= float(stop)
+
+
+def test_otas_deck_takes_the_start_file_after_the_circuit():
+    class Capture:
+        vdd = 1.8
+        restarts = 0
+        includes = None
+
+        def run(self, name, title, body, includes=()):
+            Capture.includes = list(includes)
+            return "".join(f"ota_point {t:g} 1e-4 2e-4 1e-4 1e-4 0.9\n" for t in blocks.OFFSET_TEMPS)
+
+    table = blocks.otas(Capture())
+    assert Capture.includes == [blocks.CIRCUITS / "otas.cir", blocks.CIRCUITS / "otas_start.cir"]
+    assert sorted(table) == sorted(blocks.OFFSET_TEMPS)
+    assert table[30.0]["gain1"] == pytest.approx(9999.0)

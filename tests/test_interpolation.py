@@ -127,3 +127,27 @@ def test_table_of_garbled_csv_fails(tmp_path, text, message):
 def test_table_of_missing_csv_fails(tmp_path):
     with pytest.raises(BenchError, match="does not exist"):
         interpolation.table([tmp_path / "interpolation.csv"])
+
+
+# BENCH
+def test_sweep_runs_every_temperature_and_code_and_writes_the_rows(tmp_path, monkeypatch):
+    asked = []
+
+    def frontend(simulator, points):
+        asked.extend(points)
+        return {(float(t), int(c)): bent(float(t), int(c)) for t, c in points}
+
+    monkeypatch.setattr(interpolation.blocks.Simulator, "from_environment",
+                        classmethod(lambda cls: __import__("types").SimpleNamespace(folder=tmp_path, restarts=0)))
+    monkeypatch.setattr(interpolation.blocks, "frontend", frontend)
+    figures = interpolation.sweep()
+    assert sorted(asked) == sorted((t, c) for t in SWEEP_TEMPS for c in interpolation.CODES)
+    assert figures["fallback_codes"] == 1
+    assert figures["reading_error_c"] < 1e-3
+    rows = interpolation.read_rows(tmp_path / "interpolation.csv")
+    assert len(rows) == len(SWEEP_TEMPS) * len(interpolation.CODES)
+
+
+def test_main_usage():
+    assert interpolation.main(["interpolation"]) == 2
+    assert interpolation.main(["interpolation", "table", "/nonexistent/interpolation.csv"]) == 1

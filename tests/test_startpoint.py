@@ -130,3 +130,61 @@ def test_fixed_starting_points_leave_the_beta_multiplier_gate_free(deck):
     text = (ROOT / deck).read_text()
     assert ".nodeset" in text
     assert "xbias.pb" not in text.lower()
+
+
+# SWEEP AND WRITE
+class Printer:
+    """A simulator that prints every node of the sweep's deck as a known function of the point."""
+
+    def __init__(self, folder, vdd, skip=None):
+        self.folder = folder
+        self.vdd = vdd
+        self.restarts = 0
+        self.skip = skip
+        self.includes = None
+
+    def run(self, name, title, body, includes=()):
+        self.includes = list(includes)
+        lines = []
+        for line in body.splitlines():
+            if line.startswith('echo "sp_point '):
+                temp = float(line.split()[2].rstrip('"'))
+                lines.append(f"sp_point {temp:g}")
+            elif line.startswith("print v("):
+                node = line[len("print v("):-1]
+                if (temp, node) != self.skip:
+                    lines.append(f"v({node}) = {known(self.vdd, temp):.10e}")
+        return "\n".join(lines) + "\n"
+
+
+def test_sweep_writes_every_node_at_every_temperature(tmp_path, monkeypatch):
+    printer = Printer(tmp_path, 1.62)
+    monkeypatch.setattr(startpoint.blocks.Simulator, "from_environment", classmethod(lambda cls: printer))
+    assert startpoint.sweep() == {"points": len(startpoint.NODES) * len(startpoint.TEMPS)}
+    assert printer.includes == [blocks.CIRCUITS / "otas.cir"]  # without the start file it fits
+    points = startpoint.read_points([tmp_path / "startpoint.csv"])
+    assert sorted(points) == sorted(startpoint.NODES)
+    assert points["x1.tail"][0] == pytest.approx((1.62, -40.0, known(1.62, -40.0)))
+
+
+def test_sweep_missing_a_node_fails(tmp_path, monkeypatch):
+    printer = Printer(tmp_path, 1.8, skip=(125.0, "x2.tail"))
+    monkeypatch.setattr(startpoint.blocks.Simulator, "from_environment", classmethod(lambda cls: printer))
+    with pytest.raises(startpoint.StartError, match="x2.tail at 125 C"):
+        startpoint.sweep()
+
+
+def test_write_makes_the_start_file_from_the_corners(tmp_path, monkeypatch, capsys):
+    paths = []
+    for corner, vdd in (("tt", 1.8), ("ss_cold", 1.62), ("ff_hot", 1.98)):
+        (tmp_path / corner).mkdir()
+        path = tmp_path / corner / "startpoint.csv"
+        path.write_text("vdd,temp_c,node,v\n" + "".join(
+            f"{vdd},{temp},{node},{known(vdd, temp)}\n" for temp in startpoint.TEMPS for node in startpoint.NODES))
+        paths.append(str(path))
+    monkeypatch.setattr(startpoint, "OUTPUT", tmp_path / "otas_start.cir")
+    assert startpoint.main(["startpoint", "write"] + paths) == 0
+    text = (tmp_path / "otas_start.cir").read_text()
+    assert "at tt, ss_cold, ff_hot." in text and "0 mV at most" in text
+    assert startpoint.main(["startpoint", "write", str(tmp_path / "none.csv")]) == 1
+    assert startpoint.main(["startpoint"]) == 2
