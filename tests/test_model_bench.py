@@ -1,4 +1,5 @@
-"""The accuracy bench's sweep from fewer front-end runs, and its datasheet curve."""
+"""The accuracy bench's sweep from fewer front-end runs (blocks.sweep_points, blocks.cubic_miss), and its
+datasheet curve."""
 
 import csv
 from types import SimpleNamespace
@@ -20,7 +21,7 @@ def test_sweep_points_keep_runs_and_fill_the_rest_from_the_cubic():
     runs = {(temp, 19): vbe_pair(temp, 19) for temp in model_bench.FRONTEND_TEMPS}
     runs[(30.0, 19)] = (0.7, 0.74)  # a run of its own at 30 C stays as it is
     runs[(30.0, 18)] = (0.1, 0.2)  # another code is not used
-    points = model_bench.sweep_points(runs, 19, model_bench.SWEEP_TEMPS)
+    points = blocks.sweep_points(runs, 19, model_bench.SWEEP_TEMPS, model_bench.FRONTEND_TEMPS)
     assert sorted(points) == [(temp, 19) for temp in model_bench.SWEEP_TEMPS]
     assert points[(30.0, 19)] == (0.7, 0.74)
     for temp in model_bench.FRONTEND_TEMPS:
@@ -34,14 +35,14 @@ def test_sweep_points_keep_runs_and_fill_the_rest_from_the_cubic():
 def test_sweep_points_need_every_knot_at_the_code(left_out):
     runs = {(temp, 19): vbe_pair(temp, 19) for temp in model_bench.FRONTEND_TEMPS if temp != left_out}
     runs[(left_out, 18)] = vbe_pair(left_out, 18)
-    with pytest.raises(model_bench.BenchError, match=f"{left_out:g} C, code 19"):
-        model_bench.sweep_points(runs, 19, model_bench.SWEEP_TEMPS)
+    with pytest.raises(blocks.BlockError, match=f"{left_out:g} C, code 19"):
+        blocks.sweep_points(runs, 19, model_bench.SWEEP_TEMPS, model_bench.FRONTEND_TEMPS)
 
 
 def test_sweep_points_with_too_few_knots_fail():
     runs = {(temp, 19): vbe_pair(temp, 19) for temp in (-40.0, 30.0, 125.0)}
     with pytest.raises(blocks.BlockError, match="four"):
-        model_bench.sweep_points(runs, 19, model_bench.SWEEP_TEMPS, knots=(-40.0, 30.0, 125.0))
+        blocks.sweep_points(runs, 19, model_bench.SWEEP_TEMPS, (-40.0, 30.0, 125.0))
 
 
 def test_frontend_temperatures_span_the_sweep():
@@ -154,22 +155,22 @@ def test_accuracy_leaves_the_curve_out_unless_set_to_one(bench, monkeypatch, set
 def test_ideal_reading_follows_the_calibration():
     vbe1, vbe2 = 0.6945, 0.7375
     mu = loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA)
-    assert model_bench.ideal_reading_c(vbe1, vbe2) == pytest.approx(calibration.A * mu + calibration.B)
+    assert blocks.ideal_reading_c(vbe1, vbe2) == pytest.approx(calibration.A * mu + calibration.B)
 
 
 def test_cubic_miss_of_a_smooth_front_end_is_small_and_finds_a_bent_run():
     runs = {(temp, 19): vbe_pair(temp, 19) for temp in model_bench.FRONTEND_TEMPS}
-    assert model_bench.cubic_miss(runs, 19) < 1e-3
+    assert blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS) < 1e-3
     vbe1, vbe2 = runs[(60.0, 19)]
     runs[(60.0, 19)] = (vbe1, vbe2 + 5e-6)  # 5 uV of dVBE, about 0.02 C
-    assert 0.015 < model_bench.cubic_miss(runs, 19) < 0.03
+    assert 0.015 < blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS) < 0.03
     # the order of the runs does not matter
-    assert model_bench.cubic_miss(dict(reversed(list(runs.items()))), 19) == model_bench.cubic_miss(runs, 19)
+    assert blocks.cubic_miss(dict(reversed(list(runs.items()))), 19, model_bench.FRONTEND_TEMPS) == blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS)
 
 
 def test_cubic_miss_needs_every_knot_and_five_of_them():
     runs = {(temp, 19): vbe_pair(temp, 19) for temp in model_bench.FRONTEND_TEMPS[1:]}
-    with pytest.raises(model_bench.BenchError, match="-40 C, code 19"):
-        model_bench.cubic_miss(runs, 19)
-    with pytest.raises(model_bench.BenchError, match="five"):
-        model_bench.cubic_miss(runs, 19, knots=model_bench.FRONTEND_TEMPS[1:5])
+    with pytest.raises(blocks.BlockError, match="-40 C, code 19"):
+        blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS)
+    with pytest.raises(blocks.BlockError, match="five"):
+        blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS[1:5])

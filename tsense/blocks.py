@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from tsense import calibration, loop
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "benches" / "model"
 INTEG1 = ROOT / "spice" / "integ1.spice"
@@ -557,6 +559,50 @@ def cubic(points, temp):
                 weight *= (temp - tj) / (ti - tj)
         value += weight * vi
     return value
+
+
+# FRONT END OVER TEMPERATURE FROM FEWER RUNS
+def ideal_reading_c(vbe1, vbe2):
+    """Reading of an ideal loop on a front end, A mu + B with the calibration's alpha."""
+    return calibration.A * loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA) + calibration.B
+
+
+def cubic_miss(simulated, code, knots):
+    """Largest reading miss of the cubic through the other knots at each inner knot, in C."""
+    code = int(code)
+    missing = [temp for temp in knots if (float(temp), code) not in simulated]
+    if missing:
+        raise BlockError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
+    runs = sorted((float(temp), simulated[(float(temp), code)]) for temp in knots)
+    if len(runs) < 5:
+        raise BlockError("checking the cubic needs five temperatures or more")
+    worst = 0.0
+    for index in range(1, len(runs) - 1):
+        temp, (vbe1, vbe2) = runs[index]
+        others = runs[:index] + runs[index + 1:]
+        guess = [cubic([(t, values[field]) for t, values in others], temp) for field in (0, 1)]
+        worst = max(worst, abs(ideal_reading_c(*guess) - ideal_reading_c(vbe1, vbe2)))
+    return worst
+
+
+def sweep_points(simulated, code, temps, knots):
+    """(VBE1, VBE2) at each temperature and one code, keyed (temperature, code): a run's own
+    point where simulated holds one, else the local cubic (cubic) through the runs at the
+    knots. simulated maps (temperature, code) to (VBE1, VBE2)."""
+    code = int(code)
+    missing = [temp for temp in knots if (float(temp), code) not in simulated]
+    if missing:
+        raise BlockError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
+    runs = [(float(temp), simulated[(float(temp), code)]) for temp in knots]
+    points = {}
+    for temp in temps:
+        key = (float(temp), code)
+        if key in simulated:
+            points[key] = simulated[key]
+        else:
+            points[key] = tuple(cubic([(run_temp, values[index]) for run_temp, values in runs], temp)
+                                for index in (0, 1))
+    return points
 
 
 def quadratic(points, temp):

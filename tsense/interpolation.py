@@ -10,15 +10,14 @@ import sys
 from pathlib import Path
 
 from tsense import blocks
-from tsense.model_bench import (FRONTEND_TEMPS, SWEEP_CHECK_C, SWEEP_TEMPS, BenchError, cubic_miss,
-                                ideal_reading_c, sweep_points)
+from tsense.model_bench import FRONTEND_TEMPS, SWEEP_CHECK_C, SWEEP_TEMPS, BenchError
 
 # The lowest, the nominal and the highest bias code: the trim picks one in between.
 CODES = (0, 16, 31)
 FIELDS = ("code", "temp_c", "vbe1_v", "vbe2_v", "dvbe_error_uv", "reading_error_c", "check_c")
 
 
-reading_c = ideal_reading_c
+reading_c = blocks.ideal_reading_c
 
 
 def compare(simulated, codes=CODES, knots=FRONTEND_TEMPS, temps=SWEEP_TEMPS):
@@ -29,8 +28,8 @@ def compare(simulated, codes=CODES, knots=FRONTEND_TEMPS, temps=SWEEP_TEMPS):
         if missing:
             raise BenchError(f"no front-end run at code {code} and {missing[0]:g} C")
         runs = {(float(temp), code): simulated[(float(temp), code)] for temp in knots}
-        curve = sweep_points(runs, code, temps, knots)
-        check = cubic_miss(runs, code, knots)
+        curve = blocks.sweep_points(runs, code, temps, knots)
+        check = blocks.cubic_miss(runs, code, knots)
         for temp in temps:
             vbe1, vbe2 = simulated[(float(temp), code)]
             cubic1, cubic2 = curve[(float(temp), code)]

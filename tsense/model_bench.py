@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from tsense import blocks, calibration, loop, measure, model, trim
+from tsense import blocks, measure, model, trim
 from tsense.postproc import corrected_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,12 +122,12 @@ def accuracy():
     # The trim's own run gives 30 C; the other temperatures come from runs at FRONTEND_TEMPS.
     known = model_device.parameters.frontend
     known.update(blocks.frontend(simulator, [(temp, result.code) for temp in FRONTEND_TEMPS]))
-    check = cubic_miss(known, result.code)
+    check = blocks.cubic_miss(known, result.code, FRONTEND_TEMPS)
     if check > SWEEP_CHECK_C:
         known.update(blocks.frontend(simulator, [(temp, result.code) for temp in SWEEP_TEMPS
                                                  if (temp, result.code) not in known]))
     frontend_runs = sum(1 for temp in SWEEP_TEMPS if (temp, result.code) in known)
-    known.update(sweep_points(known, result.code, SWEEP_TEMPS))
+    known.update(blocks.sweep_points(known, result.code, SWEEP_TEMPS, FRONTEND_TEMPS))
     errors = []
     for temp in SWEEP_TEMPS:
         code = model_device.convert(N, result.k128.k, result.code, False, temp)
@@ -159,49 +159,6 @@ def accuracy():
         "frontend_runs": frontend_runs,
         "bias_restarts": simulator.restarts,
     }
-
-
-def ideal_reading_c(vbe1, vbe2):
-    """Reading of an ideal loop on a front end, A mu + B with the calibration's alpha."""
-    return calibration.A * loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA) + calibration.B
-
-
-def cubic_miss(simulated, code, knots=FRONTEND_TEMPS):
-    """Largest reading miss of the cubic through the other knots at each inner knot, in C."""
-    code = int(code)
-    missing = [temp for temp in knots if (float(temp), code) not in simulated]
-    if missing:
-        raise BenchError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
-    runs = sorted((float(temp), simulated[(float(temp), code)]) for temp in knots)
-    if len(runs) < 5:
-        raise BenchError("checking the cubic needs five temperatures or more")
-    worst = 0.0
-    for index in range(1, len(runs) - 1):
-        temp, (vbe1, vbe2) = runs[index]
-        others = runs[:index] + runs[index + 1:]
-        guess = [blocks.cubic([(t, values[field]) for t, values in others], temp) for field in (0, 1)]
-        worst = max(worst, abs(ideal_reading_c(*guess) - ideal_reading_c(vbe1, vbe2)))
-    return worst
-
-
-def sweep_points(simulated, code, temps, knots=FRONTEND_TEMPS):
-    """(VBE1, VBE2) at each temperature and one code, keyed (temperature, code): a run's own
-    point where simulated holds one, else the local cubic (blocks.cubic) through the runs at the
-    knots. simulated maps (temperature, code) to (VBE1, VBE2)."""
-    code = int(code)
-    missing = [temp for temp in knots if (float(temp), code) not in simulated]
-    if missing:
-        raise BenchError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
-    runs = [(float(temp), simulated[(float(temp), code)]) for temp in knots]
-    points = {}
-    for temp in temps:
-        key = (float(temp), code)
-        if key in simulated:
-            points[key] = simulated[key]
-        else:
-            points[key] = tuple(blocks.cubic([(run_temp, values[index]) for run_temp, values in runs], temp)
-                                for index in (0, 1))
-    return points
 
 
 def worst_error(errors):

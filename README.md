@@ -51,7 +51,9 @@ OTA1's offset flipped by CHOP, OTA2's and the comparator's offsets, finite OTA g
 top-plate parasitics. Its parameters come from block decks that each bench runs itself at the
 corner and sample it is judged at (`tsense/blocks.py`, circuits in `benches/model/`):
 
-- VBE1 and VBE2 of the bias cell and extracted front end at every temperature and code used,
+- VBE1 and VBE2 of the bias cell and extracted front end at every temperature and code used
+  (the accuracy sweep takes 26 of its 34 temperatures from a cubic through 8 runs, checked
+  against them: `doc/interpolation.rst`),
 - OTA1's and OTA2's offsets and DC gains at -40, 30 and 125 C, with the bias cell, and the
   comparator's trip point at the same temperatures (each drift is taken as quadratic),
 - the integrators' capacitors from `spice/integ1.spice` and `spice/integ2.spice`, each unit
@@ -143,7 +145,7 @@ where eight simulations shared the eight cores, against the 4 minutes budgeted. 
 2.2 times less, but it moved the code by 6 LSB, so the benches keep ngspice's default (design
 review F6). The whole of run A took 3974 s on the same machine, against the 30 minutes that
 design review R9 aims at; the supply bench's three conversions in a row set that time. A model
-sample costs about 25 s of CPU (accuracy) or 12 s (offset), and the agreement bench a
+sample costs about 6 s of CPU (accuracy) or 4 s (offset), and the agreement bench a
 whole-circuit conversion and a 39 us run of the analog core at each corner.
 
 ## Tools and set-up
