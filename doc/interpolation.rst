@@ -13,7 +13,7 @@ temperatures as before, so ``accuracy.error_c`` keeps its definition.
 The ``interpolation`` bench (``make interpolation``, configuration
 ``sweeps/interpolation.toml``) runs the front end at all 34 temperatures at codes 0, 16 and 31
 and compares each point with the cubic through the runs at the 8 temperatures, as the reading
-of an ideal loop, A mu + B with alpha = 14. It ran on the branch that introduced it, three
+of an ideal loop, A mu + B with alpha = 14. It ran on version 3e01617, three
 mismatch samples at each corner, extracted front end and schematic bias cell.
 
 .. include:: interpolation_table.rst
