@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep transfer datasheet-runs datasheet-plots clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep transfer datasheet-runs datasheet-plots startpoint interpolation clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -98,10 +98,11 @@ transfer: all
 	signoff sim sweeps/transfer.toml transfer --corner $(CORNER)
 
 # signoff sim empties its folder on every run, so each corner's samples are copied out.
+# TSENSE_CURVES=1 makes the accuracy bench write trim_transfer.csv, which CI runs leave out.
 datasheet-runs: all
 	rm -rf $(BUILD)/datasheet
 	for corner in $(DATASHEET_CORNERS); do \
-	  signoff sim signoff/tsense.toml accuracy --corner $$corner --samples 20 || exit 1; \
+	  TSENSE_CURVES=1 signoff sim signoff/tsense.toml accuracy --corner $$corner --samples 20 || exit 1; \
 	  mkdir -p $(BUILD)/datasheet/$$corner; \
 	  for folder in $(ACCURACY_RUN)/$${corner}_sample_*; do \
 	    sample=$${folder##*_sample_}; \
@@ -113,6 +114,29 @@ datasheet-runs: all
 datasheet-plots: datasheet-runs
 	$(PYTHON) doc/plots.py accuracy $(BUILD)/datasheet doc/accuracy.png
 	$(PYTHON) doc/plots.py trim $(BUILD)/datasheet doc/trim_transfer.png
+
+# STARTING POINT OF THE OTA DECKS
+# Run outside CI after a change to the bias cell or the OTAs: benches/model/otas_start.cir only
+# sets where Newton starts, so a stale one costs iterations, not results.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+startpoint: all
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim sweeps/startpoint.toml startpoint --corner $$corner --out $(BUILD)/startpoint/$$corner || exit 1; \
+	done
+	$(PYTHON) -m tsense.startpoint write \
+	  $(foreach corner,$(MODEL_CORNERS),$(BUILD)/startpoint/$(corner)/spec/startpoint/$(corner)/startpoint.csv)
+
+# FRONT END OF THE ACCURACY SWEEP AGAINST ITS INTERPOLATION
+# Run outside CI; the table is kept in doc/interpolation_table.rst.
+interpolation: all
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim sweeps/interpolation.toml interpolation --corner $$corner --samples 3 \
+	    --out $(BUILD)/interpolation/$$corner || exit 1; \
+	done
+	$(PYTHON) -m tsense.interpolation table \
+	  $(foreach corner,$(MODEL_CORNERS),$(BUILD)/interpolation/$(corner)/spec/interpolation/*/interpolation.csv) \
+	  > doc/interpolation_table.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from tsense import calibration, loop
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "benches" / "model"
 INTEG1 = ROOT / "spice" / "integ1.spice"
@@ -24,6 +26,10 @@ SPICEINIT = (
 OFFSET_TEMPS = (-40.0, 30.0, 125.0)
 GAIN_HZ = 1.0
 COMPARATOR_STEPS = 9  # +/- 50 mV down to 0.2 mV, about 0.002 LSB at the quantizer
+# The strobe rises at 5 ns (comparator.cir). The decision is read 5 ns later, where the latch
+# has long settled; a transient that stops there takes the same steps as a longer one.
+COMPARATOR_READ_NS = 10.0
+COMPARATOR_STOP_NS = 10.5
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -166,16 +172,20 @@ def frontend(simulator, points):
             for bit in range(5):
                 body.append(f"alter @vt{bit}[dc] = {simulator.vdd * ((code >> bit) & 1):g}")
             body += started_op(f"{temp:g} C code {code}") + [
-                "let vb1 = v(VBE1)",
-                "let vb2 = v(VBE2)",
-                f'echo "fe_point {temp:g} {code} $&vb1 $&vb2"',
+                # echo prints six digits, 1 uV here, which is 0.004 C on the reading; whole
+                # microvolts and their fraction keep the operating point's own precision.
+                "let uv1 = floor(1e6*v(VBE1))",
+                "let fr1 = 1e6*v(VBE1) - uv1",
+                "let uv2 = floor(1e6*v(VBE2))",
+                "let fr2 = 1e6*v(VBE2) - uv2",
+                f'echo "fe_point {temp:g} {code} $&uv1 $&fr1 $&uv2 $&fr2"',
             ]
     body.append(".endc")
     output = simulator.run("frontend", "Front end for the model", "\n".join(body),
                            includes=[CIRCUITS / "frontend.cir"])
     simulator.restarts += restarts(output, "frontend")
     table = {}
-    for temp, code, vbe1, vbe2 in records(output, "fe_point", 4, "frontend"):
+    for temp, code, vbe1, vbe2 in frontend_records(output):
         if not (0.2 < vbe1 < 1.2 and 0.0 < vbe2 - vbe1 < 0.2):
             raise BlockError(f"implausible front end at {temp:g} C, code {code:g}: {vbe1} V, {vbe2} V")
         table[(temp, int(code))] = (vbe1, vbe2)
@@ -183,6 +193,16 @@ def frontend(simulator, points):
     if missing:
         raise BlockError(f"frontend gave no point at {missing}")
     return table
+
+
+def frontend_records(output):
+    """(temperature, code, VBE1, VBE2) from lines 'fe_point T code uV1 fraction1 uV2 fraction2'."""
+    rows = []
+    for temp, code, uv1, fraction1, uv2, fraction2 in records(output, "fe_point", 6, "frontend"):
+        if not (0.0 <= fraction1 <= 1.0 and 0.0 <= fraction2 <= 1.0) or uv1 != int(uv1) or uv2 != int(uv2):
+            raise BlockError(f"frontend: garbled point at {temp:g} C, code {code:g}")
+        rows.append((temp, code, 1e-6 * (uv1 + fraction1), 1e-6 * (uv2 + fraction2)))
+    return rows
 
 
 # OTAS
@@ -207,7 +227,7 @@ def otas(simulator, temps=OFFSET_TEMPS):
         ]
     body.append(".endc")
     output = simulator.run("otas", "OTA offsets and gains for the model", "\n".join(body),
-                           includes=[CIRCUITS / "otas.cir"])
+                           includes=[CIRCUITS / "otas.cir", CIRCUITS / "otas_start.cir"])
     simulator.restarts += restarts(output, "otas")
     table = {}
     for temp, vos1, vos2, shortfall1, shortfall2, vcmo in records(output, "ota_point", 6, "otas"):
@@ -241,15 +261,15 @@ def comparator(simulator, common_modes):
     for temp in temps:
         body += [f"option temp = {temp:g}", f"alter @vcm[dc] = {common_modes[temp]:.6f}"] + [
             "alter @vdif[dc] = 50m",
-            "tran 0.05n 20n",
-            "meas tran y_pos find v(y) at=19n",
+            f"tran 0.05n {COMPARATOR_STOP_NS:g}n",
+            f"meas tran y_pos find v(y) at={COMPARATOR_READ_NS:g}n",
             "let half = 0.5*v(vdda)[0]",
             'set y_half = "$&half"',
             "let pos = y_pos gt half",
             'set pos_high = "$&pos"',
             "alter @vdif[dc] = -50m",
-            "tran 0.05n 20n",
-            "meas tran y_neg find v(y) at=19n",
+            f"tran 0.05n {COMPARATOR_STOP_NS:g}n",
+            f"meas tran y_neg find v(y) at={COMPARATOR_READ_NS:g}n",
             "let neg = y_neg gt $y_half",
             'set neg_high = "$&neg"',
             "set low = -0.05",
@@ -258,8 +278,8 @@ def comparator(simulator, common_modes):
             "  let middle = 0.5*($low + $high)",
             '  set mid = "$&middle"',
             "  alter @vdif[dc] = $mid",
-            "  tran 0.05n 20n",
-            "  meas tran y_now find v(y) at=19n",
+            f"  tran 0.05n {COMPARATOR_STOP_NS:g}n",
+            f"  meas tran y_now find v(y) at={COMPARATOR_READ_NS:g}n",
             "  let now = y_now gt $y_half",
             "  if now eq $pos_high",
             "    set high = $mid",
@@ -529,6 +549,78 @@ def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1):
 
 
 # INTERPOLATION
+def cubic(points, temp):
+    """Value at temp on the cubic through the four points nearest to it, from (temperature,
+    value) points in any order. Local, so a point moves only the curve within two intervals of
+    it; the ends take the first or last four points. No extrapolation."""
+    points = sorted((float(t), float(v)) for t, v in points)
+    temps = [t for t, _ in points]
+    if len(points) < 4:
+        raise BlockError("a cubic needs at least four temperatures")
+    if len(set(temps)) != len(temps):
+        raise BlockError("a cubic needs distinct temperatures")
+    if any(math.isnan(v) or math.isinf(v) for _, v in points):
+        raise BlockError("a cubic needs finite values")
+    temp = float(temp)
+    if not temps[0] <= temp <= temps[-1]:
+        raise BlockError(f"{temp:g} C lies outside {temps[0]:g} to {temps[-1]:g} C")
+    below = max(i for i, t in enumerate(temps) if t <= temp)
+    start = min(max(below - 1, 0), len(points) - 4)
+    window = points[start:start + 4]
+    value = 0.0
+    for i, (ti, vi) in enumerate(window):
+        weight = 1.0
+        for j, (tj, _) in enumerate(window):
+            if i != j:
+                weight *= (temp - tj) / (ti - tj)
+        value += weight * vi
+    return value
+
+
+# FRONT END OVER TEMPERATURE FROM FEWER RUNS
+def ideal_reading_c(vbe1, vbe2):
+    """Reading of an ideal loop on a front end, A mu + B with the calibration's alpha."""
+    return calibration.A * loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA) + calibration.B
+
+
+def cubic_miss(simulated, code, knots):
+    """Largest reading miss of the cubic through the other knots at each inner knot, in C."""
+    code = int(code)
+    missing = [temp for temp in knots if (float(temp), code) not in simulated]
+    if missing:
+        raise BlockError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
+    runs = sorted((float(temp), simulated[(float(temp), code)]) for temp in knots)
+    if len(runs) < 5:
+        raise BlockError("checking the cubic needs five temperatures or more")
+    worst = 0.0
+    for index in range(1, len(runs) - 1):
+        temp, (vbe1, vbe2) = runs[index]
+        others = runs[:index] + runs[index + 1:]
+        guess = [cubic([(t, values[field]) for t, values in others], temp) for field in (0, 1)]
+        worst = max(worst, abs(ideal_reading_c(*guess) - ideal_reading_c(vbe1, vbe2)))
+    return worst
+
+
+def sweep_points(simulated, code, temps, knots):
+    """(VBE1, VBE2) at each temperature and one code, keyed (temperature, code): a run's own
+    point where simulated holds one, else the local cubic (cubic) through the runs at the
+    knots. simulated maps (temperature, code) to (VBE1, VBE2)."""
+    code = int(code)
+    missing = [temp for temp in knots if (float(temp), code) not in simulated]
+    if missing:
+        raise BlockError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
+    runs = [(float(temp), simulated[(float(temp), code)]) for temp in knots]
+    points = {}
+    for temp in temps:
+        key = (float(temp), code)
+        if key in simulated:
+            points[key] = simulated[key]
+        else:
+            points[key] = tuple(cubic([(run_temp, values[index]) for run_temp, values in runs], temp)
+                                for index in (0, 1))
+    return points
+
+
 def quadratic(points, temp):
     """Value at temp through three (temperature, value) points."""
     if len(points) != 3:
