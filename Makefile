@@ -67,10 +67,12 @@ calibration: cells
 convert: all
 	signoff sim signoff/tsense.toml convert --corner tt
 
+# Each configuration's wall and CPU time goes to the log; SIGNOFF_CONFIGS picks some of them.
+SIGNOFF_CONFIGS ?= $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: all
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user, %S s system" signoff run $$config || exit 1; \
 	done
 
 # CROSSINGS OF THE RANGES

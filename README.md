@@ -152,14 +152,24 @@ The project needs the `signoff` command, which judges every figure against the l
 of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim,
 Icarus Verilog, xschem, Magic, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`,
-GNU make, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`. The layout picture needs
-the klayout Python module and the datasheet curves need matplotlib.
+GNU make, GNU time (`/usr/bin/time`), Python 3 with pytest, and the sky130A PDK under
+`$PDK_ROOT`. The layout picture needs the klayout Python module and the datasheet curves need
+matplotlib.
 
 - `make convert` runs one whole-circuit conversion at tt (27, -40 and 125 C) and prints the
   code, the reading (`reading_c`) and its error against the die temperature, and the model's
   code beside it (`code_model`, `model_diff_c`).
 - `make test` builds everything and runs the tests. CI (`.ci/run`) runs it and then
-  `signoff run` on each configuration in `signoff/`.
+  `signoff run` on each configuration in `signoff/`. `make signoff SIGNOFF_CONFIGS=signoff/frontend.toml`
+  signs off one configuration.
+- CI prints the wall and CPU time (user and system, children included) of each `signoff run`
+  and of the whole CI, and where the sign-off's CPU time went: `.ci/cpu_record.py watch
+  build/cpu.csv` samples `/proc` every 0.2 s during `make signoff`, and `.ci/cpu_record.py report
+  build/cpu.csv` sums the CPU seconds of its processes by configuration and bench, from the run
+  folder each works in (`--rst` for an RST table). A process that lives less than the interval,
+  and the CPU a process spends after its last sample, are not attributed; the report gives that
+  share against GNU time's total: 8 to 9 % in two runs of `signoff/frontend.toml` alone, whose
+  ngspice runs take about a second each.
 
 Other targets: `make cells` (xschem netlists into `build/cells`), `make layout` (the front end's
 GDS from `layout/frontend.tcl`), `make rtl`, `make ctrl` (controller bench), `make sweep`
