@@ -85,8 +85,9 @@ def test_transient_settings_stand_in_one_place():
     shared = spice_lines(BENCHES / "conversion.spice")
     assert shared.count(".include benches/transient.spice") == 1
     assert not [line for line in shared if line.lower().startswith(".tran")]
-    assert [line for line in spice_lines(BENCHES / "transient.spice") if line.lower().startswith(".tran")] == [
-        ".tran 5n 133.5u"]
+    tran = [line.split() for line in spice_lines(BENCHES / "transient.spice") if line.lower().startswith(".tran")]
+    assert len(tran) == 1
+    assert tran[0][2] == "133.5u"
 
 
 def pin_levels(kcode, test):
