@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading and hand calculation. Each f
 has a failing case, a severity, the fix taken into the design, and the test or run that covers
 it. A second set of cases (C1 to C3) was found later by reading the plan against the
 specification. A review of the first cut on transistors (F1 to F6) ran short decks against the
-landed netlists. Where a test is not built yet, the row says so.
+landed netlists. A review of the built specification (G1 to G8) read the netlists, model, trim,
+layout script and faults and ran scratch benches beside a clean-clone CI run. Where a test is
+not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +109,7 @@ landed netlists. Where a test is not built yet, the row says so.
      - Serious
      - The ``chop`` bench injects 300 nA behind OTA1's input chopper (a known offset, read back
        as -1.33 mV from the virtual grounds at the end of phase 2) and converts in test mode at
-       K = 20 and K = 60 in one transient.
+       K = 20 and K = 60, two runs side by side.
      - ``chop`` at tt: the offset flips with CHOP (ratio -1.002, row chop_offset_flip). D - W/2
        is +52 and -53 LSB, the same as the ideal loop, which charges the top-plate parasitic with
        the offset (row chop_offset_model, 0 LSB against 4). The real-number model with the same
@@ -190,4 +192,85 @@ landed netlists. Where a test is not built yet, the row says so.
      - ``convert`` with and without ``xtrtol = 7`` (extracted front end, schematic of the rest):
        at tt 3803 against 3802 with U1 residues of -0.168 and -0.007 V, at ss_cold 2985 against
        2979 with a U2 residue of -0.70 V against +0.005 V. The codes differ, so the condition for
-       the setting is not met. The runs with the setting took 519 to 531 s of CPU each.
+       the setting is not met. The runs with the setting took 519 to 531 s of CPU each. The
+       cause was found under G5: with ``xtrtol = 7`` one step of about 1 ns covers the
+       comparator's strobe and regeneration, and the latch decides either way (14 to 30 wrong
+       decisions a conversion). The benches keep trtol = 1 and take a 50 ns largest step.
+   * - G1
+     - The agreement row judged a model that no binding row uses. It fitted the charge-transfer
+       efficiencies to a run of the analog core and judged the refitted model (2983 against the
+       transistors' 2981 at ss_cold, -40 C), while the accuracy and offset benches run the
+       model with both efficiencies at 1, which reads 2988 there (0.58 C against 0.3 C).
+     - Serious
+     - ``convert`` runs the model beside its conversion exactly as the accuracy and offset
+       benches run it, at the same corner, K and code, and prints ``model_diff_c``, which the
+       row model_agreement judges. No efficiency is fitted to the compared run. The efficiency
+       run of the analog core is kept outside CI (``make transfer``). The loss itself is
+       removed in the circuit by G2's fix.
+     - Row model_agreement on ``convert``: G1_FIGURES
+   * - G2
+     - The charge loss at ss comes from single-sided sampling: every sample moves the top
+       plates' common mode by 12 to 18 mV, and its recovery drives current into VBE1 and VBE2.
+       At ss the delta-VBE and VBE charges reach integ1 with efficiencies of 0.9879 and 0.9909
+       at -40 C, and the trim at 30 C leaves about -0.33 C at -40 C and +0.21 C at 125 C.
+     - Serious
+     - Common-mode-free sampling: in every sample the two halves of the array step in opposite
+       directions, and every phase-1 connection stays fixed. Not built yet; it is the next
+       change of the design, with test mode re-planned so that the K trim does not bring F3 back.
+     - Not covered yet. The next change judges it by loop_error_lsb at every corner and by the
+       efficiencies at -40, 30 and 125 C. loop_error_lsb (7.1 LSB at ss_cold) and
+       model_agreement at ss_cold stay in ``signoff/pending`` until then.
+   * - G3
+     - A bias cell that has not started passes the start-up row, which measures only the time
+       for VBE1 to settle near its own final value. One mismatch sample at ss_cold, -40 C, has a
+       DC operating point with 2.6 uA of supply current and VBE1 58 mV low.
+     - Serious
+     - The start-up circuit must remove the point, or a transient begun there must leave it;
+       the start-up bench then judges the final current and VBE1 from several starting states
+       and ramps, over mismatch samples. Not built yet; it is the next change of the design.
+     - Not covered yet. Until then the block decks check the supply current after every
+       operating point and solve a non-started point again from a supply ramp.
+   * - G4
+     - The trim works only on a device without noise. It bisects on single conversions, while
+       one test-mode conversion at N = 128 carries about 0.9 LSB rms of noise, one K step for a
+       1 sigma OTA1 offset.
+     - Serious
+     - The model adds its input-referred noise per sample from the resolution estimate, with a
+       fixed seed, and the trim averages enough conversions a point. Not built yet; it is the
+       next change of the design.
+     - Not covered yet. test_mode_offset and inaccuracy are judged on the noiseless model.
+   * - G5
+     - The sign-off did not fit a landing: the last CI run took 6064 s on 8 cores, and a run
+       on a loaded machine used 906 CPU minutes, so nothing would land on a two-core machine.
+     - Serious
+     - One conversion a corner serves the convert rows and model_agreement. Benches that need
+       several conversions run them side by side as one-thread ngspice runs. The conversions
+       take a 50 ns largest step, chosen against a reference at reltol = 1e-4 at tt, ss_cold
+       and ff_hot (doc/transient_settings.rst). The model and mismatch benches start their
+       operating points next to the corner's solution and read the comparator's decision as
+       soon as it has settled. The accuracy sweep simulates the front end at 8 of its 34
+       temperatures. The planted array fault is judged on a nominal accuracy row.
+     - The README's CPU table, from the CI run: G5_FIGURES
+   * - G6
+     - The noise is not where the datasheet says. At tt and N = 512 the front end gives
+       0.0253 C rms, OTA1 0.0239 C and the switches 0.0148 C of the 0.0382 C, and the datasheet
+       names kT/C.
+     - Moderate
+     - The resolution bench prints each group's share and the datasheet gives the breakdown.
+       Not built yet; it is the next change of the design.
+     - Not covered yet. resolution_512 is a stretch row and stays unmet.
+   * - G7
+     - The test-mode offset row was judged at tt only.
+     - Moderate
+     - The row test_mode_offset is judged at tt, ss_cold and ff_hot.
+     - ``offset``, 30 samples a corner in the CI run: G7_FIGURES
+   * - G8
+     - The README counted 20 devices in LVS, the layout script said that every active unit has
+       dummies on all four sides, and the resistor bench types the card's tc1 on both sides of
+       its comparison.
+     - Minor
+     - The README gives netgen's classes (12 MOSFETs, two merged groups of four PNPs, 6 ports),
+       the layout script describes the dummy ring as drawn, and the resistor bench and its row
+       say that they check the length scaling against the typed coefficient. Reading the
+       coefficient from the card itself is left open.
+     - Reading of the files; ``signoff/frontend.toml`` LVS.

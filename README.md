@@ -57,10 +57,13 @@ corner and sample it is judged at (`tsense/blocks.py`, circuits in `benches/mode
 - OTA1's and OTA2's offsets and DC gains at -40, 30 and 125 C, with the bias cell, and the
   comparator's trip point at the same temperatures (each drift is taken as quadratic),
 - the integrators' capacitors from `spice/integ1.spice` and `spice/integ2.spice`, each unit
-  instance with the sample's mismatch, and the top-plate parasitics by an AC run,
-- in the agreement bench only, the share of each charge that integ1 takes in, from a run of
-  the analog core without the controller under the model's own selections (the accuracy and
-  offset benches take it as 1, because it costs a transient at each temperature).
+  instance with the sample's mismatch, and the top-plate parasitics by an AC run.
+
+Every bench runs the model in the same way, with the whole of each sampled charge reaching
+integ1. The `convert` bench runs it beside its whole-circuit conversion at the same corner, K and
+code, and the row model_agreement judges the difference. `make transfer CORNER=ss_cold`
+measures, outside CI, the share of each charge that integ1 takes in, from a run of the analog
+core under the model's own selections.
 
 The trim (`tsense/trim.py`) finds K in test mode for N = 128 and 512 inside a window around
 the nominal K, then the bias code whose N = 512 reading at 30 C is nearest 30 C. It runs on any
