@@ -255,6 +255,16 @@ Whole-circuit runs take 10 CPU minutes
    budgeted. Looser tolerances (reltol = 2e-3) gave the same code at tt in 17 % less time, but
    the signed-off runs keep the default tolerances.
 
+Wrong comparator decisions with xtrtol = 7
+   ``set xtrtol=7`` restores trtol = 7 with XSPICE devices present. It halved a conversion's CPU
+   time, but one step of 0.8 to 1.4 ns then covered the comparator's strobe and its whole
+   regeneration, and the latch settled on either side. y was wrong for inputs up to 120 mV from
+   the decision line, 14 to 30 times per conversion. The integrators stayed within 0.3 mV of the
+   reference until then. At ss_cold, U2 reached 1.2 to 1.5 V and the code moved by 6 to 7 LSB.
+   The earlier ss_cold record (U2 peak 1.23 V, 6 LSB) was this error, not the circuit.
+   xtrtol = 3 still failed at ss_cold. The benches keep trtol at 1 and take only a 50 ns
+   largest step (doc/transient_settings.rst).
+
 Settling read at the switching instant
    The settling bench first read VBE1 at the 50 % point of the falling P2E, where the top-plate
    switches already inject their charge into the small VBE1 node through the unit capacitor. It
