@@ -96,15 +96,9 @@ Results
 Every row of the specification is listed at each corner it is judged at. "Transistors"
 means every analog block from its schematic and the front end from its extracted layout, with
 the controller RTL in Icarus through ngspice's d_cosim. "Model" means the real-number model
-fed by block runs of the same netlists at the corner and mismatch sample. The runs are:
-
-- A: ``.ci/run`` on version c61e31d, for every transistor and layout row. The analog netlists
-  and these decks are unchanged since, and run B gave the same figures for the benches it
-  finished.
-- B: ``.ci/run`` on version 7270747, stopped after 64 minutes, when the model, conversion,
-  loop, start-up, front-end and controller benches had finished.
-- C: ``signoff sim`` of the ``agreement`` bench at each corner on version 47dc547.
-- D: ``flow/ctrl_flow.py`` on version 7270747, the flow files being unchanged since.
+fed by block runs of the same netlists at the corner and mismatch sample. Every figure comes
+from one run, ``.ci/run`` on a clean clone of version 8a677d5; later versions change only
+documents and the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -115,162 +109,141 @@ fed by block runs of the same netlists at the corner and mismatch sample. The ru
      - Margin
      - Corner
      - Source
-     - Run
    * - inaccuracy
      - within ±3.0 C
      - 0.93 / 1.09 / 0.68 C
      - 2.07 / 1.91 / 2.32 C
      - tt / ss_cold / ff_hot, 20 samples each
      - model
-     - B
    * - inaccuracy_stretch (stretch)
      - within ±1.5 C
      - 0.93 / 1.09 / 0.68 C
      - 0.57 / 0.41 / 0.82 C
      - tt / ss_cold / ff_hot, 20 samples each
      - model
-     - B
    * - supply_sensitivity
      - at most 0.5 C
-     - 0.17 / 0.41 / 0.17 C
-     - 0.33 / 0.09 / 0.33 C
+     - 0.083 / 0.17 / 0 C
+     - 0.42 / 0.33 / 0.50 C
      - tt / ss_cold / ff_hot at 30 C
      - transistors
-     - A
    * - digital_aggressor
      - at most 0.3 C
-     - 0.083 C (3803 against 3802)
+     - 0.083 C (3802 against 3803)
      - 0.217 C
      - tt
      - transistors
-     - A
    * - test_mode_offset
      - within ±4 LSB, 3 sigma
-     - -0.69 to +0.83 LSB
-     - 3.17 LSB
-     - tt, 30 samples
+     - -0.69 to +0.83, -0.69 to +0.83, -1.11 to +1.11 LSB
+     - 2.89 LSB (ff_hot)
+     - tt / ss_cold / ff_hot, 30 samples each
      - model
-     - B
    * - current_ratio
      - within ±1.0 %, 3 sigma
      - -0.36 / +0.39, -0.52 / +0.57, -0.24 / +0.23 %
      - 0.43 % (ss_cold)
      - tt / ss_cold / ff_hot, 30 samples each
      - extracted layout
-     - A
    * - analog_power
      - at most 300 uW
      - 274.1 uW
      - 25.9 uW
      - tt, 1.8 V, 27 C
      - transistors
-     - A
    * - model_agreement
      - at most 0.3 C
-     - 0 / 0.17 / 0.17 C
-     - 0.30 / 0.13 / 0.13 C
+     - 0.083 / 0.66 / 0 C (unmet at ss_cold, listed)
+     - -0.36 C (ss_cold)
      - tt / ss_cold / ff_hot
      - model against transistors
-     - C
    * - conversion_typical
      - at most 1.5 C
      - 0.26 C at -40 C, 0.26 C at 125 C
      - 1.24 C
      - tt
      - transistors
-     - A
    * - conversion_corners
      - at most 5.0 C
-     - 0.10 / 1.00 / 0.57 C
-     - 4.00 C (ss_cold)
+     - 0.18 / 1.09 / 0.57 C
+     - 3.91 C (ss_cold)
      - tt / ss_cold / ff_hot
      - transistors
-     - A
    * - ota1_phase_margin
      - at least 60 deg
      - 90.0 / 98.7 / 87.0 deg
      - 27.0 deg (ff_hot)
      - tt / ss_cold / ff_hot
      - transistors
-     - A
    * - ota1_cm_phase_margin
      - at least 45 deg
      - 89.5 / 89.3 / 90.4 deg
      - 44.3 deg (ss_cold)
      - tt / ss_cold / ff_hot
      - transistors
-     - A
    * - ota2_phase_margin
      - at least 60 deg
      - 67.2 / 67.6 / 68.0 deg
      - 7.2 deg (tt)
      - tt / ss_cold / ff_hot
      - transistors
-     - A
    * - ota2_cm_phase_margin
      - at least 45 deg
      - 89.1 / 88.1 / 90.2 deg
      - 43.1 deg (ss_cold)
      - tt / ss_cold / ff_hot
      - transistors
-     - A
    * - bias_startup
      - at most 20 us
      - 7.6 / 11.5 / 5.1 us
      - 8.5 us (ss_cold)
      - tt / ss_cold / ff_hot
      - transistors
-     - A
    * - controller_bench
      - 0 failures
      - 0
      - 0
      - -
      - logic
-     - B
    * - controller_reset
      - 0 unknown outputs
      - 0
      - 0
      - -
      - logic
-     - B
    * - controller_setup_slack
      - at least 0 ns
      - 290.3 ns
      - 290.3 ns
      - ss, -40 C, 1.28 V and ff, -40 C, 1.95 V, 5 % derate
      - logic, routed
-     - D
    * - controller_hold_slack
      - at least 0 ns
      - 0.28 ns
      - 0.28 ns
      - ss, -40 C, 1.28 V and ff, -40 C, 1.95 V, 5 % derate
      - logic, routed
-     - D
    * - controller_route
      - 0 violations
      - 0
      - 0
      - sky130hd
      - logic, routed
-     - D
    * - resolution_512 (stretch)
      - at most 0.02 C rms
      - 0.038 / 0.038 / 0.038 C (missed)
      - -0.018 C
      - tt / ss_cold / ff_hot
      - estimate from .noise
-     - B
 
 Curves
 ------
 
 The curves are drawn by ``doc/plots.py``. The first two come from ``make datasheet-plots``,
 which ran the ``accuracy`` bench with 20 mismatch samples at each corner on version d6194df
-(model fed by schematic blocks and the extracted front end; it gave the same worst errors as
-run B). Each line is one sample, trimmed at 30 C by ``tsense/trim.py``.
+(model fed by schematic blocks and the extracted front end). Its worst error at each corner
+is the same as in the CI run on 8a677d5. Each line is one sample, trimmed at 30 C by
+``tsense/trim.py``.
 
 .. image:: accuracy.png
 
@@ -286,12 +259,13 @@ Open rows
 
 These rows are not met and stay listed in ``signoff/pending``:
 
-- At ss_cold the conversion reads 7.1 LSB below W·μ of its own static front end, against
+- At ss_cold the conversion reads 8.1 LSB below W·μ of its own static front end, against
   3 LSB (row loop_error_lsb). The arrays sit on one half, and the common-mode motion of their
-  top plates drives current into VBE1 and VBE2, which costs 0.3 % of the ΔVBE charge. The
-  agreement bench gives the model this loss from a run of the analog core. The accuracy
-  figures come from a model that leaves it out, because that run costs a transient at each
-  temperature, so at ss_cold they lack about -0.4 C at -40 C before the trim.
+  top plates drives current into VBE1 and VBE2, which costs about 1 % of the sampled charge at
+  -40 C. The model leaves that loss out in every bench, so at ss_cold it reads 2988 against the
+  transistors' 2980 (0.66 C against the 0.3 C of model_agreement), and the accuracy figures
+  there lack about -0.4 C at -40 C before the trim. Common-mode-free sampling is the planned
+  fix.
 - The falling trim range is 1.75 to 2.2 C from code 16 against 2.5 C. It covers the widest
   30 C error of the mismatch samples (0.51 C).
 

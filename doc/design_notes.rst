@@ -228,12 +228,30 @@ Second conversion of a deck read code 0
    The supply and aggressor benches first ran their conversions as separate analyses with
    ``alterparam`` and ``reset`` between them. Ngspice cannot restart an Icarus co-simulation
    after a reset ("This VVP simulation has already run"), so the controller was dead in every
-   conversion after the first. Those benches now run their conversions one after another in
-   one transient, and change the supply or K between them.
+   conversion after the first. Those benches then ran their conversions one after another in
+   one transient. They now write one deck a conversion and run the decks side by side.
 
 Supply deck stopped after 30 minutes
    The three conversions of the supply bench run for about 45 CPU minutes, longer than
-   sign-off's default run limit. The comparing benches now set their own ``minutes``.
+   sign-off's default run limit. The comparing benches now set their own ``minutes``, and
+   since each conversion became a process of its own, the bench takes one conversion's time.
+
+Sign-off too slow to land
+   A clean-clone CI run took 6064 s on 8 cores, and 906 CPU minutes on a loaded machine. It ran
+   22 whole-circuit conversions: the agreement bench repeated convert's, and the supply bench's
+   three ran in a row and set the wall time. Most of the model and mismatch benches' time went
+   into operating points at ss_cold that fell back to gmin stepping. convert now runs the model
+   beside its one conversion, the benches with several conversions run them side by side, the
+   conversions take a 50 ns largest step, and the block decks start next to the corner's
+   solution. The CI run on 8a677d5 took 1478 s and 144 CPU minutes.
+
+Agreement row judged a refitted model
+   The agreement bench fitted integ1's charge-transfer efficiencies to a run of the analog core
+   and judged the refitted model (0.17 C at ss_cold), while the accuracy and offset benches ran
+   the model with both at 1 (0.58 C there). The row now judges the model as those benches run
+   it, from convert's own conversion, and reads 0.66 C at ss_cold with the 50 ns step. It is
+   listed until common-mode-free sampling removes the loss; the efficiency run stays outside CI
+   (``make transfer``).
 
 Resistor error printed with its sign
    A negative error met its "at most" bound only by being negative. The bench prints the
@@ -317,7 +335,8 @@ Model 7 LSB above the transistors at ss_cold
    on version 47dc547).
    The accuracy and offset benches cannot afford a transient a temperature, so their model
    takes both efficiencies as 1 and leaves out this loss (5 LSB or -0.41 C at -40 C at ss_cold
-   before the trim).
+   before the trim). That made the agreement row judge a model that no other row used, so the
+   refit was taken out again (see "Agreement row judged a refitted model").
 
 Bias cell at a point that a supply ramp never reaches
    One accuracy sample at ss_cold read 13.8 C high at -40 C. Its front-end deck gave VBE1 =

@@ -94,34 +94,24 @@ The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, writte
 
 Every bench simulates the front end from its extracted layout and every other block from its
 schematic; the source column says which of the two a figure depends on, and "model" marks a
-figure of the real-number model fed by such block runs. The ideal-loop sweep comes from the
-Python ideal loop (`make sweep`). Rows that are still open are listed in `signoff/pending`.
-The figures come from these runs, each on a clean clone:
-
-- A: `.ci/run` on version c61e31d, for every transistor and layout row. The final run of the
-  previous version, 74e9fb9, gave the same figures, and so did run B for the benches it
-  finished. The analog netlists and these decks are unchanged since.
-- B: `.ci/run` on version 7270747, stopped after 64 minutes, when the model, conversion, loop,
-  start-up, front-end and controller benches had finished (the supply, aggressor, offset-deck,
-  mismatch and chop benches and the faults had not).
-- C: `signoff sim` of the `agreement` bench at each corner on version 47dc547.
-- D: `flow/ctrl_flow.py` on version 7270747 with an empty environment, and `signoff sim` of the
-  `chop` bench at tt on version 40836ff.
-
-Rows come from run A unless their source names another.
+figure of the real-number model fed by such block runs. Every figure comes from run A,
+`.ci/run` on a clean clone of version 8a677d5 with an empty HOME; later versions change only
+documents and `signoff/pending`. The ideal-loop sweep comes from the Python ideal loop
+(`make sweep`). Rows that are still open are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Source, bench |
 |---|---|---|---|---|
-| Untrimmed reading error, -40 / 27 / 125 C | 0.26 / 0.10 / 0.26 C | 1.5 C at the ends | tt | extracted front end, `convert` |
-| Untrimmed reading error at the corner's temperature | 1.00 C (ss_cold, -40 C), 0.57 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
-| Code against W mu of the static front end | 0.18 LSB (tt), 7.1 LSB (ss_cold, listed), 0.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
+| Untrimmed reading error, -40 / 27 / 125 C | 0.26 / 0.18 / 0.26 C | 1.5 C at the ends | tt | extracted front end, `convert` |
+| Untrimmed reading error at the corner's temperature | 1.09 C (ss_cold, -40 C), 0.57 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
+| Model against transistors, untrimmed, K = 38, code 16 | 0.083 C (model 3802, transistors 3803, tt), 0.66 C (2988 and 2980, ss_cold, listed), 0 C (4989 and 4989, ff_hot) | 0.3 C | all | model and extracted front end, `convert` |
+| Code against W mu of the static front end | 0.82 LSB (tt), 8.1 LSB (ss_cold, listed), 0.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
 | Analog power during conversion, code 16 | 274.1 uW | 300 uW | tt, 27 C | extracted front end, `convert` |
-| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.17 C (tt), 0.41 C (ss_cold), 0.17 C (ff_hot) | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
-| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (code 3803 against 3802) | 0.3 C | tt | extracted front end, `aggressor` |
+| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.083 C (tt), 0.17 C (ss_cold), 0 C (ff_hot); codes 3838 / 3839 / 3839, 3831 / 3832 / 3833, 3844 / 3844 / 3844 | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
+| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (code 3802 against 3803 quiet) | 0.3 C | tt | extracted front end, `aggressor` |
 | Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.36 / +0.39 % (tt), -0.52 / +0.57 % (ss_cold), -0.24 / +0.23 % (ff_hot) | 1.0 % | tt, ss_cold, ff_hot | extracted layout, `ratio` in `signoff/frontend.toml` |
 | Front-end DRC, LVS, area | 0 errors; netgen matches 12 MOSFETs, two merged groups of four PNPs and 6 ports; 23 742 um2 | 0 errors, match | - | layout, `signoff/frontend.toml` |
 | OTA1 phase margin, integrating / holding | 90.0 / 63.4 (tt), 98.7 / 63.3 (ss_cold), 87.0 / 66.2 deg (ff_hot) | 60 deg | all | `ota1_loop` |
-| OTA1 DC gain over +/- 0.5 V, GBW at a feedback factor near 0.3 | 78.9 / 77.0 / 75.7 dB, 12.0 / 7.3 / 21.5 MHz | 75 dB (own row), 10 MHz (plan, listed) | tt / ss_cold / ff_hot | `ota1_loop` |
+| OTA1 DC gain over +/- 0.5 V | 78.9 / 77.0 / 75.7 dB | 75 dB (own row) | tt / ss_cold / ff_hot | `ota1_loop` |
 | OTA2 phase margin, integrating / holding | 67.2 / 63.1 (tt), 67.6 / 62.6 (ss_cold), 68.0 / 64.6 deg (ff_hot) | 60 deg | all | `ota2_loop` |
 | OTA1 / OTA2 offset, sigma of 30 samples | 0.45 / 0.46 / 0.43 mV and 0.53 / 0.56 / 0.51 mV | 0.7 / 1.0 mV (own rows) | tt / ss_cold / ff_hot | `ota_offset` |
 | Comparator trip point, sigma of 30 samples | 5.8 / 6.1 / 5.6 mV | 10 mV (own row) | all | `comparator_offset` |
@@ -129,27 +119,60 @@ Rows come from run A unless their source names another.
 | Largest trim step, rise to code 0, fall to code 31, at 30 C | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 C | 0.2 C, 2.5 C, 2.5 C (own rows, fall listed) | all | extracted front end, `frontend` |
 | 30 C reading at code 16 over 30 samples, against the corner's nominal | -0.49 to +0.47 C (tt), -0.50 to +0.44 C (ss_cold), -0.47 to +0.51 C (ff_hot) | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
 | Leakage of the open array switches out of VBE1 and VBE2 | 0.001 / 0.0003 / 0.91 nA | 10 nA (own row) | all | extracted front end, `leakage` |
-| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop (run D) |
-| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples | 0.93 C (tt), 1.09 C (ss_cold), 0.68 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model, `accuracy` (run B) |
-| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -0.69 to +0.83 LSB | 4 LSB | tt | model, `offset` (run B) |
-| Model against transistors, untrimmed, K = 38, code 16 | 0 C (3802 and 3802, tt), 0.17 C (2983 and 2981, ss_cold), 0.17 C (4987 and 4989, ff_hot) | 0.3 C | all | model against transistors, `agreement` (run C) |
-| Resolution at N = 512, estimate from .noise | 0.038 / 0.038 / 0.038 C rms | 0.02 C (stretch, missed) | all | estimate from .noise of the schematic blocks and extracted front end, `resolution` (run B) |
-| Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` (run B) |
-| Controller setup and hold slack with 5 % derate, route violations | 290.3 ns, 0.28 ns, 0 | 0 ns, 0 ns, 0 | ss -40 C 1.28 V and ff -40 C 1.95 V | logic, `ctrl_flow` (run D) |
+| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
+| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples | 0.93 C (tt), 1.09 C (ss_cold), 0.68 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model, `accuracy` |
+| The same without mismatch | 0.51 / 0.68 / 0.34 C | 3.0 C (own row) | tt / ss_cold / ff_hot | model, `accuracy` |
+| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -0.69 to +0.83 LSB (tt), -0.69 to +0.83 LSB (ss_cold), -1.11 to +1.11 LSB (ff_hot) | 4 LSB | all | model, `offset` |
+| Resolution at N = 512, estimate from .noise | 0.038 / 0.038 / 0.038 C rms | 0.02 C (stretch, missed) | all | estimate from .noise of the schematic blocks and extracted front end, `resolution` |
+| Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
+| Controller setup and hold slack with 5 % derate, route violations | 290.3 ns, 0.28 ns, 0 | 0 ns, 0 ns, 0 | ss -40 C 1.28 V and ff -40 C 1.95 V | logic, `ctrl_flow` |
 | Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | Python ideal loop, `make sweep` |
 
 In reset the integrators short their outputs and tie their inputs to VCMI, so no differential
-loop exists there (peak loop gain -18.4 dB or less for OTA1 and -40.0 dB or less for OTA2); the common-mode
-margins in reset are 90.9 and 89.0 deg or more.
+loop exists there (peak loop gain -18.4 dB or less for OTA1 and -40.0 dB or less for OTA2); the
+common-mode margins in reset are 90.9 and 89.0 deg or more.
 
-CPU time: one whole-circuit conversion at ss_cold took 1120 s of wall-clock time in run A,
-where eight simulations shared the eight cores, against the 4 minutes budgeted. With
-`xtrtol = 7` the same deck took 519 s of CPU in an earlier run beside two or three others, about
-2.2 times less, but it moved the code by 6 LSB, so the benches keep ngspice's default (design
-review F6). The whole of run A took 3974 s on the same machine, against the 30 minutes that
-design review R9 aims at; the supply bench's three conversions in a row set that time. A model
-sample costs about 6 s of CPU (accuracy) or 4 s (offset), and the agreement bench a
-whole-circuit conversion and a 39 us run of the analog core at each corner.
+The whole-circuit conversions take a 50 ns largest step and keep ngspice's trtol of 1. The
+choice was made against a reference at reltol = 1e-4 at tt, ss_cold and ff_hot, and a looser
+trtol made the comparator decide wrongly in simulation (`doc/transient_settings.rst`). The
+convert deck of run A reads 3803, 2980 and 4989 against the reference's 3802, 2981 and 4989.
+
+## CPU time
+
+Run A took 1478 s of wall time on this project's 8-core machine, and `make signoff` 1468 s and
+143 CPU minutes (8570 s of user and system time, children included, by GNU time). The whole
+CI used 144 CPU minutes. The budget is 200 CPU minutes and 30 minutes of wall time on 8 cores,
+so by the same count a two-core machine needs about 75 minutes. The table gives each bench's CPU time in run A,
+all corners and samples together, from the CI's CPU record (`.ci/cpu_record.py`); it attributes
+all but 206 s (2.4 %) of GNU time's total. Conversions that share the cores take more CPU time
+than one alone: 375 s each in the supply bench against 306 to 314 s alone.
+
+| Configuration | Bench | Runs | CPU (s) |
+|---|---|---|---|
+| tsense | supply (9 conversions) | 3 | 3372 |
+| tsense | convert (5 conversions and the model beside each) | 5 | 1866 |
+| tsense | aggressor (2 conversions) | 1 | 784 |
+| tsense | chop (2 conversions) | 1 | 614 |
+| tsense | comparator_offset | 90 | 344 |
+| tsense | accuracy | 63 | 277 |
+| tsense | offset | 90 | 239 |
+| tsense | ctrl_flow | 1 | 156 |
+| tsense | ota1_loop | 3 | 133 |
+| tsense | ota2_loop | 3 | 116 |
+| tsense | ota_offset | 90 | 115 |
+| tsense | frontend_mismatch | 90 | 65 |
+| tsense | frontend | 3 | 44 |
+| tsense | startup | 3 | 36 |
+| tsense | resolution | 3 | 19 |
+| tsense | fault integ1_delta_unit_missing | 3 | 19 |
+| tsense | ratio | 30 | 11 |
+| tsense | leakage | 3 | 6 |
+| tsense | fault ctrl_chop_late, ctrl, resistor | - | 2 |
+| frontend | ratio | 90 | 42 |
+| frontend | fault frontend_cascode_to_vbe1 | 90 | 56 |
+| frontend | fault frontend_pnp_to_vbe1 | - | 5 |
+| - | signoff itself, DRC, extraction, LVS and the rest | - | 45 |
+| - | not attributed | - | 206 |
 
 ## Tools and set-up
 
