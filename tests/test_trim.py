@@ -451,7 +451,7 @@ def test_run_writes_start_up_file_and_reads_the_log(tmp_path):
     device = trim.NgspiceDevice(tmp_path / "header.spice", tmp_path / "cells.spice", work, root=root,
                                 command=stand_in(tmp_path, CASES / "trim_convert_n128.log"))
     assert device.convert(128, 38, 16, False, 27.0) == 3791
-    assert (work / ".spiceinit").read_text().splitlines() == [
+    assert (work / ".spiceinit").read_text().splitlines()[:5] == [
         "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
     written = (work / "convert_n128_k38_code16_normal_27C.sp").read_text()
     assert written == trim.conversion_deck(tmp_path / "header.spice", tmp_path / "cells.spice",

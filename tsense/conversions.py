@@ -1,14 +1,4 @@
-"""Whole-circuit conversion benches: convert, supply, aggressor and chop.
-
-Each bench writes one plain ngspice deck a conversion from its template in benches/ (the
-template's .param lines carry VDDA, the aggressor or K), with signoff's header and cell netlist
-in front, and runs its conversions side by side as one-thread ngspice processes, each in its
-own folder under $SIGNOFF_DIR. It waits for all of them and prints its figures; a conversion
-that fails or leaves a figure out fails the bench. convert runs the real-number model beside
-its conversion, as the accuracy and offset benches run it.
-
-    python3 -m tsense.conversions {convert|supply|aggressor|chop}
-"""
+"""Whole-circuit conversion benches, one ngspice run a conversion, run side by side."""
 
 import os
 import re

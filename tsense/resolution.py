@@ -8,18 +8,11 @@ import sys
 from functools import lru_cache
 from pathlib import Path
 
-from tsense import calibration
+from tsense import blocks, calibration
 from tsense.frontend_fit import ARRAY_ALPHA
 
 ROOT = Path(__file__).resolve().parent.parent
 SUBCIRCUITS = ("spice/integ1.spice", "spice/integ2.spice")
-START_LINES = (
-    "set num_threads=1",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set numdgt=10",
-    "set ngbehavior=hsa",
-)
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 1e6
@@ -512,7 +505,7 @@ def deck_text(header, netlist, control, nodesets=None, phase=1, code=16):
 
 
 def run_ngspice(workdir, name, deck, outputs):
-    (workdir / ".spiceinit").write_text("\n".join(START_LINES) + "\n")
+    (workdir / ".spiceinit").write_text(blocks.SPICEINIT)
     (workdir / f"{name}.sp").write_text(deck)
     for output in outputs:
         if (workdir / output).exists():

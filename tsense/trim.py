@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Protocol
 
-from tsense import measure
+from tsense import blocks, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LENGTHS = (128, 512)
@@ -25,9 +25,6 @@ TRIM_TEMP_C = 30.0
 # same fraction, because R0 grows with W and the other terms grow no faster.
 WINDOW = {128: 8, 512: 32}
 
-# Ngspice start-up lines of the signed-off simulation
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa")
 
 FIRST_SAMPLE_US = 4.5  # sample 1 begins here after the START edge at 2.2 us
 STIMULUS_TIES = ("rnsel", "rtr4", "rtr3", "rtr2", "rtr1", "rtr0")
@@ -410,7 +407,7 @@ class NgspiceDevice:
         deck = conversion_deck(self.header, self.netlist, n, k, code, test, temp, self.root)
         name = f"convert_n{n}_k{k}_code{code}_{'test' if test else 'normal'}_{temp:g}C"
         self.work.mkdir(parents=True, exist_ok=True)
-        (self.work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        (self.work / ".spiceinit").write_text(blocks.SPICEINIT)
         deck_path = self.work / f"{name}.sp"
         log_path = self.work / f"{name}.log"
         deck_path.write_text(deck)
