@@ -164,3 +164,11 @@ def test_missing_log_fails(tmp_path):
 def test_meas_tails_are_accepted():
     figures = measure.parse_figures("power = -2.1e-04 from=  1.0e-05 to=  1.3e-04\nt = 3e-6 at=2e-6\n")
     assert figures == {"power": -2.1e-4, "t": 3e-6}
+
+
+def test_print_figures_reads_back_as_figures():
+    import io
+    stream = io.StringIO()
+    measure.print_figures({"code": 3802, "shift_c": 0.0829532, "error_c": 1.23456789}, stream)
+    assert stream.getvalue().splitlines() == ["code = 3802", "shift_c = 0.0829532", "error_c = 1.23457"]
+    assert measure.parse_figures(stream.getvalue())["code"] == 3802

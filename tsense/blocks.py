@@ -583,13 +583,18 @@ def ideal_reading_c(vbe1, vbe2):
     return calibration.A * loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA) + calibration.B
 
 
-def cubic_miss(simulated, code, knots):
-    """Largest reading miss of the cubic through the other knots at each inner knot, in C."""
+def knot_runs(simulated, code, knots):
+    """(temperature, (VBE1, VBE2)) of the runs at the knots and one code, by temperature."""
     code = int(code)
     missing = [temp for temp in knots if (float(temp), code) not in simulated]
     if missing:
         raise BlockError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
-    runs = sorted((float(temp), simulated[(float(temp), code)]) for temp in knots)
+    return sorted((float(temp), simulated[(float(temp), code)]) for temp in knots)
+
+
+def cubic_miss(simulated, code, knots):
+    """Largest reading miss of the cubic through the other knots at each inner knot, in C."""
+    runs = knot_runs(simulated, code, knots)
     if len(runs) < 5:
         raise BlockError("checking the cubic needs five temperatures or more")
     worst = 0.0
@@ -606,10 +611,7 @@ def sweep_points(simulated, code, temps, knots):
     point where simulated holds one, else the local cubic (cubic) through the runs at the
     knots. simulated maps (temperature, code) to (VBE1, VBE2)."""
     code = int(code)
-    missing = [temp for temp in knots if (float(temp), code) not in simulated]
-    if missing:
-        raise BlockError(f"the sweep has no front-end run at {missing[0]:g} C, code {code}")
-    runs = [(float(temp), simulated[(float(temp), code)]) for temp in knots]
+    runs = knot_runs(simulated, code, knots)
     points = {}
     for temp in temps:
         key = (float(temp), code)

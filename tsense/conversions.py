@@ -21,6 +21,9 @@ class ConversionError(RuntimeError):
     pass
 
 
+BENCH_ERRORS = (ConversionError, blocks.BlockError, model.ModelError, model_bench.BenchError, ValueError, OSError)
+
+
 # ENVIRONMENT
 @dataclass(frozen=True)
 class Environment:
@@ -126,7 +129,7 @@ def side_by_side(tasks):
     for name, future in futures.items():
         try:
             results[name] = future.result()
-        except (ConversionError, blocks.BlockError, model.ModelError, model_bench.BenchError, ValueError, OSError) as error:
+        except BENCH_ERRORS as error:
             failures.append(f"{name}: {error}")
     if failures:
         raise ConversionError("; ".join(failures))
@@ -196,22 +199,16 @@ def chop(environment):
 BENCH_FUNCTIONS = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop}
 
 
-def print_figures(figures, stream=None):
-    stream = stream or sys.stdout
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=stream)
-
-
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCH_FUNCTIONS:
         print(f"usage: python3 -m tsense.conversions {{{'|'.join(BENCH_FUNCTIONS)}}}", file=sys.stderr)
         return 2
     try:
         figures = BENCH_FUNCTIONS[argv[1]](Environment.from_os())
-    except (ConversionError, blocks.BlockError, model.ModelError, model_bench.BenchError, ValueError, OSError) as error:
+    except BENCH_ERRORS as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    print_figures(figures)
+    measure.print_figures(figures)
     return 0
 
 

@@ -9,7 +9,7 @@ import csv
 import sys
 from pathlib import Path
 
-from tsense import blocks
+from tsense import blocks, measure
 from tsense.model_bench import FRONTEND_TEMPS, SWEEP_CHECK_C, SWEEP_TEMPS, BenchError
 
 # The lowest, the nominal and the highest bias code: the trim picks one in between.
@@ -128,8 +128,7 @@ def main(argv):
         except (BenchError, blocks.BlockError, ValueError) as error:
             print(f"interpolation: {error}", file=sys.stderr)
             return 1
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        measure.print_figures(figures)
         return 0
     if len(argv) >= 3 and argv[1] == "table":
         try:

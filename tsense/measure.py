@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from numbers import Integral
 from pathlib import Path
 
@@ -128,3 +129,10 @@ def code_from_bits(figures, vddd, pattern="d{}", n=None):
     if n is not None:
         check_code(code, n)
     return code
+
+
+def print_figures(figures, stream=None):
+    """Figures as signoff reads them, one 'name = value' a line, floats to six digits."""
+    stream = stream or sys.stdout
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=stream)

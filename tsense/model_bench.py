@@ -160,8 +160,7 @@ def main(argv):
     except (BenchError, blocks.BlockError, model.ModelError, trim.TrimError, ValueError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(figures)
     return 0
 
 
