@@ -95,8 +95,8 @@ The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, writte
 Every bench simulates the front end from its extracted layout and every other block from its
 schematic; the source column says which of the two a figure depends on, and "model" marks a
 figure of the real-number model fed by such block runs. Every figure comes from run A,
-`.ci/run` on a clean clone of version 8a677d5 with an empty HOME; later versions change only
-documents and `signoff/pending`. The ideal-loop sweep comes from the Python ideal loop
+`.ci/run` on a clean clone of version 8a677d5 with an empty HOME; run B, the same on version
+08bc15a, gave the same value in every row below. The ideal-loop sweep comes from the Python ideal loop
 (`make sweep`). Rows that are still open are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Source, bench |
@@ -139,40 +139,43 @@ convert deck of run A reads 3803, 2980 and 4989 against the reference's 3802, 29
 
 ## CPU time
 
-Run A took 1478 s of wall time on this project's 8-core machine, and `make signoff` 1468 s and
-143 CPU minutes (8570 s of user and system time, children included, by GNU time). The whole
-CI used 144 CPU minutes. The budget is 200 CPU minutes and 30 minutes of wall time on 8 cores,
-so by the same count a two-core machine needs about 75 minutes. The table gives each bench's CPU time in run A,
-all corners and samples together, from the CI's CPU record (`.ci/cpu_record.py`); it attributes
-all but 206 s (2.4 %) of GNU time's total. Conversions that share the cores take more CPU time
-than one alone: 375 s each in the supply bench against 306 to 314 s alone.
+Run B, `.ci/run` on a clean clone of version 08bc15a with an empty HOME on this project's
+8-core machine, took 1242 s of wall time and 143 CPU minutes (8554 s of user and system time,
+children included, by GNU time). `make signoff` took 1231 s and 8504 s of it. The budget is 30
+minutes and 200 CPU minutes on 8 cores, so by the same count a two-core machine needs about 75
+minutes, within the 7200 s of a landing. Run A took 1478 s and 143 CPU minutes.
+
+The table gives each bench's CPU time in run B, all corners and samples together, from the CI's
+CPU record (`.ci/cpu_record.py`), which attributes all but 201 s (2.4 %) of GNU time's total
+for `make signoff`. Conversions that share the cores take more CPU time than one alone: about
+378 s each in the supply bench against 306 to 314 s alone.
 
 | Configuration | Bench | Runs | CPU (s) |
 |---|---|---|---|
-| tsense | supply (9 conversions) | 3 | 3372 |
-| tsense | convert (5 conversions and the model beside each) | 5 | 1866 |
-| tsense | aggressor (2 conversions) | 1 | 784 |
-| tsense | chop (2 conversions) | 1 | 614 |
-| tsense | comparator_offset | 90 | 344 |
-| tsense | accuracy | 63 | 277 |
-| tsense | offset | 90 | 239 |
-| tsense | ctrl_flow | 1 | 156 |
-| tsense | ota1_loop | 3 | 133 |
-| tsense | ota2_loop | 3 | 116 |
-| tsense | ota_offset | 90 | 115 |
-| tsense | frontend_mismatch | 90 | 65 |
-| tsense | frontend | 3 | 44 |
-| tsense | startup | 3 | 36 |
+| tsense | supply (9 conversions) | 3 | 3398 |
+| tsense | convert (5 conversions and the model beside each) | 5 | 1842 |
+| tsense | aggressor (2 conversions) | 1 | 760 |
+| tsense | chop (2 conversions) | 1 | 610 |
+| tsense | comparator_offset | 90 | 343 |
+| tsense | accuracy | 63 | 275 |
+| tsense | offset | 90 | 249 |
+| tsense | ctrl_flow | 1 | 149 |
+| tsense | ota1_loop | 3 | 130 |
+| tsense | ota2_loop | 3 | 114 |
+| tsense | ota_offset | 90 | 112 |
+| tsense | frontend_mismatch | 90 | 64 |
+| tsense | frontend | 3 | 42 |
+| tsense | startup | 3 | 35 |
 | tsense | resolution | 3 | 19 |
 | tsense | fault integ1_delta_unit_missing | 3 | 19 |
-| tsense | ratio | 30 | 11 |
+| tsense | ratio | 30 | 12 |
 | tsense | leakage | 3 | 6 |
-| tsense | fault ctrl_chop_late, ctrl, resistor | - | 2 |
-| frontend | ratio | 90 | 42 |
-| frontend | fault frontend_cascode_to_vbe1 | 90 | 56 |
-| frontend | fault frontend_pnp_to_vbe1 | - | 5 |
-| - | signoff itself, DRC, extraction, LVS and the rest | - | 45 |
-| - | not attributed | - | 206 |
+| tsense | fault ctrl_chop_late, resistor | - | 1 |
+| frontend | ratio | 90 | 39 |
+| frontend | fault frontend_cascode_to_vbe1 | 90 | 38 |
+| frontend | fault frontend_pnp_to_vbe1 | - | 3 |
+| - | signoff itself, DRC, extraction, LVS and the rest | - | 44 |
+| - | not attributed | - | 201 |
 
 ## Tools and set-up
 
