@@ -39,7 +39,7 @@ rk0 K0 kd0 1k
 vtest testd 0 {vddd*test}
 rtest TEST testd 1k
 
-.save v(KERR)
+.save v(KERR) i(vvdda)
 .include benches/transient.spice
 
 * CODE AND FINAL RESIDUES
@@ -61,4 +61,11 @@ meas tran u2n_end find v(xdut.u2n) at=132.48u
 let u1_final_v = u1p_end - u1n_end
 let u2_final_v = u2p_end - u2n_end
 print u1_final_v u2_final_v
+
+* BIAS STARTED BEFORE THE FIRST SAMPLE
+* Read from the transient before the first CLK edge, because an operating point can sit in a
+* state that the bias cell never rests in after a supply ramp.
+meas tran ivdda_idle avg i(vvdda) from=0.05u to=0.45u
+let idle_supply_ua = -1e6*ivdda_idle
+print idle_supply_ua
 .endc

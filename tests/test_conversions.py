@@ -79,6 +79,8 @@ def test_every_deck_is_one_conversion_on_the_shared_pieces(template):
     assert not [line for line in lines if re.match(r"\.(tran|option)", line, re.IGNORECASE)]
     assert len([line for line in lines if re.match(r"\.param kcode\s*=", line)]) == 1
     assert len([line for line in lines if re.match(r"\.param test\s*=", line)]) == 1
+    # the shared piece reads the bias start from this source's current
+    assert len([line for line in lines if line.lower().startswith("vvdda vdda_src 0 ")]) == 1
 
 
 def test_transient_settings_stand_in_one_place():
@@ -141,6 +143,7 @@ FAKE_NGSPICE = textwrap.dedent('''
         print("kerr_level          =  0.000000e+00")
         print("u1_final_v = 1.0e-03")
         print("u2_final_v = -2.0e-03")
+        print(f"idle_supply_ua = {2.6 if mode == 'unstarted-' + name else 120.0}")
         if "vbe1_static" in deck:
             print("vbe1_static = 0.7 from= 5.0e-08 to= 4.5e-07")
             print("vbe2_static = 0.736 from= 5.0e-08 to= 4.5e-07")
@@ -180,6 +183,15 @@ def test_supply_runs_its_three_decks_side_by_side(environment, monkeypatch):
         spans.append([float(value) for value in (folder / "times.txt").read_text().split()])
     # every run started before any ended
     assert max(start for start, _ in spans) < min(end for _, end in spans)
+
+
+def test_a_conversion_whose_bias_had_not_started_is_counted(environment, monkeypatch):
+    figures = conversions.supply(environment)
+    assert (figures["bias_unstarted"], figures["idle_supply_ua"]) == (0, 120.0)
+    monkeypatch.setenv("FAKE_MODE", "unstarted-high")
+    figures = conversions.supply(environment)
+    assert (figures["bias_unstarted"], figures["idle_supply_ua"]) == (1, 2.6)
+    assert figures["code_high"] == 3818
 
 
 def test_aggressor_runs_a_quiet_and_a_noisy_deck(environment):
@@ -229,7 +241,7 @@ def test_convert_beside_the_model(environment, monkeypatch, tmp_path):
     assert figures["code_model"] == 3803
     assert figures["model_diff_c"] == pytest.approx(3 * postproc.slope_c())
     for name in ("reading_c", "error_c", "loop_error_lsb", "sel_errors", "chop_sample", "u1_peak_v",
-                 "u2_peak_v", "power_uw", "u1_final_v", "u2_final_v"):
+                 "u2_peak_v", "power_uw", "u1_final_v", "u2_final_v", "idle_supply_ua", "bias_unstarted"):
         assert name in figures
     assert (environment.folder / "convert" / "convert.sp").is_file()
 

@@ -294,3 +294,29 @@ def test_chop_without_vbe_fails(tmp_path):
     waves = postproc.read_waves(write_ground_waves(tmp_path / "chop_waves.txt", 1.5e-3))
     with pytest.raises(ValueError, match="vbe_v"):
         postproc.chop(chop_runs(4100, 4120), figures_of(4128), waves, VDDD)
+
+
+# BIAS START
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_bias_start_counts_conversions_below_the_threshold(order):
+    currents = {"low": 2.6, "high": 118.0}
+    figures = postproc.bias_start({name: {"idle_supply_ua": currents[name]} for name in order})
+    assert figures == {"idle_supply_ua": 2.6, "bias_unstarted": 1}
+
+
+def test_bias_start_threshold():
+    started = postproc.bias_start({"a": {"idle_supply_ua": 20.0}, "b": {"idle_supply_ua": 45.0}})
+    assert started == {"idle_supply_ua": 20.0, "bias_unstarted": 0}
+    assert postproc.bias_start({"a": {"idle_supply_ua": 19.9}})["bias_unstarted"] == 1
+
+
+@pytest.mark.parametrize("runs, message", [({}, "no conversions"),
+                                           ({"a": {"idle_supply_ua": 50.0}, "b": {}}, "idle_supply_ua")])
+def test_bias_start_without_a_current_fails(runs, message):
+    with pytest.raises(ValueError, match=message):
+        postproc.bias_start(runs)
+
+
+def test_bias_start_from_a_garbled_log_fails():
+    with pytest.raises(ValueError, match="idle_supply_ua"):
+        postproc.bias_start({"a": measure.parse_figures("idle_supply_ua = 1.2.3\n")})

@@ -151,6 +151,10 @@ def codes(results, names):
     return {name: (results[name].code, results[name].corrected) for name in names}
 
 
+def bias_start(results, names):
+    return postproc.bias_start({name: results[name].figures for name in names})
+
+
 # BENCHES
 def convert(environment):
     """One conversion at K = 38 and code 16, and the model beside it with no charge-transfer refit."""
@@ -169,6 +173,7 @@ def convert(environment):
     figures.update(postproc.model_agreement(figures["code"], figures["u1_final_v"], figures["u2_final_v"],
                                             modelled.code, modelled.u1, modelled.u2))
     figures["model_bias_restarts"] = model_simulator.restarts
+    figures.update(bias_start(results, ["convert"]))
     return figures
 
 
@@ -176,7 +181,9 @@ def supply(environment):
     """Conversions with VDDA held at 1.62, 1.80 and 1.98 V."""
     runs = [Run(name, BENCHES / "supply.sp", (("vdda", volts),)) for name, volts in SUPPLY_VOLTS.items()]
     results = run_conversions(environment, runs)
-    return postproc.supply(codes(results, SUPPLY_VOLTS))
+    figures = postproc.supply(codes(results, SUPPLY_VOLTS))
+    figures.update(bias_start(results, SUPPLY_VOLTS))
+    return figures
 
 
 def aggressor(environment):
@@ -184,7 +191,9 @@ def aggressor(environment):
     runs = [Run("quiet", BENCHES / "aggressor.sp", (("aggressor", 0),)),
             Run("noisy", BENCHES / "aggressor.sp", (("aggressor", 1),))]
     results = run_conversions(environment, runs)
-    return postproc.aggressor(codes(results, postproc.AGGRESSOR_RUNS), results["noisy"].figures)
+    figures = postproc.aggressor(codes(results, postproc.AGGRESSOR_RUNS), results["noisy"].figures)
+    figures.update(bias_start(results, postproc.AGGRESSOR_RUNS))
+    return figures
 
 
 def chop(environment):
@@ -193,7 +202,9 @@ def chop(environment):
     results = run_conversions(environment, runs)
     first = results[f"k{postproc.CHOP_POSITIONS[0]}"]
     waves = postproc.read_waves(first.folder / "chop_waves.txt")
-    return postproc.chop(codes(results, [run.name for run in runs]), first.figures, waves, environment.vddd)
+    figures = postproc.chop(codes(results, [run.name for run in runs]), first.figures, waves, environment.vddd)
+    figures.update(bias_start(results, [run.name for run in runs]))
+    return figures
 
 
 BENCH_FUNCTIONS = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop}

@@ -14,6 +14,9 @@ CHECKED_SAMPLES = 16
 CHOP_POSITIONS = (20, 60)  # K of the two test-mode conversions in the chop bench
 SUPPLY_RUNS = ("low", "nominal", "high")
 AGGRESSOR_RUNS = ("quiet", "noisy")
+# A started bias cell with its loads draws about 50 uA at ss_cold from the bias cell and front
+# end alone; one that has not started draws a few uA.
+STARTED_UA = 20.0
 
 
 # WAVES
@@ -143,6 +146,17 @@ def slope_c():
     """C per LSB at N = 128, as the model comparison takes it."""
     w = measure.full_scale(N)
     return abs(measure.reading_c(w, N) - measure.reading_c(0, N)) / w
+
+
+# BIAS START
+def bias_start(run_figures):
+    """Supply current before the first sample in each conversion (name: log figures), the
+    lowest of them, and the count of conversions whose bias cell had not started."""
+    if not run_figures:
+        raise ValueError("no conversions to judge the bias start of")
+    currents = [measure.figure(figures, "idle_supply_ua") for figures in run_figures.values()]
+    return {"idle_supply_ua": min(currents),
+            "bias_unstarted": sum(1 for current in currents if current < STARTED_UA)}
 
 
 # BENCHES
