@@ -46,8 +46,11 @@ reset
 tran 100n 61.5u
 let vfinal = v(VBE1)[length(v(VBE1)) - 1]
 let outside = abs(v(VBE1) - vfinal) - band
-meas tran t_settle_fast when outside=0 cross=last
-let fast_us = 1e6*t_settle_fast - 1
+let fast_us = 0
+if vecmax(outside) > 0
+  meas tran t_settle_fast when outside=0 cross=last
+  let fast_us = 1e6*t_settle_fast - 1
+end
 let supply_now = -1e6*i(VDD)
 meas tran ref_ua avg supply_now from=51u to=61u
 meas tran ref_v avg v(VBE1) from=51u to=61u
@@ -118,8 +121,11 @@ reset
 tran 100n 60.5u
 let vfinal = v(VBE1)[length(v(VBE1)) - 1]
 let outside = abs(v(VBE1) - vfinal) - band
-meas tran t_settle_dead when outside=0 cross=last
-let dead_us = 1e6*t_settle_dead
+let dead_us = 0
+if vecmax(outside) > 0
+  meas tran t_settle_dead when outside=0 cross=last
+  let dead_us = 1e6*t_settle_dead
+end
 let supply_now = -1e6*i(VDD)
 meas tran dead_ua avg supply_now from=50u to=60u
 meas tran dead_v avg v(VBE1) from=50u to=60u
