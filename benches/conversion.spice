@@ -63,8 +63,8 @@ let u2_final_v = u2p_end - u2n_end
 print u1_final_v u2_final_v
 
 * BIAS STARTED BEFORE THE FIRST SAMPLE
-* Read from the transient before the first CLK edge, because an operating point can sit in a
-* state that the bias cell never rests in after a supply ramp.
+* Read from the transient before the first CLK edge and not from the operating point, which can
+* land on a state that no supply ramp reaches.
 meas tran ivdda_idle avg i(vvdda) from=0.05u to=0.45u
 let idle_supply_ua = -1e6*ivdda_idle
 print idle_supply_ua

@@ -7,7 +7,7 @@ PTAT bias start-up with the front end as its load
 .param n1_ic = 0
 
 * SUPPLY AND TRIM
-VDD VDDS 0 PWL(0 {vstart} {tramp} {vdd})
+VDD VDDS 0 PWL(0 {vstart*vdd} {tramp} {vdd})
 RDD VDDS VDDA 1
 RT4 VDDA TRIM4 1k
 VT3 TRIM3 0 0
@@ -28,9 +28,9 @@ CLI VCMI 0 1p
 CLO VCMO 0 1p
 
 * INITIAL STATE
-* The transient's first point holds the mirror gate and the diode node at these values. A ramp
-* starts them at ground with the supply. The zero-current state sets the gate to the supply, and
-* the start from the solver's own point sets both to what a plain op gave.
+* The first point of each transient holds the mirror gate and the diode node at these values.
+* A ramp starts both at ground with the supply, the zero-current state puts the gate at the
+* supply, and the start from the solver's own point takes both from a plain op.
 .ic v(xbias.pb)={pb_ic} v(xbias.n1)={n1_ic}
 
 .control
@@ -114,7 +114,7 @@ set slower_v = $&slower_dev_v
 
 * ZERO-CURRENT STATE HELD AT FULL SUPPLY
 alterparam tramp = 1n
-alterparam vstart = $vdd_final
+alterparam vstart = 1
 alterparam pb_ic = $vdd_final
 alterparam xhigh_temp = $temp
 reset
@@ -136,7 +136,7 @@ set dead_i = $&dead_dev_i
 set dead_v = $&dead_dev_v
 
 * THE SOLVER'S OWN OPERATING POINT AT FULL SUPPLY
-* A plain op takes no .ic. Its mirror gate and diode node then hold the transient's first point.
+* op ignores .ic, so this is the point that the solver finds on its own.
 op
 let pb_op = v(xbias.pb)
 let n1_op = v(xbias.n1)

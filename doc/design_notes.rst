@@ -347,6 +347,55 @@ Bias cell at a point that a supply ramp never reaches
    every ``op`` and solve a point below 10 uA again from a 2 us supply ramp (ngspice's
    ``optran``); the benches print the number of such points as ``bias_restarts``.
 
+   The point is not a state of the circuit. It is sample 12 of the accuracy bench at ss_cold,
+   and the front-end deck of that time, whose ``.nodeset`` still held PB at 0.62 V (see "Bias
+   decks fell back to gmin stepping at ss_cold"), lands on it again at -40 C and code 16 with
+   2.59 uA and VBE1 = 0.7435 V. There the resistor node NR sits at 2.4e9 V. The body of
+   res_xhigh_po is modelled as rbody (1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2)) with bp2 =
+   -0.1228, which passes through zero near 240 V across R1 and is negative beyond it. R1 then
+   carries about 2.8 mA (0.226 V across its 80 ohm head), which the solver's gmin of 1e-12 S
+   across M2's source junction returns at 2.4e9 V, and M2 is cut off. With the core open, the
+   start-up's own loop (MS2 into PB, M3 into N1, MS3 back to SU) holds N1 at its threshold,
+   0.508 V with SU at 0.57 V, and that gives the 2.6 uA. With ``option gmin=1e-13`` the same
+   deck converges to the started point (49.4 uA), and so does the deck of today, which leaves
+   PB out of the nodeset, in all 20 samples. A transient begun at the point stops at 83 ns with
+   a time step too small at M2's body node, so no transient can show the cell leaving it. A
+   change of the start-up would not remove a solution that rests on the resistor model far
+   outside its range, so the start-up is left as it is.
+
+   Held to physical voltages, the cell has one operating point. We broke the loop with a
+   source on PB, swept it from ground to the supply in 10 mV steps, and counted the zero
+   crossings of the current that the source delivers (scratch decks on the sign-off header and
+   netlist of each of the 30 samples at tt, ss_cold and ff_hot, reltol = 1e-4, not part of
+   CI). Every sample crosses once, at the started point. Above it, and until the start-up
+   turns on, the loop's own gain keeps at least 153, 89.5 and 248 nA (tt, ss_cold, ff_hot)
+   pulling PB down, about half the peak of that current, so no mismatch sample comes near a
+   second crossing.
+
+   Three checks now keep a bench from running on a bias that has not started:
+
+   * The block decks solve such a point again, as above.
+   * The start-up bench takes the supply current and VBE1 50 to 60 us after a 1 us ramp as
+     the started state, and requires at least 20 uA there. The final values after 1 ms and
+     10 ms ramps, from the zero-current state held at full supply, and from a plain ``op`` at
+     full supply must lie within 0.1 % of it. A cell at the point above would miss by 95 % in
+     current and 8 % in VBE1. Every sample and corner gives less than 0.0032 %, the largest
+     being ss_cold sample 3, and the reference current is 47.7 uA or more (ss_cold sample 24).
+     The start-up time, now the longest of the five starts, is 12.2 us at most (ss_cold
+     sample 6). The slow ramps take a 2 and 20 us largest step, which the step control
+     shortens where the start-up moves the nodes. Two runs of ``signoff sim
+     signoff/tsense.toml startup -j 2`` took 7.1 and 8.2 CPU minutes for the 93 simulations.
+   * Every whole-circuit conversion reads its supply current from the transient between 0.05
+     and 0.45 us, before the first CLK edge, and counts it as not started below 20 uA. A
+     started cell draws at least 47.7 uA for the bias cell and front end alone at ss_cold.
+     ``signoff sim signoff/tsense.toml convert --corner tt`` gave 196.7, 121.0 and 343.6 uA at
+     27, -40 and 125 C. The other benches and corners were not run with the check.
+
+   With the start-up pull-down's gate on VSSA (the planted fault), neither the ramps nor the
+   held state start the cell, which stays at 0.45 to 1.5 uA, while a plain ``op`` still finds
+   the started point. The reference row alone, run on a patched copy, failed in all 90
+   samples. The deviation row (11 000 % and more) and the start-up time (39 to 60 us) fail too.
+
 OTA2 gain read from a DC step came out negative
    The gain was first taken from a 1 mV step in series with the input under a feedback of 0.01.
    In 12 of 30 samples at tt OTA2's output moved by 102 mV, more than the 100 mV that any gain

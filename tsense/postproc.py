@@ -14,8 +14,8 @@ CHECKED_SAMPLES = 16
 CHOP_POSITIONS = (20, 60)  # K of the two test-mode conversions in the chop bench
 SUPPLY_RUNS = ("low", "nominal", "high")
 AGGRESSOR_RUNS = ("quiet", "noisy")
-# A started bias cell with its loads draws about 50 uA at ss_cold from the bias cell and front
-# end alone; one that has not started draws a few uA.
+# Once started, the bias cell and front end alone draw 47.7 uA or more at ss_cold over 30
+# samples (startup bench); a cell that has not started draws a few uA.
 STARTED_UA = 20.0
 
 
