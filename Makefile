@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep transfer datasheet-runs datasheet-plots startpoint interpolation clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration noise convert signoff crossings ksweep transfer datasheet-runs datasheet-plots startpoint interpolation clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -62,6 +62,17 @@ sweep:
 
 calibration: cells
 	$(PYTHON) -m tsense.frontend_fit
+
+# NOISE OF THE MODEL
+# The resolution bench at each corner writes tsense/noise.py, which the model benches read.
+NOISE_CORNERS := tt ss_cold ff_hot
+
+noise: all
+	for corner in $(NOISE_CORNERS); do \
+	  signoff sim -j 1 signoff/tsense.toml resolution --corner $$corner --out $(BUILD)/noise/$$corner || exit 1; \
+	done
+	$(PYTHON) -m tsense.resolution write \
+	  $(foreach corner,$(NOISE_CORNERS),$(corner)=$(BUILD)/noise/$(corner)/spec/resolution/$(corner)/command.log)
 
 # ONE CONVERSION AT TT
 convert: all

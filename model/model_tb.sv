@@ -1,4 +1,4 @@
-// Runs one conversion of the real-number model and prints its code and decisions.
+// Runs conversions of the real-number model and prints each one's code and decisions.
 `timescale 1ns/1ps
 
 module model_tb;
@@ -19,6 +19,7 @@ module model_tb;
     integer n_value, k_value, test_value;
     integer length;
     integer cycle;
+    integer repeat_value, conversion;
     string  decisions;
 
     tsense_model dut (
@@ -47,6 +48,10 @@ module model_tb;
         if (n_value != 128 && n_value != 512)
             $fatal(1, "N must be 128 or 512, got %0d", n_value);
         length = n_value;
+        if (!$value$plusargs("repeat=%d", repeat_value))
+            repeat_value = 1;
+        if (repeat_value < 1)
+            $fatal(1, "+repeat= must be at least 1, got %0d", repeat_value);
 
         clk       = 1'b0;
         rst_n     = 1'b0;
@@ -54,25 +59,31 @@ module model_tb;
         nsel      = (n_value == 512);
         k         = k_value[8:0];
         test      = test_value[0];
-        decisions = "";
 
         #(0.6 * PERIOD) rst_n = 1'b1;
-        #(1.1 * PERIOD) start = 1'b1;
-        #(3.0 * PERIOD) start = 1'b0;
 
-        cycle = 0;
-        while (!done) begin
-            @(posedge clk);
-            #2;
-            cycle = cycle + 1;
-            if (cycle > length + 10)
-                $fatal(1, "no DONE after %0d clocks", cycle);
+        // CONVERSIONS
+        // START falls after DONE, so the next conversion's rising edge is seen in IDLE.
+        for (conversion = 1; conversion <= repeat_value; conversion = conversion + 1) begin
+            decisions = "";
+            #(1.1 * PERIOD) start = 1'b1;
+            #(3.0 * PERIOD) start = 1'b0;
+
+            cycle = 0;
+            while (!done) begin
+                @(posedge clk);
+                #2;
+                cycle = cycle + 1;
+                if (cycle > length + 10)
+                    $fatal(1, "no DONE after %0d clocks", cycle);
+            end
+            $display("conversion = %0d", conversion);
+            $display("code = %0d", d);
+            $display("kerr = %0d", kerr);
+            $display("u1_final_v = %.9e", u1_last);
+            $display("u2_final_v = %.9e", u2_last);
+            $display("decisions = %s", decisions);
         end
-        $display("code = %0d", d);
-        $display("kerr = %0d", kerr);
-        $display("u1_final_v = %.9e", u1_last);
-        $display("u2_final_v = %.9e", u2_last);
-        $display("decisions = %s", decisions);
         $finish;
     end
 

@@ -34,6 +34,13 @@ module tsense_model (
     real c_s2, c_top2, c_int2;
     real gain2;
 
+    // NOISE (V, input-referred)
+    real noise_sample_v;       // white, on integ1's sampled charge in volts on one unit
+    real noise_hold_v;         // below the conversion rate, one draw a conversion, same reference
+    real noise_integ2_v;       // white, on integ2's sampled U1
+    integer noise_seed;
+    real noise_hold;           // this conversion's draw of the held term
+
     // LOOP STATE
     real q1, q2;               // charge integrated on Cint1 and Cint2 (C)
     real u1, u2;               // differential outputs (V)
@@ -82,6 +89,12 @@ module tsense_model (
         c_top2    = parameter_value("c_top2");
         c_int2    = parameter_value("c_int2");
         gain2     = parameter_value("gain2");
+        noise_sample_v = parameter_value("noise_sample_v");
+        noise_hold_v   = parameter_value("noise_hold_v");
+        noise_integ2_v = parameter_value("noise_integ2_v");
+        if (!$value$plusargs("noise_seed=%d", noise_seed))
+            $fatal(1, "model parameter noise_seed is missing");
+        noise_hold = 0.0;
         q1 = 0.0;
         q2 = 0.0;
         u1 = 0.0;
@@ -111,8 +124,15 @@ module tsense_model (
         return (q_old * c_int * (1.0 + 1.0 / gain) + q_in * c_int) / denominator;
     endfunction
 
+    // NOISE DRAWS
+    // $dist_normal returns integers, so it draws in millionths of one sigma.
+    function automatic real unit_normal();
+        return 1.0e-6 * $dist_normal(noise_seed, 0, 1000000);
+    endfunction
+
     real chop_sign;
     real q_signal, q_offset, c_sampled1, c_sampled2;
+    real q_noise1, q_noise2, c_unit;
 
     // PHASE 1: DECISION, THEN INTEG2 INTEGRATES, THEN THE ARRAY SAMPLES
     // The comparator is strobed at the end of phase 2 and its decision reaches the controller
@@ -126,9 +146,11 @@ module tsense_model (
             u1 = 0.0;
             u2 = 0.0;
             u1_held = 0.0;
+            noise_hold = noise_hold_v * unit_normal();
         end else begin
             c_sampled2 = c_s2 + c_top2;
-            q2 = settle(q2, c_s2 * u1_held + c_sampled2 * vos2, c_sampled2, c_int2, gain2);
+            q_noise2 = c_s2 * noise_integ2_v * unit_normal();
+            q2 = settle(q2, c_s2 * u1_held + c_sampled2 * vos2 + q_noise2, c_sampled2, c_int2, gain2);
             u2 = q2 / c_int2 + vos2;
             chop_sign = chop ? -1.0 : 1.0;
             u1 = q1 / c_int1 + chop_sign * vos1;
@@ -150,7 +172,9 @@ module tsense_model (
                      - eta_delta * c_delta_n * (delta_plate_n(1'b1, s, testq) - v_phase1_delta_n);
             c_sampled1 = 0.5 * (c_delta_p + c_vbe_p + c_top_p + c_delta_n + c_vbe_n + c_top_n);
             q_offset = chop_sign * c_sampled1 * vos1;
-            q1 = settle(q1, q_signal + q_offset, c_sampled1, c_int1, gain1);
+            c_unit = 0.5 * (c_vbe_p + c_vbe_n);
+            q_noise1 = c_unit * (noise_sample_v * unit_normal() + noise_hold);
+            q1 = settle(q1, q_signal + q_offset + q_noise1, c_sampled1, c_int1, gain1);
             u1 = q1 / c_int1 + chop_sign * vos1;
             u1_held = u1;
         end

@@ -227,7 +227,7 @@ def test_convert_beside_the_model(environment, monkeypatch, tmp_path):
     assert seen == [[(30.0, 16)]]
     assert figures["code"] == 3800
     assert figures["code_model"] == 3803
-    assert figures["model_diff_c"] == pytest.approx(3 * postproc.slope_c())
+    assert figures["model_diff_c"] == pytest.approx(3 * measure.slope_c(3801.5 / 8256) / 8256)
     for name in ("reading_c", "error_c", "loop_error_lsb", "sel_errors", "chop_sample", "u1_peak_v",
                  "u2_peak_v", "power_uw", "u1_final_v", "u2_final_v"):
         assert name in figures

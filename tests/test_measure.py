@@ -29,10 +29,15 @@ def test_same_density_reads_the_same_at_both_lengths():
 def test_default_calibration_is_read_lazily(monkeypatch):
     module = types.ModuleType("tsense.calibration")
     module.A, module.B, module.ALPHA = 700.0, -280.0, 14
+    module.A2, module.A1, module.B0 = 40.0, 680.0, -280.0
     monkeypatch.setitem(sys.modules, "tsense.calibration", module)
     monkeypatch.setattr(tsense, "calibration", module, raising=False)
-    assert measure.reading_c(4128, 128) == pytest.approx(70.0)
+    assert measure.reading_c(4128, 128) == pytest.approx(10.0 + 340.0 - 280.0)
+    assert measure.reading_c(4128, 128, curvature=False) == pytest.approx(70.0)
     assert measure.reading_c(4128, 128, a=600.0) == pytest.approx(20.0)
+    assert measure.slope_c(0.5) == pytest.approx(720.0)
+    assert measure.slope_c(0.25) == pytest.approx(700.0)
+    assert measure.slope_c(0.25, curvature=False) == pytest.approx(700.0)
 
 
 def test_error_is_absolute():

@@ -75,20 +75,24 @@ def bench(tmp_path, monkeypatch):
         asked.append(sorted(points))
         return {(float(t), int(c)): vbe_pair(float(t), int(c)) for t, c in points}
 
-    def make_device(simulator, points):
+    def make_device(simulator, points, bench):
         device.parameters.frontend.update(frontend(simulator, points))
-        return device
+        return device, trim.Averaging(6, 38, 3)
 
     k = trim.KResult(n=128, k=38, residue_lsb=0, bracketed=True, window=(30, 46), conversions=5)
     k512 = trim.KResult(n=512, k=150, residue_lsb=0, bracketed=True, window=(118, 182), conversions=7)
     monkeypatch.setattr(model_bench.blocks.Simulator, "from_environment",
                         classmethod(lambda cls: SimpleNamespace(folder=tmp_path, restarts=0)))
     monkeypatch.setattr(model_bench.blocks, "frontend", frontend)
-    monkeypatch.setattr(model_bench, "device", make_device)
-    monkeypatch.setattr(model_bench.trim, "trim", lambda device, temp: trim.TrimResult(
-        k128=k, k512=k512, code=19, reading_c=30.01, conversions=20))
+    quiet = LineDevice()
+    quiet.parameters = device.parameters
+    monkeypatch.setattr(model_bench, "noisy_device", make_device)
+    monkeypatch.setattr(model_bench, "quiet_copy", lambda device: quiet)
+    monkeypatch.setattr(model_bench.trim, "trim", lambda device, temp, averaging, curvature: trim.TrimResult(
+        k128=k, k512=k512, code=19, reading_c=30.01, conversions=20, averaging=averaging))
     monkeypatch.delenv(model_bench.CURVES_VARIABLE, raising=False)
-    return SimpleNamespace(folder=tmp_path, asked=asked, device=device)
+    monkeypatch.delenv(model_bench.READING_VARIABLE, raising=False)
+    return SimpleNamespace(folder=tmp_path, asked=asked, device=device, quiet=quiet)
 
 
 def test_accuracy_runs_the_front_end_at_fewer_temperatures_and_judges_all(bench):
@@ -108,7 +112,9 @@ def test_accuracy_runs_the_front_end_at_fewer_temperatures_and_judges_all(bench)
     worst = max(exact, key=abs)
     assert figures["error_c"] == pytest.approx(abs(worst), abs=1e-9)
     assert figures["trim_code"] == 19
-    assert figures["conversions"] == len(model_bench.SWEEP_TEMPS)
+    assert [float(row["quiet_error_c"]) for row in rows] == pytest.approx(exact, abs=1e-5)
+    assert figures["conversions"] == 2 * len(model_bench.SWEEP_TEMPS)
+    assert figures["averaged_k512"] == 38
     assert figures["frontend_runs"] == len(model_bench.FRONTEND_TEMPS) + 1  # and the trim's 30 C
     assert figures["sweep_check_c"] < 1e-3
     assert not (bench.folder / "trim_transfer.csv").exists()
@@ -141,7 +147,7 @@ def test_accuracy_writes_the_trim_transfer_when_asked(bench, monkeypatch):
     with open(bench.folder / "trim_transfer.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [int(row["code"]) for row in rows] == list(range(32))
-    assert figures["conversions"] == len(model_bench.SWEEP_TEMPS) + 32
+    assert figures["conversions"] == 2 * len(model_bench.SWEEP_TEMPS) + 32
 
 
 @pytest.mark.parametrize("setting", ["0", "", "yes"])
@@ -149,6 +155,34 @@ def test_accuracy_leaves_the_curve_out_unless_set_to_one(bench, monkeypatch, set
     monkeypatch.setenv(model_bench.CURVES_VARIABLE, setting)
     model_bench.accuracy()
     assert not (bench.folder / "trim_transfer.csv").exists()
+
+
+def test_accuracy_reads_the_line_when_asked(bench, monkeypatch):
+    curved = model_bench.accuracy()
+    monkeypatch.setenv(model_bench.READING_VARIABLE, "line")
+    line = model_bench.accuracy()
+    with open(bench.folder / "accuracy.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    vbe1, vbe2 = vbe_pair(-40.0, 19)
+    d = round(loop.mu_of(vbe1, vbe2 - vbe1, alpha=calibration.ALPHA) * measure.full_scale(128))
+    assert float(rows[0]["error_c"]) == pytest.approx(calibration.A * d / 8256 + calibration.B + 40.0, abs=1e-5)
+    assert line["error_c"] != pytest.approx(curved["error_c"], abs=1e-3)
+
+
+def test_accuracy_refuses_an_unknown_reading(bench, monkeypatch):
+    monkeypatch.setenv(model_bench.READING_VARIABLE, "cubic")
+    with pytest.raises(model_bench.BenchError, match="line"):
+        model_bench.accuracy()
+
+
+# NOISE OF THE CORNER
+def test_corner_noise_is_there_for_every_locked_corner():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        figures = model_bench.corner_noise(corner)
+        assert 1e-4 < figures["noise_sample_v"] < 1e-2
+        assert 0.1 < figures["noise_128_lsb"] < 3.0
+    with pytest.raises(model_bench.BenchError, match="make noise"):
+        model_bench.corner_noise("sf_warm")
 
 
 # CHECK OF THE CUBIC

@@ -86,8 +86,9 @@ def test_residue_correction():
 
 @pytest.mark.parametrize("codes", [[4000.5, 4003.2], [4003.2, 4000.5]])
 def test_spread_in_both_orders(codes):
-    slope = (measure.reading_c(W, 128) - measure.reading_c(0, 128)) / W
-    assert postproc.spread_c(codes) == pytest.approx(abs(slope) * 2.7)
+    # the reading is second order in mu, so the spread takes the slope between the two codes
+    slope = measure.slope_c(4001.85 / W) / W
+    assert postproc.spread_c(codes) == pytest.approx(abs(slope) * 2.7, rel=1e-9)
 
 
 def conversion_log(code, residues=(0.0, 0.0), done=True, kerr=False, extra=()):
@@ -246,7 +247,7 @@ def test_convert_without_a_figure_fails(tmp_path, name):
 @pytest.mark.parametrize("code, model_code", [(3802, 3805), (3805, 3802)])
 def test_model_difference_in_both_orders(code, model_code):
     results = postproc.model_agreement(code, 0.0, 0.0, model_code, 0.0, 0.0)
-    slope = (measure.reading_c(W, 128) - measure.reading_c(0, 128)) / W
+    slope = measure.slope_c(3803.5 / W) / W
     assert results["code_model"] == model_code
     assert results["model_diff_c"] == pytest.approx(3 * slope)
     assert results["model_diff_corrected_c"] == pytest.approx(3 * slope)
@@ -255,7 +256,7 @@ def test_model_difference_in_both_orders(code, model_code):
 def test_model_difference_of_equal_codes_is_zero_and_the_residues_a_diagnostic():
     results = postproc.model_agreement(3802, 0.015, 0.03, 3802, 0.0, 0.0)
     assert results["model_diff_c"] == 0.0
-    assert results["model_diff_corrected_c"] == pytest.approx(0.5 * postproc.slope_c())
+    assert results["model_diff_corrected_c"] == pytest.approx(0.5 * measure.slope_c(3802.25 / W) / W)
 
 
 def test_model_difference_refuses_a_code_outside_the_range():

@@ -273,11 +273,20 @@ def test_garbled_table_lines_fail_with_file_and_line(tmp_path, line, message):
         trim.TableDevice(path)
 
 
-def test_contradicting_records_fail(tmp_path):
+def test_repeated_records_are_handed_out_once_each_in_file_order(tmp_path):
     path = tmp_path / "table.txt"
-    path.write_text("128 38 16 1 30.0 4130\n512 150 16 1 30 65664\n# repeat\n128 38 16 1 30 4131\n")
-    with pytest.raises(TrimError, match=re.escape(f"{path}:4: d 4131 contradicts d 4130 on line 1")):
-        trim.TableDevice(path)
+    path.write_text("128 38 16 1 30.0 4130\n512 150 16 1 30 65664\n# repeat\n128 38 16 1 30 4127\n")
+    table = trim.TableDevice(path)
+    assert trim.CountingDevice(table).convert_many(128, 38, 16, True, 30.0, 2) == [4130, 4127]
+    with pytest.raises(TrimError, match=re.escape("all 2 records for (n 128, k 38, code 16, test 1, temp 30 C) are used")):
+        table.convert(128, 38, 16, True, 30.0)
+
+
+def test_table_short_of_the_averaging_fails(tmp_path):
+    _, records = recorded_trim()
+    table = trim.TableDevice(write_table(tmp_path / "table.txt", records))
+    with pytest.raises(TrimError, match="are used"):
+        trim.trim(table, 30.0, A, B, averaging=trim.Averaging(2, 1, 1))
 
 
 def test_empty_or_absent_table_fails(tmp_path):

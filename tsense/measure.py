@@ -39,10 +39,32 @@ def _calibration(a, b):
     return float(a), float(b)
 
 
-def reading_c(code, n, a=None, b=None):
-    """Temperature in C for one code, T = A*D/W + B."""
+def _curve():
+    from tsense import calibration
+    return float(calibration.A2), float(calibration.A1), float(calibration.B0)
+
+
+def reading_of_mu(mu, a=None, b=None, curvature=True):
+    """T from the density: the calibration's second-order reading A2 mu^2 + A1 mu + B0, or the
+    line A mu + B where a or b is given or curvature is off."""
+    if curvature and a is None and b is None:
+        a2, a1, b0 = _curve()
+        return (a2 * mu + a1) * mu + b0
     a, b = _calibration(a, b)
-    return a * check_code(code, n) / full_scale(n) + b
+    return a * mu + b
+
+
+def reading_c(code, n, a=None, b=None, curvature=True):
+    """Temperature in C for one code, from mu = D/W."""
+    return reading_of_mu(check_code(code, n) / full_scale(n), a, b, curvature)
+
+
+def slope_c(mu, curvature=True):
+    """dT/dmu of the reading at mu."""
+    if curvature:
+        a2, a1, _ = _curve()
+        return 2.0 * a2 * mu + a1
+    return _calibration(None, None)[0]
 
 
 def error_c(code, n, die_temp_c, a=None, b=None):

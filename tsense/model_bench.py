@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from tsense import blocks, measure, model, trim
+from tsense import blocks, measure, model, noise, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 N = 128
@@ -21,6 +21,9 @@ FRONTEND_TEMPS = (-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0)
 SWEEP_CHECK_C = 0.006
 # The trim transfer at all 32 codes (N = 512) is a datasheet curve, written when this is set.
 CURVES_VARIABLE = "TSENSE_CURVES"
+# Set to "line", the accuracy bench trims and reads with the line A mu + B, without the
+# curvature term, for the datasheet's comparison.
+READING_VARIABLE = "TSENSE_READING"
 
 
 class BenchError(RuntimeError):
@@ -48,8 +51,42 @@ def parameters(simulator, frontend_points):
     )
 
 
-def device(simulator, frontend_points):
-    return model.ModelDevice(parameters(simulator, frontend_points), model.compile_model(simulator.folder))
+def device(simulator, frontend_points, noise_terms=None, seed=0):
+    return model.ModelDevice(parameters(simulator, frontend_points), model.compile_model(simulator.folder),
+                             noise=noise_terms, seed=seed)
+
+
+# NOISE
+# The resolution bench's estimate at the corner (tsense/noise.py, make noise) is added to every
+# conversion. It is the normal-mode estimate at the corner's temperature, and serves the test
+# mode and the other temperatures of the sweep as well.
+def corner_noise(corner):
+    if corner not in noise.NOISE:
+        raise BenchError(f"tsense/noise.py has no figures for corner {corner!r} (make noise)")
+    figures = noise.NOISE[corner]
+    missing = [name for name in model.NOISE_TERMS + ("noise_128_lsb", "noise_512_lsb") if name not in figures]
+    if missing:
+        raise BenchError(f"tsense/noise.py lacks {', '.join(missing)} at {corner}")
+    return figures
+
+
+def noisy_device(simulator, frontend_points, bench):
+    """The model with the corner's noise, seeded by the bench, corner and sample, and the
+    averaging that this noise asks of the trim."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set")
+    sample = os.environ.get("SIGNOFF_SEED") or "0"
+    if not sample.isdigit():
+        raise BenchError(f"SIGNOFF_SEED = {sample!r} is not a sample number")
+    figures = corner_noise(corner)
+    terms = {name: figures[name] for name in model.NOISE_TERMS}
+    model_device = device(simulator, frontend_points, terms, model.bench_seed(bench, corner, int(sample)))
+    return model_device, trim.averaging_for(figures["noise_128_lsb"], figures["noise_512_lsb"])
+
+
+def quiet_copy(model_device):
+    return model.ModelDevice(model_device.parameters, model_device.image)
 
 
 # CHARGE TRANSFER
@@ -77,15 +114,25 @@ def transfer():
 
 
 # TEST-MODE OFFSET
+# The residue is judged on a fresh mean of as many conversions as the search took a point,
+# so that the search's own draws do not pick it. The noiseless residue at the same K is a
+# diagnostic.
 def offset():
     simulator = blocks.Simulator.from_environment()
     temp = environment_float("SIGNOFF_TEMP")
-    model_device = device(simulator, [(temp, CODE_DEFAULT)])
-    found = trim.find_k(model_device, N, CODE_DEFAULT, temp)
+    model_device, averaging = noisy_device(simulator, [(temp, CODE_DEFAULT)], "offset")
+    found = trim.find_k(model_device, N, CODE_DEFAULT, temp, count=averaging.k128)
+    half = measure.full_scale(N) / 2
+    codes = model_device.convert_many(N, found.k, CODE_DEFAULT, True, temp, averaging.k128)
+    quiet = quiet_copy(model_device).convert(N, found.k, CODE_DEFAULT, True, temp)
     return {
         "k": found.k,
-        "residual_lsb": found.residue_lsb,
+        "residual_lsb": sum(codes) / len(codes) - half,
+        "residual_search_lsb": found.residue_lsb,
+        "residual_quiet_lsb": quiet - half,
         "bracketed": 1 if found.bracketed else 0,
+        "averaged": averaging.k128,
+        "k_points": found.points,
         "conversions": model_device.conversions,
         "bias_restarts": simulator.restarts,
     }
@@ -94,9 +141,14 @@ def offset():
 # INACCURACY AFTER THE TRIM
 def accuracy():
     simulator = blocks.Simulator.from_environment()
+    setting = os.environ.get(READING_VARIABLE, "")
+    if setting not in ("", "line"):
+        raise BenchError(f"{READING_VARIABLE} = {setting!r}: leave it unset or set it to line")
+    curvature = setting != "line"
     codes = range(32)
-    model_device = device(simulator, [(TRIM_TEMP, code) for code in codes])
-    result = trim.trim(model_device, temp=TRIM_TEMP)
+    model_device, averaging = noisy_device(simulator, [(TRIM_TEMP, code) for code in codes], "accuracy")
+    result = trim.trim(model_device, temp=TRIM_TEMP, averaging=averaging, curvature=curvature)
+    trim_conversions = model_device.conversions
 
     # The sweep needs the trimmed code at every temperature, which only the trim tells.
     # The trim's own run gives 30 C; the other temperatures come from runs at FRONTEND_TEMPS.
@@ -108,33 +160,44 @@ def accuracy():
                                                  if (temp, result.code) not in known]))
     frontend_runs = sum(1 for temp in SWEEP_TEMPS if (temp, result.code) in known)
     known.update(blocks.sweep_points(known, result.code, SWEEP_TEMPS, FRONTEND_TEMPS))
-    errors = []
+
+    # One noisy conversion a temperature, as the part reads; the same sweep without noise is a
+    # diagnostic of the noise's share.
+    quiet_device = quiet_copy(model_device)
+    errors, quiet_errors = [], []
     for temp in SWEEP_TEMPS:
         code = model_device.convert(N, result.k128.k, result.code, False, temp)
-        errors.append((measure.reading_c(code, N) - temp, temp))
+        errors.append((measure.reading_c(code, N, curvature=curvature) - temp, temp))
+        code = quiet_device.convert(N, result.k128.k, result.code, False, temp)
+        quiet_errors.append((measure.reading_c(code, N, curvature=curvature) - temp, temp))
     worst, worst_temp = worst_error(errors)
 
     # CURVES FOR THE DATASHEET
     with open(simulator.folder / "accuracy.csv", "w") as handle:
-        handle.write("temp_c,error_c\n")
-        for error, temp in errors:
-            handle.write(f"{temp:g},{error:.5f}\n")
+        handle.write("temp_c,error_c,quiet_error_c\n")
+        for (error, temp), (quiet, _) in zip(errors, quiet_errors):
+            handle.write(f"{temp:g},{error:.5f},{quiet:.5f}\n")
     if os.environ.get(CURVES_VARIABLE) == "1":
         with open(simulator.folder / "trim_transfer.csv", "w") as handle:
             handle.write("code,reading_c\n")
             for code in codes:
                 d = model_device.convert(512, result.k512.k, code, False, TRIM_TEMP)
-                handle.write(f"{code},{measure.reading_c(d, 512):.5f}\n")
+                handle.write(f"{code},{measure.reading_c(d, 512, curvature=curvature):.5f}\n")
 
     return {
         "error_c": abs(worst),
         "error_signed_c": worst,
         "worst_temp_c": worst_temp,
+        "error_quiet_c": abs(worst_error(quiet_errors)[0]),
         "trim_code": result.code,
         "k_128": result.k128.k,
         "k_512": result.k512.k,
         "reading_30_c": result.reading_c,
-        "conversions": model_device.conversions,
+        "averaged_k128": averaging.k128,
+        "averaged_k512": averaging.k512,
+        "averaged_code": averaging.code,
+        "trim_conversions": trim_conversions,
+        "conversions": model_device.conversions + quiet_device.conversions,
         "sweep_check_c": check,
         "frontend_runs": frontend_runs,
         "bias_restarts": simulator.restarts,

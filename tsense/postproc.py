@@ -135,14 +135,8 @@ def conversion(figures, vddd, n=N):
 def spread_c(codes):
     """Largest minus smallest reading of fractional codes, for the diagnostic."""
     w = N * (N + 1) // 2
-    slope = measure.reading_c(w, N) - measure.reading_c(0, N)
-    return abs(slope) * (max(codes) - min(codes)) / w
-
-
-def slope_c():
-    """C per LSB at N = 128, as the model comparison takes it."""
-    w = measure.full_scale(N)
-    return abs(measure.reading_c(w, N) - measure.reading_c(0, N)) / w
+    readings = [measure.reading_of_mu(code / w) for code in codes]
+    return max(readings) - min(readings)
 
 
 # BENCHES
@@ -167,13 +161,10 @@ def model_agreement(code, u1, u2, model_code, model_u1, model_u2):
 
     model_diff_c is judged; the difference of the residue-corrected codes is a diagnostic.
     """
-    measure.check_code(code, N)
-    measure.check_code(model_code, N)
-    slope = slope_c()
     return {"code_model": model_code,
-            "model_diff_c": slope * abs(code - model_code),
-            "model_diff_corrected_c": slope * abs(corrected_code(code, u1, u2)
-                                                  - corrected_code(model_code, model_u1, model_u2))}
+            "model_diff_c": abs(measure.reading_c(code, N) - measure.reading_c(model_code, N)),
+            "model_diff_corrected_c": spread_c([corrected_code(code, u1, u2),
+                                                corrected_code(model_code, model_u1, model_u2)])}
 
 
 def comparison(runs, names):

@@ -8,7 +8,8 @@ import sys
 from functools import lru_cache
 from pathlib import Path
 
-from tsense import blocks, calibration
+from tsense import blocks, measure
+from tsense.model import NOISE_TERMS as MODEL_TERMS
 from tsense.frontend_fit import ARRAY_ALPHA
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +39,10 @@ GROUPS = (
     ("bias", "rnz"),
 )
 CHOPPED = ("ota1",)
+# Shares as the datasheet gives them; both integrators' switches count as switches
+SHARES = {"frontend": "frontend", "bias": "bias", "ota1": "ota1", "ota2": "ota2",
+          "switches1": "switches", "switches2": "switches", "other": "other"}
+MODEL_LENGTHS = (128, 512)
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _PRINTED = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({_NUMBER})\s*$", re.IGNORECASE)
@@ -174,8 +179,9 @@ def noise_mu(first, second, vref, n=SAMPLES, k=None, clock=CLOCK_HZ):
 
     first maps a group to the (frequency, density) of integ1's sampled charge in volts on
     one unit; the CHOPPED groups change sign after sample K. second is integ2's sampled
-    noise referred to U1. It reaches D with weight 1 a sample, divided by the step of U1
-    per unit of mu, vref / CINT1_UNITS, so the loop shapes it once more.
+    noise referred to U1, one (frequency, density) or a map of groups to them. It reaches D
+    with weight 1 a sample, divided by the step of U1 per unit of mu, vref / CINT1_UNITS, so
+    the loop shapes it once more. Its shares are named integ2_input, or integ2_GROUP.
     """
     if k is None:
         k = chop_position(n)
@@ -186,10 +192,49 @@ def noise_mu(first, second, vref, n=SAMPLES, k=None, clock=CLOCK_HZ):
         values = chopped(ramp, k) if group in CHOPPED else ramp
         shares[group] = spectral_variance(frequency, density, values, scale, clock) / vref ** 2
     if second is not None:
-        frequency, density = second
+        groups = second if isinstance(second, dict) else {"input": second}
         step = vref / CINT1_UNITS
-        shares["integ2_input"] = spectral_variance(frequency, density, [1] * n, scale, clock) / step ** 2
+        for group, (frequency, density) in groups.items():
+            shares[f"integ2_{group}"] = spectral_variance(frequency, density, [1] * n, scale, clock) / step ** 2
     return math.sqrt(sum(shares.values())), {group: math.sqrt(value) for group, value in shares.items()}
+
+
+def merged_shares(shares):
+    """rms of D/W by datasheet group, both integrators' paths summed in power."""
+    merged = {}
+    for name, value in shares.items():
+        group = name[len("integ2_"):] if name.startswith("integ2_") else name
+        if group not in SHARES:
+            raise ResolutionError(f"noise share {name} belongs to no datasheet group")
+        merged[SHARES[group]] = merged.get(SHARES[group], 0.0) + value * value
+    return {group: math.sqrt(value) for group, value in merged.items()}
+
+
+# NOISE OF THE MODEL
+def model_terms(first_mu, second_mu, vref):
+    """The model's three noise terms from the rms of D/W at N = 128 and 512.
+
+    first_mu and second_mu map N to the rms of D/W from integ1's and integ2's sampled
+    charges. Integ1's is split into a white term a sample and a term held over a
+    conversion, so that both lengths give their estimate. Integ2's is taken as white.
+    """
+    short, long = MODEL_LENGTHS
+    gains = {n: white_gain(weights(n), full_scale(n)) for n in MODEL_LENGTHS}
+    for name, table in (("integ1", first_mu), ("integ2", second_mu)):
+        missing = [n for n in MODEL_LENGTHS if n not in table]
+        if missing:
+            raise ResolutionError(f"no {name} noise at N = {missing[0]}")
+        if any(not math.isfinite(table[n]) or table[n] < 0.0 for n in MODEL_LENGTHS):
+            raise ResolutionError(f"{name} noise must be finite and not negative")
+    white = (first_mu[short] ** 2 - first_mu[long] ** 2) / (gains[short] ** 2 - gains[long] ** 2)
+    held = first_mu[long] ** 2 - white * gains[long] ** 2
+    if white < 0.0 or held < 0.0:
+        raise ResolutionError(f"integ1's noise of {first_mu[short]:.4g} at N = {short} and "
+                              f"{first_mu[long]:.4g} at N = {long} fits no white and held terms")
+    step = vref / CINT1_UNITS
+    return {"noise_sample_v": vref * math.sqrt(white),
+            "noise_hold_v": vref * math.sqrt(held),
+            "noise_integ2_v": step * second_mu[long] * full_scale(long) / math.sqrt(long)}
 
 
 def ktc_sample_noise(capacitance, temp_c, units=ARRAY_UNITS):
@@ -436,7 +481,7 @@ print cu_ff cs2_ff
 noise v(qd) vnin dec {points} {low} {high} 1
 setplot noise1
 write p1_qd.raw
-noise v(q2) vnin dec {points} {low} {high}
+noise v(q2) vnin dec {points} {low} {high} 1
 setplot noise3
 write p1_q2.raw
 echo "resolution_deck_done"
@@ -457,7 +502,7 @@ print u1_p2_mv u2_p2_mv
 noise v(qd) vnin dec {points} {low} {high} 1
 setplot noise1
 write p2s0_qd.raw
-noise v(q2) vnin dec {points} {low} {high}
+noise v(q2) vnin dec {points} {low} {high} 1
 setplot noise3
 write p2_q2.raw
 alter @vsel[dc] = 1
@@ -582,13 +627,13 @@ def load_spectra(workdir, mu):
     # slower than a conversion they add in amplitude instead, so there this is an upper bound.
     first = mix((1.0, phase1), (1.0 - mu, spectra["p2s0_qd.raw"]), (mu, spectra["p2s1_qd.raw"]))
 
-    second = []
+    phases = []
     for name in ("p1_q2.raw", "p2_q2.raw"):
-        vectors = read_raw(workdir / name)
-        if vectors.get("frequency") != frequency or "onoise_spectrum" not in vectors:
-            raise ResolutionError(f"{name} lacks a spectrum on the frequencies of p1_qd.raw")
-        second.append(vectors["onoise_spectrum"])
-    second = [math.hypot(a, b) for a, b in zip(*second)]
+        other, groups = grouped_spectra(read_raw(workdir / name))
+        if other != frequency:
+            raise ResolutionError(f"{name} uses other frequencies than p1_qd.raw")
+        phases.append(groups)
+    second = mix((1.0, phases[0]), (1.0, phases[1]))
     return frequency, first, second
 
 
@@ -618,16 +663,24 @@ def main():
             text += run_ngspice(workdir, f"resolution_phase{phase}", deck, outputs)
         values = operating_values(text)
         vref = reference_voltage(values["vbe1_v"], values["dvbe_mv"] / 1000)
-        frequency, first, second = load_spectra(workdir, ARRAY_ALPHA * values["dvbe_mv"] / 1000 / vref)
-        rms, shares = noise_mu({group: (frequency, density) for group, density in first.items()},
-                               (frequency, second), vref)
+        mu = ARRAY_ALPHA * values["dvbe_mv"] / 1000 / vref
+        frequency, first, second = load_spectra(workdir, mu)
+        first_spectra = {group: (frequency, density) for group, density in first.items()}
+        second_spectra = {group: (frequency, density) for group, density in second.items()}
+        rms, shares = noise_mu(first_spectra, second_spectra, vref)
+        first_mu, second_mu, total_mu = {}, {}, {}
+        for n in MODEL_LENGTHS:
+            first_mu[n], _ = noise_mu(first_spectra, None, vref, n=n)
+            second_mu[n], _ = noise_mu({}, second_spectra, vref, n=n)
+            total_mu[n] = math.hypot(first_mu[n], second_mu[n])
+        terms = model_terms(first_mu, second_mu, vref)
     except (ResolutionError, OSError) as error:
         print(f"resolution: {error}", file=sys.stderr)
         return 1
 
     # FIGURES
     # An estimate from .noise of static phases, see SAMPLED CHARGES in the deck
-    a = calibration.A
+    a = measure.slope_c(mu)
     gain = white_gain(weights(SAMPLES), full_scale(SAMPLES))
     powers = {group: band_power(frequency, density, frequency[0], frequency[-1]) for group, density in first.items()}
     sample = math.sqrt(sum(powers.values()))
@@ -636,14 +689,91 @@ def main():
     print(f"sample_noise_uv = {sample * 1e6:.2f}")
     print(f"ktc_noise_uv = {ktc * 1e6:.2f}")
     for group in sorted(powers):
-        print(f"{group}_noise_uv = {math.sqrt(powers[group]) * 1e6:.2f}")
-    for group in sorted(shares):
-        print(f"{group}_noise_c = {a * shares[group]:.6f}")
+        print(f"sample_{group}_uv = {math.sqrt(powers[group]) * 1e6:.2f}")
+    for group, value in sorted(merged_shares(shares).items()):
+        print(f"{group}_noise_c = {a * value:.6f}")
+    print(f"integ2_path_noise_c = {a * second_mu[SAMPLES]:.6f}")
     print(f"white_noise_c = {a * gain * sample / vref:.6f}")
     print(f"ktc_noise_c = {a * gain * ktc / vref:.6f}")
     print(f"noise_c = {a * rms:.6f}")
+
+    # Noise of one conversion at each length, and the model's terms that give it
+    for n in MODEL_LENGTHS:
+        print(f"noise_{n}_lsb = {total_mu[n] * full_scale(n):.6f}")
+    for name, value in terms.items():
+        print(f"model_{name} = {value:.6e}")
     return 0
 
 
+# NOISE FILE OF THE MODEL
+NOISE_FILE = ROOT / "tsense" / "noise.py"
+NOISE_COMMAND = "make noise"
+NOISE_FIGURES = tuple(f"noise_{n}_lsb" for n in MODEL_LENGTHS)
+CORNER_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+def corner_noise(text):
+    """The model's terms and the conversion noise from one resolution log."""
+    figures = measure.parse_figures(text)
+    try:
+        noise = {name: measure.figure(figures, f"model_{name}") for name in MODEL_TERMS}
+        noise.update({name: measure.figure(figures, name) for name in NOISE_FIGURES})
+    except ValueError as error:
+        raise ResolutionError(str(error)) from None
+    if any(value < 0.0 for value in noise.values()) or not all(noise[name] > 0.0 for name in NOISE_FIGURES):
+        raise ResolutionError("negative noise, or a conversion without noise, in the resolution log")
+    return noise
+
+
+def noise_text(corners, run_note):
+    lines = [f"# Generated by `{NOISE_COMMAND}` (python3 -m tsense.resolution write); do not edit.",
+             f"# {run_note}",
+             "# Terms in volts, input-referred as the real-number model takes them, and the rms of one",
+             "# conversion in LSB at each length.",
+             "NOISE = {"]
+    for corner, noise in corners.items():
+        lines.append(f"    {corner!r}: {{")
+        lines += [f"        {name!r}: {value:.6e}," for name, value in noise.items()]
+        lines.append("    },")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_noise(arguments, output=NOISE_FILE):
+    """arguments: CORNER=LOG for each corner, from runs of this bench."""
+    corners = {}
+    for argument in arguments:
+        corner, equals, path = argument.partition("=")
+        if not equals or not CORNER_NAME.match(corner) or not path:
+            raise ResolutionError(f"expected CORNER=LOG, got {argument!r}")
+        if corner in corners:
+            raise ResolutionError(f"corner {corner} given twice")
+        try:
+            text = measure.read_log(path)
+        except ValueError as error:
+            raise ResolutionError(str(error)) from None
+        corners[corner] = corner_noise(text)
+    if not corners:
+        raise ResolutionError("no corner given")
+    note = ("Resolution bench (estimate from .noise of the schematic blocks and extracted front end) "
+            f"at {', '.join(corners)}.")
+    Path(output).write_text(noise_text(corners, note))
+    return corners
+
+
+def command(argv):
+    if len(argv) > 1 and argv[1] == "write":
+        try:
+            write_noise(argv[2:])
+        except ResolutionError as error:
+            print(f"resolution write: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) > 1:
+        print("usage: python3 -m tsense.resolution [write CORNER=LOG ...]", file=sys.stderr)
+        return 2
+    return main()
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(sys.argv))

@@ -42,14 +42,70 @@ class Device(Protocol):
         """One conversion, returning D."""
 
 
+# AVERAGING
+# Each point of a search is the mean of M conversions, with M set so that the noise of the mean
+# is at most a third of one step of that search. A K step is taken for a one-sigma OTA1 offset
+# (ota_offset, 0.45 mV): the residue moves by OFFSET_UNITS * vos1 * (N - K + 1/2) / VBE1 per step,
+# 0.90 LSB at N = 128 and 3.6 LSB at N = 512. A code step is the smallest that the trim_step row
+# allows. These follow the array and OTA1, and must be redone when either changes.
+STEP_SHARE = 3.0
+OTA1_SIGMA_V = 0.45e-3
+OFFSET_UNITS = 15.5  # alpha + 1 units and the top-plate parasitic, in units of Cs
+TEST_VBE_V = 0.69  # VBE1 at 30 C
+CODE_STEP_C = 0.07
+
+
+@dataclass(frozen=True)
+class Averaging:
+    k128: int  # conversions a point of the K search at N = 128
+    k512: int
+    code: int  # conversions a point of the code search at N = 512
+
+    def __post_init__(self):
+        for name in ("k128", "k512", "code"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise TrimError(f"averaging {name} must be a whole number of at least 1, got {value!r}")
+
+
+SINGLE = Averaging(1, 1, 1)
+
+
+def k_step_lsb(n):
+    return OFFSET_UNITS * OTA1_SIGMA_V * (n - nominal_k(n) + 0.5) / TEST_VBE_V
+
+
+def code_step_lsb(n=512, a=None):
+    slope = measure.slope_c(0.5) if a is None else float(a)
+    return CODE_STEP_C / abs(slope) * measure.full_scale(n)
+
+
+def conversions_for(noise_lsb, step_lsb, share=STEP_SHARE):
+    """Smallest M whose mean has noise_lsb / sqrt(M) <= step_lsb / share."""
+    if not (math.isfinite(noise_lsb) and noise_lsb >= 0.0):
+        raise TrimError(f"conversion noise must be a number of at least 0, got {noise_lsb!r}")
+    if not (math.isfinite(step_lsb) and step_lsb > 0.0):
+        raise TrimError(f"a search step must be positive, got {step_lsb!r}")
+    ratio = share * noise_lsb / step_lsb
+    return max(1, math.ceil(ratio * ratio - 1e-9))
+
+
+def averaging_for(noise_128_lsb, noise_512_lsb):
+    """M of each search from the rms of one conversion at N = 128 and 512."""
+    return Averaging(k128=conversions_for(noise_128_lsb, k_step_lsb(128)),
+                     k512=conversions_for(noise_512_lsb, k_step_lsb(512)),
+                     code=conversions_for(noise_512_lsb, code_step_lsb(512)))
+
+
 @dataclass(frozen=True)
 class KResult:
     n: int
     k: int
-    residue_lsb: int  # D - W/2 in test mode
+    residue_lsb: float  # mean D - W/2 in test mode at k
     bracketed: bool  # a sign change of the residue lies inside the window
     window: tuple
     conversions: int
+    points: int = 0  # K values measured
 
 
 @dataclass(frozen=True)
@@ -57,8 +113,9 @@ class TrimResult:
     k128: KResult
     k512: KResult
     code: int
-    reading_c: float  # N = 512 reading at the trim temperature
+    reading_c: float  # mean N = 512 reading at the trim temperature
     conversions: int
+    averaging: Averaging = SINGLE
 
 
 # CHOP POSITION
@@ -86,25 +143,36 @@ def k_window(n, half_width=None):
 
 # COUNTED CONVERSIONS
 class CountingDevice:
-    """Caches the codes of a device and counts the conversions it really ran."""
+    """Counts the conversions of a device and checks each code. Nothing is kept: a device with
+    noise gives a new code each time, so every point asked for is converted again."""
 
     def __init__(self, device):
         self.device = device
-        self.codes = {}
+        self.conversions = 0
 
-    @property
-    def conversions(self):
-        return len(self.codes)
+    def convert_many(self, n, k, code, test, temp, count):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise TrimError(f"a point needs at least one conversion, got {count!r}")
+        key = (n, k, code, bool(test), float(temp))
+        many = getattr(self.device, "convert_many", None)
+        if many is not None:
+            codes = list(many(*key, count))
+        else:
+            codes = [self.device.convert(*key) for _ in range(count)]
+        if len(codes) != count:
+            raise TrimError(f"device returned {len(codes)} codes for {count} conversions {_describe(*key)}")
+        self.conversions += count
+        try:
+            return [measure.check_code(d, n) for d in codes]
+        except ValueError as error:
+            raise TrimError(f"device returned an unusable code for {_describe(*key)}: {error}") from None
 
     def convert(self, n, k, code, test, temp):
-        key = (n, k, code, bool(test), float(temp))
-        if key not in self.codes:
-            d = self.device.convert(n, k, code, bool(test), float(temp))
-            try:
-                self.codes[key] = measure.check_code(d, n)
-            except ValueError as error:
-                raise TrimError(f"device returned an unusable code for {_describe(*key)}: {error}") from None
-        return self.codes[key]
+        return self.convert_many(n, k, code, test, temp, 1)[0]
+
+    def mean(self, n, k, code, test, temp, count):
+        codes = self.convert_many(n, k, code, test, temp, count)
+        return sum(codes) / len(codes)
 
 
 def _counted(device):
@@ -113,6 +181,19 @@ def _counted(device):
 
 def _describe(n, k, code, test, temp):
     return f"(n {n}, k {k}, code {code}, test {int(bool(test))}, temp {temp:g} C)"
+
+
+class _Points:
+    """Means of one search, each point measured once when first asked for."""
+
+    def __init__(self, measure_point):
+        self.measure_point = measure_point
+        self.values = {}
+
+    def __call__(self, x):
+        if x not in self.values:
+            self.values[x] = self.measure_point(x)
+        return self.values[x]
 
 
 def _settle(start, cost, low, high, centre):
@@ -128,21 +209,20 @@ def _settle(start, cost, low, high, centre):
 
 
 # SEARCHES
-def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None):
-    """K of the smallest test-mode residue inside the window around the nominal K.
+def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None, count=1):
+    """K of the smallest mean test-mode residue inside the window around the nominal K.
 
     The residue is taken as monotonic in K, with either sign of slope. When it has
     the same sign at both window edges, the better edge is kept and flagged as not
-    bracketed. The search never leaves the window (case C2).
+    bracketed. The search never leaves the window (case C2). Each K is the mean of
+    count conversions.
     """
     counted = _counted(device)
     before = counted.conversions
     low, high = k_window(n, window)
     centre = nominal_k(n)
-    half = measure.full_scale(n) // 2
-
-    def residue(k):
-        return counted.convert(n, k, code, True, temp) - half
+    half = measure.full_scale(n) / 2
+    residue = _Points(lambda k: counted.mean(n, k, code, True, temp, count) - half)
 
     # EDGES
     low_residue, high_residue = residue(low), residue(high)
@@ -170,20 +250,20 @@ def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None):
 
     # NEIGHBOURS
     best = _settle(best, residue, low, high, centre)
-    return KResult(n=n, k=best, residue_lsb=residue(best), bracketed=bracketed,
-                   window=(low, high), conversions=counted.conversions - before)
+    return KResult(n=n, k=best, residue_lsb=residue(best), bracketed=bracketed, window=(low, high),
+                   conversions=counted.conversions - before, points=len(residue.values))
 
 
-def find_code(device, n, k, temp=TRIM_TEMP_C, a=None, b=None):
-    """Bias code whose reading lies nearest temp, and that reading.
+def find_code(device, n, k, temp=TRIM_TEMP_C, a=None, b=None, count=1, curvature=True):
+    """Bias code whose mean reading lies nearest temp, and that reading.
 
     A higher code lowers the reading, so the bisection keeps the last code that
     reads high and the first that reads low, then compares neighbours.
     """
     counted = _counted(device)
-
-    def reading(code):
-        return measure.reading_c(counted.convert(n, k, code, False, temp), n, a, b)
+    w = measure.full_scale(n)
+    reading = _Points(lambda code: measure.reading_of_mu(counted.mean(n, k, code, False, temp, count) / w,
+                                                         a, b, curvature))
 
     def error(code):
         return reading(code) - temp
@@ -200,15 +280,15 @@ def find_code(device, n, k, temp=TRIM_TEMP_C, a=None, b=None):
     return best, reading(best)
 
 
-def trim(device, temp=TRIM_TEMP_C, a=None, b=None):
+def trim(device, temp=TRIM_TEMP_C, a=None, b=None, averaging=SINGLE, curvature=True):
     """K for both lengths in test mode at the nominal code, then the bias code at N = 512."""
     counted = _counted(device)
     before = counted.conversions
-    k128 = find_k(counted, 128, NOMINAL_CODE, temp)
-    k512 = find_k(counted, 512, NOMINAL_CODE, temp)
-    code, reading = find_code(counted, 512, k512.k, temp, a, b)
+    k128 = find_k(counted, 128, NOMINAL_CODE, temp, count=averaging.k128)
+    k512 = find_k(counted, 512, NOMINAL_CODE, temp, count=averaging.k512)
+    code, reading = find_code(counted, 512, k512.k, temp, a, b, count=averaging.code, curvature=curvature)
     return TrimResult(k128=k128, k512=k512, code=code, reading_c=reading,
-                      conversions=counted.conversions - before)
+                      conversions=counted.conversions - before, averaging=averaging)
 
 
 # MEASURED CODES
@@ -217,12 +297,15 @@ def _temp_key(temp):
 
 
 class TableDevice:
-    """Codes read from a text file of records "n k code test temp_c d", in any order."""
+    """Codes read from a text file of records "n k code test temp_c d", in any order.
+
+    A point may have several records, one a conversion. Each record is handed out once, in
+    the file's order, and a point asked for more conversions than it has fails.
+    """
 
     def __init__(self, path):
         self.path = Path(path)
         self.codes = {}
-        lines = {}
         if not self.path.is_file():
             raise TrimError(f"code table {self.path} does not exist")
         for number, line in enumerate(self.path.read_text().splitlines(), 1):
@@ -230,13 +313,10 @@ class TableDevice:
             if not fields:
                 continue
             key, d = self._record(fields, number, line)
-            if key in self.codes and self.codes[key] != d:
-                raise TrimError(f"{self.path}:{number}: d {d} contradicts d {self.codes[key]} "
-                                f"on line {lines[key]} for {_describe(*key)}")
-            self.codes[key] = d
-            lines.setdefault(key, number)
+            self.codes.setdefault(key, []).append(d)
         if not self.codes:
             raise TrimError(f"{self.path}: no records")
+        self.used = dict.fromkeys(self.codes, 0)
 
     def _record(self, fields, number, line):
         where = f"{self.path}:{number}"
@@ -265,7 +345,11 @@ class TableDevice:
         key = (n, k, code, bool(test), _temp_key(temp))
         if key not in self.codes:
             raise TrimError(f"{self.path}: no record for {_describe(*key)}")
-        return self.codes[key]
+        used = self.used[key]
+        if used >= len(self.codes[key]):
+            raise TrimError(f"{self.path}: all {len(self.codes[key])} records for {_describe(*key)} are used")
+        self.used[key] = used + 1
+        return self.codes[key][used]
 
 
 # WHOLE-CIRCUIT CONVERSION
