@@ -177,3 +177,25 @@ def test_print_figures_reads_back_as_figures():
     measure.print_figures({"code": 3802, "shift_c": 0.0829532, "error_c": 1.23456789}, stream)
     assert stream.getvalue().splitlines() == ["code = 3802", "shift_c = 0.0829532", "error_c = 1.23457"]
     assert measure.parse_figures(stream.getvalue())["code"] == 3802
+
+
+# SECOND-ORDER READING
+def test_reading_follows_the_calibration_curve_and_the_line_on_request():
+    from tsense import calibration
+
+    for code in (2890, 4128, 4990):
+        mu = code / 8256
+        curve = calibration.A2 * mu * mu + calibration.A1 * mu + calibration.B0
+        assert measure.reading_c(code, 128) == pytest.approx(curve, abs=1e-9)
+        assert measure.reading_c(code, 128, curvature=False) == pytest.approx(calibration.A * mu + calibration.B)
+    # the curve and the line part by at most a few tenths of a degree over the range
+    for code in range(2800, 5100, 100):
+        assert abs(measure.reading_c(code, 128) - measure.reading_c(code, 128, curvature=False)) < 0.4
+
+
+def test_slope_is_the_derivative_of_the_reading():
+    mu, step = 0.47, 1e-6
+    w = 131328
+    numeric = (measure.reading_of_mu(mu + step) - measure.reading_of_mu(mu - step)) / (2 * step)
+    assert measure.slope_c(mu) == pytest.approx(numeric, rel=1e-6)
+    assert measure.reading_c(65664, 512) == pytest.approx(measure.reading_of_mu(65664 / w))

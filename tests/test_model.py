@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from tsense import loop, measure, model, model_bench
@@ -103,3 +105,77 @@ def test_worst_error_takes_the_largest_magnitude_in_either_order():
     assert model_bench.worst_error(list(reversed(errors))) == (-0.9, 125.0)
     with pytest.raises(model_bench.BenchError):
         model_bench.worst_error([])
+
+
+# NOISE
+# Normal mode at N = 128 with VBE1 + 14 dVBE = 1.2947 V: a white term sigma on the sampled charge
+# gives sigma 0.1019 / vref of D/W, a held term sigma / vref, and integ2's term sigma sqrt(N) / W
+# over the U1 step vref / 8.
+VREF = VALUES["vbe1"] + 14 * (VALUES["vbe2"] - VALUES["vbe1"])
+
+
+def noisy(device, **terms):
+    noise = dict(model.QUIET, **terms)
+    return model.ModelDevice(device.parameters, device.image, noise=noise, seed=7)
+
+
+def rms(codes):
+    mean = sum(codes) / len(codes)
+    return math.sqrt(sum((code - mean) ** 2 for code in codes) / len(codes))
+
+
+@pytest.mark.parametrize("terms, expected_lsb", [
+    ({"noise_sample_v": 2e-3}, 2e-3 * 0.10193 / VREF * 8256),
+    ({"noise_hold_v": 1e-3}, 1e-3 / VREF * 8256),
+    ({"noise_integ2_v": 20e-3}, 20e-3 * math.sqrt(128) / (VREF / 8)),
+])
+def test_noise_terms_give_their_known_rms(device, terms, expected_lsb):
+    codes = noisy(device, **terms).convert_many(128, 38, 16, False, 30.0, 300)
+    # quantization adds about 0.3 LSB rms in power
+    assert rms(codes) == pytest.approx(math.hypot(expected_lsb, 0.3), rel=0.2)
+
+
+def test_noise_repeats_with_its_seed_and_differs_between_runs(device):
+    first = noisy(device, noise_sample_v=1e-3).convert_many(128, 38, 16, True, 30.0, 20)
+    again = noisy(device, noise_sample_v=1e-3).convert_many(128, 38, 16, True, 30.0, 20)
+    assert first == again
+    assert len(set(first)) > 3
+    other = model.ModelDevice(device.parameters, device.image, noise=dict(model.QUIET, noise_sample_v=1e-3), seed=8)
+    assert other.convert_many(128, 38, 16, True, 30.0, 20) != first
+    # the second run of one device draws anew
+    one = noisy(device, noise_sample_v=1e-3)
+    assert one.convert_many(128, 38, 16, True, 30.0, 20) != one.convert_many(128, 38, 16, True, 30.0, 20)
+
+
+def test_quiet_model_repeats_exactly(device):
+    codes = device.convert_many(128, 38, 16, False, 30.0, 5)
+    assert len(set(codes)) == 1
+    assert codes[0] == device.convert(128, 38, 16, False, 30.0)
+
+
+def test_noise_terms_must_be_complete_and_not_negative(device):
+    with pytest.raises(model.ModelError, match="missing"):
+        model.ModelDevice(device.parameters, device.image, noise={"noise_sample_v": 1e-3})
+    with pytest.raises(model.ModelError, match="at least 0"):
+        model.ModelDevice(device.parameters, device.image, noise=dict(model.QUIET, noise_hold_v=-1e-6))
+
+
+def test_seeds_of_neighbouring_runs_are_far_apart():
+    seeds = [model.run_seed(5, index) for index in range(4)]
+    assert len(set(seeds)) == 4 and all(0 <= seed < 2 ** 31 for seed in seeds)
+    assert min(abs(a - b) for a in seeds for b in seeds if a != b) > 1000
+    assert model.bench_seed("offset", "tt", 3) == model.bench_seed("offset", "tt", 3)
+    assert model.bench_seed("offset", "tt", 3) != model.bench_seed("offset", "ss_cold", 3)
+    assert model.bench_seed("offset", "tt", 3) != model.bench_seed("accuracy", "tt", 3)
+
+
+def test_several_conversions_parse_in_order_and_a_short_run_fails():
+    block = "code = {}\nkerr = 0\nu1_final_v = 1e-3\nu2_final_v = -2e-3\ndecisions = " + "01" * 64 + "\n"
+    text = "".join(f"conversion = {index}\n" + block.format(3750 + index) for index in (1, 2, 3))
+    assert [c.code for c in model.parse_outputs(text, 128, 3)] == [3751, 3752, 3753]
+    with pytest.raises(model.ModelError, match="3 conversions, expected 4"):
+        model.parse_outputs(text, 128, 4)
+    with pytest.raises(model.ModelError, match="conversion 3 after 1"):
+        model.parse_outputs(text.replace("conversion = 2\n", ""), 128, 3)
+    with pytest.raises(model.ModelError, match="twice"):
+        model.parse_outputs(text.replace("kerr = 0\n", "kerr = 0\nkerr = 1\n", 1), 128, 3)

@@ -1,3 +1,4 @@
+import random
 import re
 import shutil
 import sys
@@ -483,3 +484,116 @@ def test_run_needs_its_inputs(tmp_path):
     (root / "build" / "rtl" / "tsense_ctrl.vvp").unlink()
     with pytest.raises(TrimError, match="make rtl"):
         trim.NgspiceDevice(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work", root=root)
+
+
+# AVERAGING
+def test_averaging_rule_known_answers():
+    # noise of the mean at most a third of a step: M = ceil((3 noise / step)^2)
+    assert trim.conversions_for(1.0, 3.0) == 1
+    assert trim.conversions_for(1.0, 1.0) == 9
+    assert trim.conversions_for(0.746, 0.915) == 6
+    assert trim.conversions_for(0.0, 1.0) == 1
+    assert trim.k_step_lsb(128) == pytest.approx(15.5 * 0.45e-3 * 90.5 / 0.69)
+    assert trim.k_step_lsb(512) == pytest.approx(15.5 * 0.45e-3 * 362.5 / 0.69)
+    assert trim.code_step_lsb(512, a=700.0) == pytest.approx(0.07 / 700.0 * 131328)
+
+
+@pytest.mark.parametrize("noise, step", [(-0.1, 1.0), (float("nan"), 1.0), (1.0, 0.0), (1.0, -2.0)])
+def test_averaging_rule_refuses_bad_figures(noise, step):
+    with pytest.raises(TrimError):
+        trim.conversions_for(noise, step)
+
+
+@pytest.mark.parametrize("bad", [0, -3, 1.5, True])
+def test_averaging_must_be_whole_and_positive(bad):
+    with pytest.raises(TrimError):
+        trim.Averaging(bad, 1, 1)
+
+
+def test_points_are_converted_again_and_never_kept():
+    device = SyntheticDevice.zero_at({128: 38.0})
+    counted = trim.CountingDevice(device)
+    counted.convert_many(128, 38, 16, True, 30.0, 3)
+    counted.convert_many(128, 38, 16, True, 30.0, 3)
+    assert counted.conversions == 6
+    assert len(device.calls) == 6
+
+
+# SEARCHES UNDER NOISE
+# One OTA1 sigma of residue at each length (about 41 and 652 LSB unchopped), a zero at a random K,
+# and Gaussian noise on every conversion. Each draw is trimmed with and without noise; a draw
+# misses when a noisy result lies more than one step from the noiseless one.
+R0_SIGMA = {128: 41.0, 512: 652.0}
+NOISE_LEVELS = (0.5, 0.75, 1.0)  # rms LSB of one conversion at N = 128; N = 512 has ten times it
+DRAWS = 40
+
+
+class NoisyDevice:
+    def __init__(self, device, noise_lsb, seed):
+        self.device = device
+        self.noise_lsb = noise_lsb
+        self.random = random.Random(seed)
+
+    def convert(self, n, k, code, test, temp):
+        w = n * (n + 1) // 2
+        exact = self.device.exact(n, k, code, test, temp)
+        return min(w, max(0, round(exact + self.random.gauss(0.0, self.noise_lsb[n]))))
+
+
+class ExactDevice(SyntheticDevice):
+    """The synthetic device before rounding, so that the noise acts on the exact code."""
+
+    def exact(self, n, k, code, test, temp):
+        w = n * (n + 1) // 2
+        if test:
+            return w / 2 + self.residue(n, k)
+        return (self.reading(code, temp) - B) * w / A
+
+    def convert(self, n, k, code, test, temp):
+        return round(self.exact(n, k, code, test, temp))
+
+
+def noisy_draws(level, offset=1.0):
+    noise = {128: level, 512: 10.0 * level}
+    averaging = trim.averaging_for(noise[128], noise[512])
+    misses = []
+    for draw in range(DRAWS):
+        generator = random.Random(1000 * draw + int(100 * level))
+        zeros = {128: generator.uniform(33.0, 43.0), 512: generator.uniform(135.0, 165.0)}
+        sign = generator.choice((1, -1))
+        r0 = {n: sign * offset * R0_SIGMA[n] * generator.uniform(0.7, 1.3) for n in R0_SIGMA}
+        quiet = ExactDevice.zero_at(zeros, r0=r0, step_c=-generator.uniform(0.07, 0.2),
+                                    best_code=generator.randint(4, 27), fraction=generator.uniform(-0.5, 0.5))
+        expected = trim.trim(quiet, 30.0, A, B)
+        found = trim.trim(NoisyDevice(quiet, noise, seed=draw), 30.0, A, B, averaging=averaging)
+        for name, got, want in (("K128", found.k128.k, expected.k128.k), ("K512", found.k512.k, expected.k512.k),
+                                ("code", found.code, expected.code)):
+            if abs(got - want) > 1:
+                misses.append((level, draw, name, got, want))
+    return averaging, misses
+
+
+# With half a sigma of OTA1 offset a K step is half as large against the same noise, so misses
+# are expected there; the residue they leave is half a step's worth.
+@pytest.mark.parametrize("offset, allowed", [(1.0, 0.1), (0.5, 0.3)])
+@pytest.mark.parametrize("level", NOISE_LEVELS)
+def test_noisy_trim_lands_within_a_step(level, offset, allowed):
+    averaging, misses = noisy_draws(level, offset)
+    table = "\n".join(f"  noise {m[0]} LSB, draw {m[1]}: {m[2]} {m[3]} against {m[4]}" for m in misses)
+    print(f"\nnoise {level} LSB at N = 128, OTA1 {offset} sigma, M = {averaging.k128} / {averaging.k512} / "
+          f"{averaging.code}: {len(misses)} misses in {3 * DRAWS} searches" + (f"\n{table}" if misses else ""))
+    assert len(misses) <= allowed * 3 * DRAWS, table
+
+
+def test_single_conversions_miss_under_the_same_noise():
+    # without averaging the same draws miss far more often, so the test above can fail
+    noise = {128: 1.0, 512: 10.0}
+    misses = 0
+    for draw in range(DRAWS):
+        generator = random.Random(1000 * draw + 100)
+        zeros = {128: generator.uniform(33.0, 43.0), 512: generator.uniform(135.0, 165.0)}
+        quiet = ExactDevice.zero_at(zeros, r0=dict(R0_SIGMA), step_c=-0.07, best_code=16)
+        expected = trim.trim(quiet, 30.0, A, B)
+        found = trim.trim(NoisyDevice(quiet, noise, seed=draw), 30.0, A, B)
+        misses += abs(found.k512.k - expected.k512.k) > 1
+    assert misses >= 0.25 * DRAWS

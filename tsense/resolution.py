@@ -714,8 +714,8 @@ CORNER_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 def corner_noise(text):
     """The model's terms and the conversion noise from one resolution log."""
-    figures = measure.parse_figures(text)
     try:
+        figures = measure.parse_figures(text)
         noise = {name: measure.figure(figures, f"model_{name}") for name in MODEL_TERMS}
         noise.update({name: measure.figure(figures, name) for name in NOISE_FIGURES})
     except ValueError as error:
