@@ -1,3 +1,4 @@
+import math
 import random
 import re
 import shutil
@@ -597,3 +598,32 @@ def test_single_conversions_miss_under_the_same_noise():
         found = trim.trim(NoisyDevice(quiet, noise, seed=draw), 30.0, A, B)
         misses += abs(found.k512.k - expected.k512.k) > 1
     assert misses >= 0.25 * DRAWS
+
+
+@pytest.mark.parametrize("n", [128, 512])
+def test_flat_residue_under_noise_keeps_the_nominal_k(n):
+    # no OTA1 offset: the residue does not move with K, and noise alone must not pick an edge
+    noise = {128: 0.75, 512: 7.5}
+    averaging = trim.averaging_for(noise[128], noise[512])
+    count = averaging.k128 if n == 128 else averaging.k512
+    landed = []
+    for draw in range(20):
+        quiet = ExactDevice(r0={128: 0.0, 512: 0.0}, other={128: 0.3, 512: 3.0})
+        found = trim.find_k(NoisyDevice(quiet, noise, seed=draw), n, count=count, tie=averaging.tie_lsb(n))
+        landed.append(found.k)
+    assert sum(abs(k - trim.nominal_k(n)) <= 2 for k in landed) >= 16, landed
+    assert all(WINDOWS[n][0] < k < WINDOWS[n][1] for k in landed), landed
+
+
+def test_tie_follows_the_noise_of_two_means():
+    averaging = trim.Averaging(8, 32, 3, noise_128_lsb=1.0, noise_512_lsb=8.0)
+    assert averaging.tie_lsb(128) == pytest.approx(2.0 * math.sqrt(2.0 / 8) * 1.0)
+    assert averaging.tie_lsb(512) == pytest.approx(2.0 * math.sqrt(2.0 / 32) * 8.0)
+    assert trim.SINGLE.tie_lsb(128) == 0.0
+
+
+def test_trim_time_at_one_megahertz():
+    k128 = trim.KResult(n=128, k=38, residue_lsb=0.0, bracketed=True, window=(30, 46), conversions=36)
+    k512 = trim.KResult(n=512, k=150, residue_lsb=0.0, bracketed=True, window=(118, 182), conversions=324)
+    result = trim.TrimResult(k128=k128, k512=k512, code=16, reading_c=30.0, conversions=36 + 324 + 21)
+    assert trim.time_ms(result) == pytest.approx((36 * 130 + 345 * 514) / 1000.0)

@@ -121,7 +121,7 @@ def offset():
     simulator = blocks.Simulator.from_environment()
     temp = environment_float("SIGNOFF_TEMP")
     model_device, averaging = noisy_device(simulator, [(temp, CODE_DEFAULT)], "offset")
-    found = trim.find_k(model_device, N, CODE_DEFAULT, temp, count=averaging.k128)
+    found = trim.find_k(model_device, N, CODE_DEFAULT, temp, count=averaging.k128, tie=averaging.tie_lsb(N))
     half = measure.full_scale(N) / 2
     codes = model_device.convert_many(N, found.k, CODE_DEFAULT, True, temp, averaging.k128)
     quiet = quiet_copy(model_device).convert(N, found.k, CODE_DEFAULT, True, temp)
@@ -197,6 +197,8 @@ def accuracy():
         "averaged_k512": averaging.k512,
         "averaged_code": averaging.code,
         "trim_conversions": trim_conversions,
+        "trim_conversions_128": result.k128.conversions,
+        "trim_time_ms": trim.time_ms(result),
         "conversions": model_device.conversions + quiet_device.conversions,
         "sweep_check_c": check,
         "frontend_runs": frontend_runs,

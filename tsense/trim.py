@@ -55,17 +55,34 @@ TEST_VBE_V = 0.69  # VBE1 at 30 C
 CODE_STEP_C = 0.07
 
 
+# Two means of a K search closer than TIE_SIGMAS times the noise of their difference are taken
+# as equal, so that a residue flat in K (no OTA1 offset to speak of) keeps the nominal K instead
+# of following the noise to an edge of the window.
+TIE_SIGMAS = 2.0
+
+
 @dataclass(frozen=True)
 class Averaging:
     k128: int  # conversions a point of the K search at N = 128
     k512: int
     code: int  # conversions a point of the code search at N = 512
+    noise_128_lsb: float = 0.0  # rms of one conversion
+    noise_512_lsb: float = 0.0
 
     def __post_init__(self):
         for name in ("k128", "k512", "code"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise TrimError(f"averaging {name} must be a whole number of at least 1, got {value!r}")
+        for name in ("noise_128_lsb", "noise_512_lsb"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0.0):
+                raise TrimError(f"averaging {name} must be a number of at least 0, got {value!r}")
+
+    def tie_lsb(self, n):
+        """Difference of two K means that the noise can make."""
+        count, noise = (self.k128, self.noise_128_lsb) if n == 128 else (self.k512, self.noise_512_lsb)
+        return TIE_SIGMAS * math.sqrt(2.0 / count) * noise
 
 
 SINGLE = Averaging(1, 1, 1)
@@ -94,7 +111,8 @@ def averaging_for(noise_128_lsb, noise_512_lsb):
     """M of each search from the rms of one conversion at N = 128 and 512."""
     return Averaging(k128=conversions_for(noise_128_lsb, k_step_lsb(128)),
                      k512=conversions_for(noise_512_lsb, k_step_lsb(512)),
-                     code=conversions_for(noise_512_lsb, code_step_lsb(512)))
+                     code=conversions_for(noise_512_lsb, code_step_lsb(512)),
+                     noise_128_lsb=float(noise_128_lsb), noise_512_lsb=float(noise_512_lsb))
 
 
 @dataclass(frozen=True)
@@ -196,26 +214,28 @@ class _Points:
         return self.values[x]
 
 
-def _settle(start, cost, low, high, centre):
-    """Move to a better neighbour until none is better; ties go towards the centre."""
+def _settle(start, cost, low, high, centre, tie=0.0):
+    """Move to a better neighbour until none is better; ties go towards the centre. With a
+    tie above 0, a neighbour must be better by more than it."""
     best = start
     for _ in range(high - low + 1):
         candidates = [x for x in (best - 1, best, best + 1) if low <= x <= high]
         choice = min(candidates, key=lambda x: (abs(cost(x)), abs(x - centre), x))
-        if choice == best:
+        if choice == best or (tie > 0.0 and abs(cost(best)) - abs(cost(choice)) <= tie):
             return best
         best = choice
     return best
 
 
 # SEARCHES
-def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None, count=1):
+def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None, count=1, tie=0.0):
     """K of the smallest mean test-mode residue inside the window around the nominal K.
 
     The residue is taken as monotonic in K, with either sign of slope. When it has
     the same sign at both window edges, the better edge is kept and flagged as not
-    bracketed. The search never leaves the window (case C2). Each K is the mean of
-    count conversions.
+    bracketed. Edges that differ by no more than tie show no slope that the noise
+    could not make, and the search then starts from the nominal K. The search never leaves the window (case C2). Each K is the
+    mean of count conversions.
     """
     counted = _counted(device)
     before = counted.conversions
@@ -227,9 +247,12 @@ def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None, count=1)
     # EDGES
     low_residue, high_residue = residue(low), residue(high)
     bracketed = low_residue == 0 or high_residue == 0 or (low_residue < 0) != (high_residue < 0)
+    flat = tie > 0.0 and abs(low_residue - high_residue) <= tie
 
     # BISECTION
-    if low_residue == 0:
+    if flat:
+        best = centre
+    elif low_residue == 0:
         best = low
     elif high_residue == 0:
         best = high
@@ -249,7 +272,7 @@ def find_k(device, n, code=NOMINAL_CODE, temp=TRIM_TEMP_C, window=None, count=1)
         best = min((low, high), key=lambda x: (abs(residue(x)), abs(x - centre), x))
 
     # NEIGHBOURS
-    best = _settle(best, residue, low, high, centre)
+    best = _settle(best, residue, low, high, centre, tie)
     return KResult(n=n, k=best, residue_lsb=residue(best), bracketed=bracketed, window=(low, high),
                    conversions=counted.conversions - before, points=len(residue.values))
 
@@ -284,11 +307,17 @@ def trim(device, temp=TRIM_TEMP_C, a=None, b=None, averaging=SINGLE, curvature=T
     """K for both lengths in test mode at the nominal code, then the bias code at N = 512."""
     counted = _counted(device)
     before = counted.conversions
-    k128 = find_k(counted, 128, NOMINAL_CODE, temp, count=averaging.k128)
-    k512 = find_k(counted, 512, NOMINAL_CODE, temp, count=averaging.k512)
+    k128 = find_k(counted, 128, NOMINAL_CODE, temp, count=averaging.k128, tie=averaging.tie_lsb(128))
+    k512 = find_k(counted, 512, NOMINAL_CODE, temp, count=averaging.k512, tie=averaging.tie_lsb(512))
     code, reading = find_code(counted, 512, k512.k, temp, a, b, count=averaging.code, curvature=curvature)
     return TrimResult(k128=k128, k512=k512, code=code, reading_c=reading,
                       conversions=counted.conversions - before, averaging=averaging)
+
+
+def time_ms(result):
+    """Conversion time of a trim at 1 MHz: N + 2 clocks a conversion."""
+    short = result.k128.conversions
+    return (short * (128 + 2) + (result.conversions - short) * (512 + 2)) / 1000.0
 
 
 # MEASURED CODES
