@@ -5,13 +5,15 @@ cuttemp is a hard temperature-sensor macro for 1.8 V SKY130 designs. Two substra
 at 1:5 give VBE and ΔVBE, and a second-order incremental converter balances α·ΔVBE against
 VBE (α = 14) over N clocks of a 1 MHz clock. The first OTA is chopped once, after sample K, so
 that its offset cancels in the double sum. The result D counts the selections applied to the
-loop, and the reading is
+loop, and the reading is second order in the density μ = D/W:
 
-    T = A·D/W + B,  W = N(N + 1)/2,  A = 684.86 C,  B = -288.29 C.
+    T = A2·μ² + A1·μ + B0,  W = N(N + 1)/2,  A2 = 24.67 C,  A1 = 661.04 C,  B0 = -282.66 C.
 
-A and B come from a fit of the schematic front end at tt and code 16 (``tsense/calibration.py``).
-Each part is trimmed once, at 30 C: K in the offset test mode for each N in use, then the
-5-bit bias code.
+The three coefficients are a least-squares fit to the schematic front end at tt and code 16,
+-40 to 125 C in 5 C steps, whose largest residual is 0.017 C (``tsense/calibration.py``, from
+``make calibration``). The straight line through the same points, T = A·μ + B with
+A = 684.86 C and B = -288.29 C, leaves 0.249 C. Each part is trimmed once, at 30 C: K in the
+offset test mode for each N in use, then the 5-bit bias code.
 
 Pins
 ----
@@ -82,9 +84,54 @@ The trim runs once, at 30 C, with ``tsense/trim.py``:
 1. For N = 128 and then N = 512, with TEST = 1 and TRIM = 16, find the K whose test-mode
    result lies nearest W/2. The search stays inside a window around the nominal K (30 to 46
    at N = 128, 118 to 182 at N = 512) and takes the smallest residue there. A part whose
-   residue keeps one sign across the window gets the better edge and is flagged.
+   residue keeps one sign across the window gets the better edge and is flagged. A part whose
+   window edges differ by no more than the noise can make keeps the nominal K as its start.
 2. With TEST = 0, N = 512 and the K just found, find the code whose reading is nearest 30 C.
    A higher code lowers the reading by about 0.1 to 0.2 C a step.
+
+Every point of both searches is the mean of M conversions. M is the smallest number for which
+the noise of the mean is at most a third of one step of that search:
+
+    M = ceil((3·σ / step)²)
+
+Here σ is the rms of one conversion from the resolution estimate (0.75 / 0.66 / 0.82 LSB at
+N = 128 and 7.3 / 7.3 / 7.3 LSB at N = 512 at tt / ss_cold / ff_hot). A K step is taken for a
+one-sigma OTA1 offset (0.45 mV), which moves the test-mode residue by 0.91 LSB a step at
+N = 128 and 3.7 LSB at N = 512. A code step is the smallest that the trim_step row allows,
+0.07 C or 13.4 LSB at N = 512.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M, K at N = 128
+     - M, K at N = 512
+     - M, code at N = 512
+     - Conversions a trim
+     - Trim time at 1 MHz
+   * - tt
+     - 6
+     - 36
+     - 3
+     - 324 to 384
+     - 160 to 181 ms
+   * - ss_cold
+     - 5
+     - 37
+     - 3
+     - 339 to 386
+     - 164 to 185 ms
+   * - ff_hot
+     - 8
+     - 36
+     - 3
+     - 343 to 398
+     - 161 to 183 ms
+
+The conversion counts and times are those of the 20 mismatch samples of the ``accuracy`` bench
+at each corner (model), with 130 us a conversion at N = 128 and 514 us at N = 512. The K search
+at N = 512 takes about 90 % of the time. No conversion is reused: every point is converted anew
+when a search asks for it, so a table of measured codes needs one record a conversion.
 
 The host stores the two values of K and the code, and loads the K of the N in use with each
 START. The procedure talks to a device interface, which can be the real-number model
@@ -96,9 +143,12 @@ Results
 Every row of the specification is listed at each corner it is judged at. "Transistors"
 means every analog block from its schematic and the front end from its extracted layout, with
 the controller RTL in Icarus through ngspice's d_cosim. "Model" means the real-number model
-fed by block runs of the same netlists at the corner and mismatch sample. Every figure comes
-from one run, ``.ci/run`` on a clean clone of version 8a677d5; later versions change only
-documents and the pending list.
+fed by block runs of the same netlists at the corner and mismatch sample, with the noise of
+the resolution estimate added to every conversion. The inaccuracy and test_mode_offset figures
+come from ``signoff sim signoff/tsense.toml accuracy --corner tt,ss_cold,ff_hot`` and the same
+for ``offset``, run on version 3837135, which added the noise, the averaged trim and the
+second-order reading. Every other figure comes from one run, ``.ci/run`` on a clean clone of
+version 8a677d5, whose circuits are unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -111,16 +161,16 @@ documents and the pending list.
      - Source
    * - inaccuracy
      - within ±3.0 C
-     - 0.93 / 1.09 / 0.68 C
-     - 2.07 / 1.91 / 2.32 C
+     - 0.55 / 0.82 / 0.53 C
+     - 2.45 / 2.18 / 2.47 C
      - tt / ss_cold / ff_hot, 20 samples each
-     - model
+     - model with noise
    * - inaccuracy_stretch (stretch)
      - within ±1.5 C
-     - 0.93 / 1.09 / 0.68 C
-     - 0.57 / 0.41 / 0.82 C
+     - 0.55 / 0.82 / 0.53 C
+     - 0.95 / 0.68 / 0.97 C
      - tt / ss_cold / ff_hot, 20 samples each
-     - model
+     - model with noise
    * - supply_sensitivity
      - at most 0.5 C
      - 0.083 / 0.17 / 0 C
@@ -135,10 +185,10 @@ documents and the pending list.
      - transistors
    * - test_mode_offset
      - within ±4 LSB, 3 sigma
-     - -0.69 to +0.83, -0.69 to +0.83, -1.11 to +1.11 LSB
-     - 2.89 LSB (ff_hot)
+     - -1.57 to +1.63, -1.06 to +1.17, -1.71 to +1.99 LSB
+     - 2.01 LSB (ff_hot)
      - tt / ss_cold / ff_hot, 30 samples each
-     - model
+     - model with noise
    * - current_ratio
      - within ±1.0 %, 3 sigma
      - -0.36 / +0.39, -0.52 / +0.57, -0.24 / +0.23 %
@@ -236,6 +286,49 @@ documents and the pending list.
      - tt / ss_cold / ff_hot
      - estimate from .noise
 
+Accuracy
+--------
+
+The inaccuracy rows judge the second-order reading. The straight line was run for comparison
+with ``TSENSE_READING=line``, which makes the ``accuracy`` bench trim and read with A·μ + B,
+on the same version, corners, samples and noise seeds. Each figure is the worst reading
+error from -40 to 125 C after the trim at 30 C, one noisy conversion a temperature (model).
+
+.. list-table:: Worst error after the trim, C
+   :header-rows: 1
+
+   * - Reading
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Second order, 20 mismatch samples
+     - 0.55
+     - 0.82
+     - 0.53
+   * - Second order, no mismatch
+     - 0.16
+     - 0.28
+     - 0.27
+   * - Straight line, 20 mismatch samples
+     - 0.93
+     - 1.07
+     - 0.76
+   * - Straight line, no mismatch
+     - 0.49
+     - 0.74
+     - 0.39
+
+Without the model's noise the same trims and sweeps give 0.55, 0.79 and 0.55 C with mismatch
+(the bench's ``error_quiet_c``), so the noise of single readings adds little to the worst case.
+The ±0.5 C that the curvature term aims at is reached without mismatch at every corner, and
+missed with mismatch at every corner, by 0.32 C at ss_cold. At ss_cold the model also leaves
+out the charge loss of single-sided sampling (see Open rows).
+
+The test_mode_offset figure is the mean of M new conversions at the K that the search found,
+so the noise of that mean is part of it. One conversion without noise at the same K gives a
+3 sigma of -1.37 to +1.37 LSB at tt, -0.93 to +0.99 LSB at ss_cold and -1.50 to +1.63 LSB at
+ff_hot.
+
 Curves
 ------
 
@@ -243,7 +336,9 @@ The curves are drawn by ``doc/plots.py``. The first two come from ``make datashe
 which ran the ``accuracy`` bench with 20 mismatch samples at each corner on version d6194df
 (model fed by schematic blocks and the extracted front end). Its worst error at each corner
 is the same as in the CI run on 8a677d5. Each line is one sample, trimmed at 30 C by
-``tsense/trim.py``.
+``tsense/trim.py``. Both curves predate the model's noise, the averaged trim and the
+second-order reading, and were not drawn again because matplotlib is not installed on the
+machine that ran version 3837135.
 
 .. image:: accuracy.png
 
@@ -269,8 +364,83 @@ These rows are not met and stay listed in ``signoff/pending``:
 - The falling trim range is 1.75 to 2.2 C from code 16 against 2.5 C. It covers the widest
   30 C error of the mismatch samples (0.51 C).
 
-The resolution at N = 512 is estimated at 0.038 C rms against the 0.02 C stretch goal. The
-kT/C of the arrays alone gives 0.018 to 0.025 C.
+The resolution at N = 512 is estimated at 0.038 C rms against the 0.02 C stretch goal (see
+Noise).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the ``resolution`` bench holds each phase static,
+takes the ``.noise`` density of the sampled charges and passes it through the weights of D.
+The figures below are estimates made that way, by ``make noise`` on version 1bc00f0 (schematic
+blocks and extracted front end). They are those of the array in that run, whose halves each
+sample on their own with Cint1 = 8 Cs. Common-mode-free sampling doubles the differential
+signal and is expected to halve the OTA and switch shares, so the figures must be taken again
+for that array.
+
+.. list-table:: Noise of one reading at N = 512, C rms
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Front end (PNP flicker noise in the base current)
+     - 0.0252
+     - 0.0300
+     - 0.0185
+   * - OTA1 (folding and CMFB sinks)
+     - 0.0239
+     - 0.0196
+     - 0.0273
+   * - Switches of both integrators
+     - 0.0149
+     - 0.0121
+     - 0.0181
+   * - Bias cell
+     - 0.0051
+     - 0.0035
+     - 0.0062
+   * - OTA2
+     - 0.0001
+     - 0.00002
+     - 0.0001
+   * - Total
+     - 0.0382
+     - 0.0380
+     - 0.0382
+
+The front end's noise lies mostly below the conversion rate, so the chop of OTA1 does not touch
+it and a longer conversion does not average it. One conversion at N = 128 carries 0.75, 0.66
+and 0.82 LSB rms at tt, ss_cold and ff_hot.
+
+The model adds this noise to every conversion as three terms, fitted so that it gives the
+estimate at both N = 128 and N = 512:
+
+.. list-table:: Noise terms of the model (``tsense/noise.py``)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - White, on integ1's sampled charge, per sample (uV on one unit)
+     - 1042
+     - 829
+     - 1242
+   * - Held for one conversion, on the same charge (uV)
+     - 48.8
+     - 57.1
+     - 37.6
+   * - White, at integ2's input referred to U1, per sample (uV)
+     - 444
+     - 390
+     - 493
+
+Each bench run seeds the model from the bench, the corner and the sample, so a run repeats and
+no two samples share draws. The noise at the corner's own temperature also serves the test
+mode and the other temperatures of the accuracy sweep. The test mode samples VBE1 with both
+signs, so most of the front end's share cancels there and the figure overstates its noise.
 
 Layout
 ------

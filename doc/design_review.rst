@@ -238,10 +238,15 @@ not built yet, the row says so.
        one test-mode conversion at N = 128 carries about 0.9 LSB rms of noise, one K step for a
        1 sigma OTA1 offset.
      - Serious
-     - The model adds its input-referred noise per sample from the resolution estimate, with a
-       fixed seed, and the trim averages enough conversions a point. Not built yet; it is the
-       next change of the design.
-     - Not covered yet. test_mode_offset and inaccuracy are judged on the noiseless model.
+     - The model adds the resolution bench's estimate at the corner to every conversion, as a
+       white and a held term on integ1's sampled charge and a white term on integ2's input
+       (``tsense/noise.py``, ``make noise``), seeded by the bench, corner and sample. The trim
+       averages M conversions a point, with the noise of the mean at most a third of one K or
+       code step, and keeps nothing a device returns. A residue that is flat within the noise
+       keeps the nominal K.
+     - test_mode_offset and inaccuracy on the noisy model at tt, ss_cold and ff_hot (datasheet,
+       Trim and Results). pytest trims synthetic devices with seeded noise at three levels and
+       lists the searches that land more than one step from the noiseless answer.
    * - G5
      - The sign-off did not fit a landing: the last CI run took 6064 s on 8 cores, and a run
        on a loaded machine used 906 CPU minutes, so nothing would land on a two-core machine.
@@ -261,9 +266,10 @@ not built yet, the row says so.
        0.0253 C rms, OTA1 0.0239 C and the switches 0.0148 C of the 0.0382 C, and the datasheet
        names kT/C.
      - Moderate
-     - The resolution bench prints each group's share and the datasheet gives the breakdown.
-       Not built yet; it is the next change of the design.
-     - Not covered yet. resolution_512 is a stretch row and stays unmet.
+     - The resolution bench prints the share of the front end, the bias, OTA1, OTA2 and the
+       switches, both integrators' paths summed, and the datasheet gives the breakdown.
+     - ``resolution`` at tt, ss_cold and ff_hot (datasheet, Noise). resolution_512 is a stretch
+       row and stays unmet.
    * - G7
      - The test-mode offset row was judged at tt only.
      - Moderate

@@ -56,7 +56,7 @@ def accuracy(runs, output):
     fig, axes = figure()
     for corner in CORNERS:
         for index, folder in enumerate(sample_folders(runs, corner)):
-            rows = read_table(folder / "accuracy.csv", ("temp_c", "error_c"))
+            rows = read_table(folder / "accuracy.csv", ("temp_c", "error_c", "quiet_error_c"))
             axes.plot([row[0] for row in rows], [row[1] for row in rows], color=COLOURS[corner],
                       linewidth=0.7, alpha=0.6, label=corner if index == 0 else None)
     for bound in (-LIMIT_C, LIMIT_C):

@@ -4,8 +4,8 @@ cuttemp is a hard temperature-sensor macro for a 1.8 V SKY130 mixed-signal chip.
 PNPs biased at 1:5 give VBE and ΔVBE, and a second-order incremental converter balances
 α·ΔVBE against VBE over N = 128 (or 512) clocks of a 1 MHz clock. The first OTA is chopped
 once, at clock K of N, so that its offset cancels in the double sum. The controller returns
-D = Σ Σ s(j), and the temperature is T = A·D/W + B with W = N(N+1)/2. The part is trimmed
-once, at 30 C.
+D = Σ Σ s(j), and the temperature is a second-order function of μ = D/W with W = N(N+1)/2.
+The part is trimmed once, at 30 C.
 
 Every analog block exists as transistors and the loop converts on them at every corner. The
 front end, whose matching sets the 1:5 current ratio, is drawn and every bench simulates its
@@ -65,10 +65,21 @@ code, and the row model_agreement judges the difference. `make transfer CORNER=s
 measures, outside CI, the share of each charge that integ1 takes in, from a run of the analog
 core under the model's own selections.
 
+The model adds noise to every conversion: a white term on integ1's sampled charge, a term held
+over one conversion on the same charge (the noise below the conversion rate, mostly the
+PNPs' flicker noise), and a white term on integ2's input. `make noise` runs the resolution
+bench at tt, ss_cold and ff_hot and writes the three terms of each corner to `tsense/noise.py`,
+split so that the model gives the bench's estimate at both N = 128 and N = 512. Each bench run
+draws from a seed fixed by the bench, the corner and the sample, so it repeats. The `convert`
+bench runs the model without noise, because the transistors beside it are silent in transient.
+
 The trim (`tsense/trim.py`) finds K in test mode for N = 128 and 512 inside a window around
-the nominal K, then the bias code whose N = 512 reading at 30 C is nearest 30 C. It runs on any
-device with a `convert(n, k, code, test, temp)` call: the model (`tsense/model.py`), a
-whole-circuit ngspice run, or a table of measured codes.
+the nominal K, then the bias code whose N = 512 reading at 30 C is nearest 30 C. Each point
+of a search is the mean of M conversions, with M set so that the noise of the mean is at most
+a third of one step of that search, and nothing a device returns is kept for a later search.
+It runs on any device with a `convert(n, k, code, test, temp)` call: the model
+(`tsense/model.py`, which converts the M of a point in one Icarus run), a whole-circuit
+ngspice run, or a table of measured codes with one record a conversion.
 
 ## Ports
 
@@ -87,14 +98,22 @@ whole-circuit ngspice run, or a table of measured codes.
 | DONE | out | high for one clock when D is valid |
 | KERR | out | K was outside 1 to N - 1 and was clamped |
 
-The reading uses A = 684.86 C and B = -288.29 C (`tsense/calibration.py`, written by
-`make calibration` from schematic front-end runs at tt, code 16, -40 to 125 C in 5 C steps).
+The reading is T = A2·μ² + A1·μ + B0 with A2 = 24.67 C, A1 = 661.04 C and B0 = -282.66 C, a
+least-squares fit to schematic front-end runs at tt, code 16, -40 to 125 C in 5 C steps, whose
+largest residual is 0.017 C. The straight line through the same runs, A = 684.86 C and
+B = -288.29 C, leaves 0.249 C; the front-end benches still read with it, because their rows
+judge differences of readings. Both are in `tsense/calibration.py`, written by
+`make calibration`.
 
 ## Results
 
 Every bench simulates the front end from its extracted layout and every other block from its
 schematic; the source column says which of the two a figure depends on, and "model" marks a
-figure of the real-number model fed by such block runs. Every figure comes from run A,
+figure of the real-number model fed by such block runs. The rows marked with version 3837135
+come from `signoff sim` runs of the accuracy and offset benches on that version, which added
+the model's noise, the averaged trim and the second-order reading. The conversions were not
+run again on it, so their readings in the table are those of the straight line. Every other
+figure comes from run A,
 `.ci/run` on a clean clone of version 8a677d5 with an empty HOME; run B, the same on version
 08bc15a, gave the same value in every row below. The ideal-loop sweep comes from the Python ideal loop
 (`make sweep`). Rows that are still open are listed in `signoff/pending`.
@@ -120,9 +139,9 @@ figure of the real-number model fed by such block runs. Every figure comes from 
 | 30 C reading at code 16 over 30 samples, against the corner's nominal | -0.49 to +0.47 C (tt), -0.50 to +0.44 C (ss_cold), -0.47 to +0.51 C (ff_hot) | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
 | Leakage of the open array switches out of VBE1 and VBE2 | 0.001 / 0.0003 / 0.91 nA | 10 nA (own row) | all | extracted front end, `leakage` |
 | Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
-| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples | 0.93 C (tt), 1.09 C (ss_cold), 0.68 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model, `accuracy` |
-| The same without mismatch | 0.51 / 0.68 / 0.34 C | 3.0 C (own row) | tt / ss_cold / ff_hot | model, `accuracy` |
-| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -0.69 to +0.83 LSB (tt), -0.69 to +0.83 LSB (ss_cold), -1.11 to +1.11 LSB (ff_hot) | 4 LSB | all | model, `offset` |
+| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples | 0.55 C (tt), 0.82 C (ss_cold), 0.53 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model with noise, `accuracy` (version 3837135) |
+| The same without mismatch | 0.16 / 0.28 / 0.27 C | 3.0 C (own row) | tt / ss_cold / ff_hot | model with noise, `accuracy` (version 3837135) |
+| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -1.57 to +1.63 LSB (tt), -1.06 to +1.17 LSB (ss_cold), -1.71 to +1.99 LSB (ff_hot) | 4 LSB | all | model with noise, `offset` (version 3837135) |
 | Resolution at N = 512, estimate from .noise | 0.038 / 0.038 / 0.038 C rms | 0.02 C (stretch, missed) | all | estimate from .noise of the schematic blocks and extracted front end, `resolution` |
 | Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
 | Controller setup and hold slack with 5 % derate, route violations | 290.3 ns, 0.28 ns, 0 | 0 ns, 0 ns, 0 | ss -40 C 1.28 V and ff -40 C 1.95 V | logic, `ctrl_flow` |
@@ -177,6 +196,13 @@ for `make signoff`. Conversions that share the cores take more CPU time than one
 | - | signoff itself, DRC, extraction, LVS and the rest | - | 44 |
 | - | not attributed | - | 201 |
 
+With the model's noise and the averaged trim (version 3837135), `signoff sim -j 2` of the
+accuracy bench at tt, ss_cold and ff_hot (63 runs) took 597 s of CPU (552 s user, 45 s system)
+and of the offset bench (90 runs) 315 s, against 275 s and 249 s in run B. Both ran on the
+shared 8-core machine at a load of 3 to 6, so the figures are upper bounds. The K search at
+N = 512 is most of the increase: about 300 model conversions of 512 samples a trim, run 36 or
+37 at a time in one Icarus process.
+
 ## Tools and set-up
 
 The project needs the `signoff` command, which judges every figure against the locked limits
@@ -204,7 +230,8 @@ matplotlib.
 
 Other targets: `make cells` (xschem netlists into `build/cells`), `make layout` (the front end's
 GDS from `layout/frontend.tcl`), `make rtl`, `make ctrl` (controller bench), `make sweep`
-(ideal-loop quantization sweep), `make calibration` (front-end fit), `make plots` (the layout
+(ideal-loop quantization sweep), `make calibration` (front-end fit), `make noise` (the model's
+noise from the resolution bench at three corners), `make plots` (the layout
 picture, `doc/frontend_layout.png`), `make crossings` (the crossings of the specification's
 ranges, outside CI, recorded in `doc/crossings.rst`), `make ksweep` (the model's test-mode offset
 against K, `doc/k_sweep.rst`), `make transfer CORNER=tt` (the first integrator's charge-transfer
