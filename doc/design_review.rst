@@ -246,7 +246,9 @@ not built yet, the row says so.
        keeps the nominal K.
      - test_mode_offset and inaccuracy on the noisy model at tt, ss_cold and ff_hot (datasheet,
        Trim and Results). pytest trims synthetic devices with seeded noise at three levels and
-       lists the searches that land more than one step from the noiseless answer.
+       lists the searches that land more than one step from the noiseless answer: none of 120
+       at each level with a one-sigma OTA1 offset, and 4, 1 and 5 of 120 with half a sigma,
+       each a K two or three steps off, all at N = 128 but one at N = 512.
    * - G5
      - The sign-off did not fit a landing: the last CI run took 6064 s on 8 cores, and a run
        on a loaded machine used 906 CPU minutes, so nothing would land on a two-core machine.
