@@ -29,10 +29,15 @@ def test_same_density_reads_the_same_at_both_lengths():
 def test_default_calibration_is_read_lazily(monkeypatch):
     module = types.ModuleType("tsense.calibration")
     module.A, module.B, module.ALPHA = 700.0, -280.0, 14
+    module.A2, module.A1, module.B0 = 40.0, 680.0, -280.0
     monkeypatch.setitem(sys.modules, "tsense.calibration", module)
     monkeypatch.setattr(tsense, "calibration", module, raising=False)
-    assert measure.reading_c(4128, 128) == pytest.approx(70.0)
+    assert measure.reading_c(4128, 128) == pytest.approx(10.0 + 340.0 - 280.0)
+    assert measure.reading_c(4128, 128, curvature=False) == pytest.approx(70.0)
     assert measure.reading_c(4128, 128, a=600.0) == pytest.approx(20.0)
+    assert measure.slope_c(0.5) == pytest.approx(720.0)
+    assert measure.slope_c(0.25) == pytest.approx(700.0)
+    assert measure.slope_c(0.25, curvature=False) == pytest.approx(700.0)
 
 
 def test_error_is_absolute():
@@ -172,3 +177,25 @@ def test_print_figures_reads_back_as_figures():
     measure.print_figures({"code": 3802, "shift_c": 0.0829532, "error_c": 1.23456789}, stream)
     assert stream.getvalue().splitlines() == ["code = 3802", "shift_c = 0.0829532", "error_c = 1.23457"]
     assert measure.parse_figures(stream.getvalue())["code"] == 3802
+
+
+# SECOND-ORDER READING
+def test_reading_follows_the_calibration_curve_and_the_line_on_request():
+    from tsense import calibration
+
+    for code in (2890, 4128, 4990):
+        mu = code / 8256
+        curve = calibration.A2 * mu * mu + calibration.A1 * mu + calibration.B0
+        assert measure.reading_c(code, 128) == pytest.approx(curve, abs=1e-9)
+        assert measure.reading_c(code, 128, curvature=False) == pytest.approx(calibration.A * mu + calibration.B)
+    # the curve and the line part by at most a few tenths of a degree over the range
+    for code in range(2800, 5100, 100):
+        assert abs(measure.reading_c(code, 128) - measure.reading_c(code, 128, curvature=False)) < 0.4
+
+
+def test_slope_is_the_derivative_of_the_reading():
+    mu, step = 0.47, 1e-6
+    w = 131328
+    numeric = (measure.reading_of_mu(mu + step) - measure.reading_of_mu(mu - step)) / (2 * step)
+    assert measure.slope_c(mu) == pytest.approx(numeric, rel=1e-6)
+    assert measure.reading_c(65664, 512) == pytest.approx(measure.reading_of_mu(65664 / w))

@@ -1,3 +1,5 @@
+import math
+import random
 import re
 import shutil
 import sys
@@ -273,11 +275,20 @@ def test_garbled_table_lines_fail_with_file_and_line(tmp_path, line, message):
         trim.TableDevice(path)
 
 
-def test_contradicting_records_fail(tmp_path):
+def test_repeated_records_are_handed_out_once_each_in_file_order(tmp_path):
     path = tmp_path / "table.txt"
-    path.write_text("128 38 16 1 30.0 4130\n512 150 16 1 30 65664\n# repeat\n128 38 16 1 30 4131\n")
-    with pytest.raises(TrimError, match=re.escape(f"{path}:4: d 4131 contradicts d 4130 on line 1")):
-        trim.TableDevice(path)
+    path.write_text("128 38 16 1 30.0 4130\n512 150 16 1 30 65664\n# repeat\n128 38 16 1 30 4127\n")
+    table = trim.TableDevice(path)
+    assert trim.CountingDevice(table).convert_many(128, 38, 16, True, 30.0, 2) == [4130, 4127]
+    with pytest.raises(TrimError, match=re.escape("all 2 records for (n 128, k 38, code 16, test 1, temp 30 C) are used")):
+        table.convert(128, 38, 16, True, 30.0)
+
+
+def test_table_short_of_the_averaging_fails(tmp_path):
+    _, records = recorded_trim()
+    table = trim.TableDevice(write_table(tmp_path / "table.txt", records))
+    with pytest.raises(TrimError, match="are used"):
+        trim.trim(table, 30.0, A, B, averaging=trim.Averaging(2, 1, 1))
 
 
 def test_empty_or_absent_table_fails(tmp_path):
@@ -474,3 +485,145 @@ def test_run_needs_its_inputs(tmp_path):
     (root / "build" / "rtl" / "tsense_ctrl.vvp").unlink()
     with pytest.raises(TrimError, match="make rtl"):
         trim.NgspiceDevice(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "work", root=root)
+
+
+# AVERAGING
+def test_averaging_rule_known_answers():
+    # noise of the mean at most a third of a step: M = ceil((3 noise / step)^2)
+    assert trim.conversions_for(1.0, 3.0) == 1
+    assert trim.conversions_for(1.0, 1.0) == 9
+    assert trim.conversions_for(0.746, 0.915) == 6
+    assert trim.conversions_for(0.0, 1.0) == 1
+    assert trim.k_step_lsb(128) == pytest.approx(15.5 * 0.45e-3 * 90.5 / 0.69)
+    assert trim.k_step_lsb(512) == pytest.approx(15.5 * 0.45e-3 * 362.5 / 0.69)
+    assert trim.code_step_lsb(512, a=700.0) == pytest.approx(0.07 / 700.0 * 131328)
+
+
+@pytest.mark.parametrize("noise, step", [(-0.1, 1.0), (float("nan"), 1.0), (1.0, 0.0), (1.0, -2.0)])
+def test_averaging_rule_refuses_bad_figures(noise, step):
+    with pytest.raises(TrimError):
+        trim.conversions_for(noise, step)
+
+
+@pytest.mark.parametrize("bad", [0, -3, 1.5, True])
+def test_averaging_must_be_whole_and_positive(bad):
+    with pytest.raises(TrimError):
+        trim.Averaging(bad, 1, 1)
+
+
+def test_points_are_converted_again_and_never_kept():
+    device = SyntheticDevice.zero_at({128: 38.0})
+    counted = trim.CountingDevice(device)
+    counted.convert_many(128, 38, 16, True, 30.0, 3)
+    counted.convert_many(128, 38, 16, True, 30.0, 3)
+    assert counted.conversions == 6
+    assert len(device.calls) == 6
+
+
+# SEARCHES UNDER NOISE
+# One OTA1 sigma of residue at each length (about 41 and 652 LSB unchopped), a zero at a random K,
+# and Gaussian noise on every conversion. Each draw is trimmed with and without noise; a draw
+# misses when a noisy result lies more than one step from the noiseless one.
+R0_SIGMA = {128: 41.0, 512: 652.0}
+NOISE_LEVELS = (0.5, 0.75, 1.0)  # rms LSB of one conversion at N = 128; N = 512 has ten times it
+DRAWS = 40
+
+
+class NoisyDevice:
+    def __init__(self, device, noise_lsb, seed):
+        self.device = device
+        self.noise_lsb = noise_lsb
+        self.random = random.Random(seed)
+
+    def convert(self, n, k, code, test, temp):
+        w = n * (n + 1) // 2
+        exact = self.device.exact(n, k, code, test, temp)
+        return min(w, max(0, round(exact + self.random.gauss(0.0, self.noise_lsb[n]))))
+
+
+class ExactDevice(SyntheticDevice):
+    """The synthetic device before rounding, so that the noise acts on the exact code."""
+
+    def exact(self, n, k, code, test, temp):
+        w = n * (n + 1) // 2
+        if test:
+            return w / 2 + self.residue(n, k)
+        return (self.reading(code, temp) - B) * w / A
+
+    def convert(self, n, k, code, test, temp):
+        return round(self.exact(n, k, code, test, temp))
+
+
+def noisy_draws(level, offset=1.0):
+    noise = {128: level, 512: 10.0 * level}
+    averaging = trim.averaging_for(noise[128], noise[512])
+    misses = []
+    for draw in range(DRAWS):
+        generator = random.Random(1000 * draw + int(100 * level))
+        zeros = {128: generator.uniform(33.0, 43.0), 512: generator.uniform(135.0, 165.0)}
+        sign = generator.choice((1, -1))
+        r0 = {n: sign * offset * R0_SIGMA[n] * generator.uniform(0.7, 1.3) for n in R0_SIGMA}
+        quiet = ExactDevice.zero_at(zeros, r0=r0, step_c=-generator.uniform(0.07, 0.2),
+                                    best_code=generator.randint(4, 27), fraction=generator.uniform(-0.5, 0.5))
+        expected = trim.trim(quiet, 30.0, A, B)
+        found = trim.trim(NoisyDevice(quiet, noise, seed=draw), 30.0, A, B, averaging=averaging)
+        for name, got, want in (("K128", found.k128.k, expected.k128.k), ("K512", found.k512.k, expected.k512.k),
+                                ("code", found.code, expected.code)):
+            if abs(got - want) > 1:
+                misses.append((level, draw, name, got, want))
+    return averaging, misses
+
+
+# With half a sigma of OTA1 offset a K step is half as large against the same noise, so misses
+# are expected there; the residue they leave is half a step's worth.
+@pytest.mark.parametrize("offset, allowed", [(1.0, 0.1), (0.5, 0.3)])
+@pytest.mark.parametrize("level", NOISE_LEVELS)
+def test_noisy_trim_lands_within_a_step(level, offset, allowed):
+    averaging, misses = noisy_draws(level, offset)
+    table = "\n".join(f"  noise {m[0]} LSB, draw {m[1]}: {m[2]} {m[3]} against {m[4]}" for m in misses)
+    print(f"\nnoise {level} LSB at N = 128, OTA1 {offset} sigma, M = {averaging.k128} / {averaging.k512} / "
+          f"{averaging.code}: {len(misses)} misses in {3 * DRAWS} searches" + (f"\n{table}" if misses else ""))
+    assert len(misses) <= allowed * 3 * DRAWS, table
+
+
+def test_single_conversions_miss_under_the_same_noise():
+    # without averaging the same draws miss far more often, so the test above can fail
+    noise = {128: 1.0, 512: 10.0}
+    misses = 0
+    for draw in range(DRAWS):
+        generator = random.Random(1000 * draw + 100)
+        zeros = {128: generator.uniform(33.0, 43.0), 512: generator.uniform(135.0, 165.0)}
+        quiet = ExactDevice.zero_at(zeros, r0=dict(R0_SIGMA), step_c=-0.07, best_code=16)
+        expected = trim.trim(quiet, 30.0, A, B)
+        found = trim.trim(NoisyDevice(quiet, noise, seed=draw), 30.0, A, B)
+        misses += abs(found.k512.k - expected.k512.k) > 1
+    assert misses >= 0.25 * DRAWS
+
+
+@pytest.mark.parametrize("n", [128, 512])
+def test_flat_residue_under_noise_keeps_the_nominal_k(n):
+    # no OTA1 offset: the residue does not move with K, and noise alone must not pick an edge
+    noise = {128: 0.75, 512: 7.5}
+    averaging = trim.averaging_for(noise[128], noise[512])
+    count = averaging.k128 if n == 128 else averaging.k512
+    landed = []
+    for draw in range(20):
+        quiet = ExactDevice(r0={128: 0.0, 512: 0.0}, other={128: 0.3, 512: 3.0})
+        found = trim.find_k(NoisyDevice(quiet, noise, seed=draw), n, count=count, tie=averaging.tie_lsb(n))
+        landed.append(found.k)
+    assert sum(abs(k - trim.nominal_k(n)) <= 2 for k in landed) >= 16, landed
+    assert all(WINDOWS[n][0] < k < WINDOWS[n][1] for k in landed), landed
+
+
+def test_tie_follows_the_noise_of_two_means():
+    averaging = trim.Averaging(8, 32, 3, noise_128_lsb=1.0, noise_512_lsb=8.0)
+    assert averaging.tie_lsb(128) == pytest.approx(2.0 * math.sqrt(2.0 / 8) * 1.0)
+    assert averaging.tie_lsb(512) == pytest.approx(2.0 * math.sqrt(2.0 / 32) * 8.0)
+    assert trim.SINGLE.tie_lsb(128) == 0.0
+
+
+def test_trim_time_at_one_megahertz():
+    k128 = trim.KResult(n=128, k=38, residue_lsb=0.0, bracketed=True, window=(30, 46), conversions=36)
+    k512 = trim.KResult(n=512, k=150, residue_lsb=0.0, bracketed=True, window=(118, 182), conversions=324)
+    result = trim.TrimResult(k128=k128, k512=k512, code=16, reading_c=30.0, conversions=36 + 324 + 21)
+    assert trim.time_ms(result) == pytest.approx((36 * 130 + 345 * 514) / 1000.0)
