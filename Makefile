@@ -92,8 +92,9 @@ ksweep: all
 	$(PYTHON) -m tsense.ksweep table $(KSWEEP_RUN)/ksweep.csv > doc/k_sweep_table.rst
 	$(PYTHON) doc/plots.py ksweep $(KSWEEP_RUN)/ksweep.csv doc/k_sweep.png
 
-# Charge transfer of the first integrator at one corner (tt, ss_cold or ff_hot), from a run of
-# the analog core under the model's selections; it prints eta_delta and eta_vbe.
+# Charge transfer of the first integrator at one corner (tt, ss_cold or ff_hot), from runs of
+# the analog core under the model's selections at -40, 30 and 125 C side by side; it prints
+# eta_delta and eta_vbe at each.
 CORNER ?= tt
 
 transfer: all

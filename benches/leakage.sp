@@ -17,16 +17,16 @@ xfe VDDA 0 VBPF VBCF VBE1 VBE2 frontend
 vleak1 VBE1 ARR1 0
 vleak2 VBE2 ARR2 0
 xint1 VDDA 0 ARR1 ARR2 VCMI VCMO IB1 U1P U1N
-+ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B TP TB
++ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B
 + CHOP CHOPB RST RSTB integ1
 
 * SECOND STAGE BIAS PIN
 xlb2 IB2 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * STATIC CONTROLS
-* Phase 1 of a normal-mode sample: both delta-VBE arrays on VBE2, both VBE units on VSSA, so
-* every switch onto VBE1 is open. The .control section then moves to phase 2 with S = 0, where
-* the N-half array sits on VBE1 and its VBE2 switch is open.
+* Phase 1 of a normal-mode sample: the P-half delta-VBE bank and VBE unit on VBE1, the N-half
+* bank on VBE2 and its unit on VSSA. The .control section then moves to phase 2 with S = 0, where
+* the banks change places and the units stay.
 .param ph1 = 1
 .param ph2 = 0
 vp1 np1 0 {vdd*ph1}
@@ -45,14 +45,12 @@ re3 np1 E3 1k
 re3b np1b E3B 1k
 re4 np2 E4 1k
 re4b np2b E4B 1k
-re5 E5 VDDA 1k
-re6 E6 0 1k
-re6b E6B VDDA 1k
+re5 E5 0 1k
+re6 E6 VDDA 1k
+re6b E6B 0 1k
 re7 E7 VDDA 1k
 re8 E8 0 1k
 re8b E8B VDDA 1k
-rtp TP 0 1k
-rtb TB VDDA 1k
 rchop CHOP 0 1k
 rchopb CHOPB VDDA 1k
 rrst RST 0 1k

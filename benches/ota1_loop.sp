@@ -43,8 +43,6 @@ rp2e p2s p2e 1k
 rp2eb p2bs p2eb 1k
 rp1e p2bs p1e 1k
 rp1eb p2s p1eb 1k
-rtp p2s tp 1k
-rtb p2bs tb 1k
 erst rsts 0 value={vdd*v(crst)}
 erstb rstbs 0 value={vdd*(1 - v(crst))}
 rrst rsts rst 1k
@@ -56,10 +54,10 @@ regsb units gsb 1k
 re5 units e5 1k
 re7 units e7 1k
 vhi hi 0 {vdd}
-re3 hi e3 1k
-re3b 0 e3b 1k
-re4 0 e4 1k
-re4b hi e4b 1k
+re3 p2bs e3 1k
+re3b p2s e3b 1k
+re4 p2s e4 1k
+re4b p2bs e4b 1k
 re6 0 e6 1k
 re6b hi e6b 1k
 re8 0 e8 1k
@@ -79,8 +77,8 @@ izn 0 un dc 0 ac 0
 
 * FIRST INTEGRATOR AROUND THE PROBE
 * A copy of integ1 without its OTA, so that the probe sits between the OTA and its loads.
-* Keep it equal to spice/integ1.spice. Phase 2 takes the delta-VBE units from VBE2 to VBE1
-* (s = 0), and the VBE units stay on VSSA.
+* Keep it equal to spice/integ1.spice. Phase 2 takes the P-half delta-VBE bank from VBE1 to
+* VBE2 and the N-half bank from VBE2 to VBE1 (s = 0), and the VBE units stay on VSSA.
 
 * top plates
 xtp1n tpp p1e vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -127,10 +125,10 @@ xcpv tpp bpv sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcnv tpn bnv sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 
 * bottom plates
-xbpd2n bpd tb vbe2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd2p bpd tp vbe2 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbpd1n bpd tp vbe1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd1p bpd tb vbe1 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpd1n bpd e3 vbe1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd1p bpd e3b vbe1 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpd2n bpd e4 vbe2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd2p bpd e4b vbe2 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbnd2n bnd e3 vbe2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbnd2p bnd e3b vbe2 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbnd1n bnd e4 vbe1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -151,6 +149,14 @@ xcip5 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcip6 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcip7 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcip8 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip9 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip10 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip11 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip12 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip13 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip14 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip15 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcip16 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin1 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin2 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin3 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
@@ -159,6 +165,14 @@ xcin5 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin6 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin7 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin8 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin9 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin10 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin11 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin12 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin13 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin14 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin15 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcin16 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 
 * reset
 xrpn inp rst vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

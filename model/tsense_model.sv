@@ -39,7 +39,7 @@ module tsense_model (
     real u1, u2;               // differential outputs (V)
     real u1_held;              // U1 on integ2's sampling capacitors at the end of phase 2
     real v_phase1_p, v_phase1_n;
-    real v_phase1_delta_n;
+    real v_phase1_delta_p, v_phase1_delta_n;
 
     logic [17:0] d_ctrl;
     logic        s, chop, rsti, testq, vbe_p1, vbe_n1, vbe_p2, vbe_n2;
@@ -91,6 +91,13 @@ module tsense_model (
     end
 
     // PLATE VOLTAGES
+    // The two delta-VBE banks share their enables with the destinations swapped.
+    function automatic real delta_plate_p(input logic phase2, input logic selection, input logic testing);
+        if (testing)
+            return vbe2;
+        return (phase2 && !selection) ? vbe2 : vbe1;
+    endfunction
+
     function automatic real delta_plate_n(input logic phase2, input logic selection, input logic testing);
         if (testing)
             return vbe1;
@@ -135,19 +142,22 @@ module tsense_model (
         end
         v_phase1_p       = unit_plate(vbe_p1);
         v_phase1_n       = unit_plate(vbe_n1);
+        v_phase1_delta_p = delta_plate_p(1'b0, 1'b0, testq);
         v_phase1_delta_n = delta_plate_n(1'b0, 1'b0, testq);
     end
 
     // PHASE 2: INTEG1 INTEGRATES, INTEG2 SAMPLES U1
     // A bottom plate stepping by dV puts C*dV on its half; U1 follows the P half less the N half.
-    // The delta-VBE bank of the P half rests on one node, so only the N half's bank moves.
+    // In normal mode both halves step in opposite directions, so every charge comes from two
+    // capacitors in series.
     always @(negedge clk) begin
         #1;
         if (!rsti) begin
             chop_sign = chop ? -1.0 : 1.0;
             q_signal = eta_vbe * (c_vbe_p * (unit_plate(vbe_p2) - v_phase1_p)
                                   - c_vbe_n * (unit_plate(vbe_n2) - v_phase1_n))
-                     - eta_delta * c_delta_n * (delta_plate_n(1'b1, s, testq) - v_phase1_delta_n);
+                     + eta_delta * (c_delta_p * (delta_plate_p(1'b1, s, testq) - v_phase1_delta_p)
+                                    - c_delta_n * (delta_plate_n(1'b1, s, testq) - v_phase1_delta_n));
             c_sampled1 = 0.5 * (c_delta_p + c_vbe_p + c_top_p + c_delta_n + c_vbe_n + c_top_n);
             q_offset = chop_sign * c_sampled1 * vos1;
             q1 = settle(q1, q_signal + q_offset, c_sampled1, c_int1, gain1);

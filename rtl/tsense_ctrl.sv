@@ -39,6 +39,7 @@ module tsense_ctrl (
     logic [17:0] acc2_next;
     logic        chop_next;
     logic        s_next;
+    logic        swap_next;    // test-mode unit exchange of the next sample
 
     assign start_rise  = start && !start_last;
     assign length_next = nsel ? 10'd512 : 10'd128;
@@ -47,6 +48,7 @@ module tsense_ctrl (
     assign acc2_next   = acc2 + {8'd0, acc1_next};
     assign chop_next   = (count >= chop_at);
     assign s_next      = (state == SAMPLE && count != 10'd1) ? y : 1'b0;
+    assign swap_next   = count[0] ^ count[1];
 
     // SEQUENCE AND ACCUMULATORS
     always_ff @(posedge clk or negedge rst_n) begin
@@ -99,8 +101,8 @@ module tsense_ctrl (
                         state  <= SAMPLE;
                         count  <= 10'd1;
                         rsti   <= 1'b0;
-                        vbe_p1 <= testq;
-                        vbe_n1 <= testq;
+                        vbe_p1 <= !testq;
+                        vbe_n1 <= 1'b0;
                     end else begin
                         count <= count + 10'd1;
                     end
@@ -121,8 +123,8 @@ module tsense_ctrl (
                     end else begin
                         count  <= count + 10'd1;
                         chop   <= chop_next;
-                        vbe_p1 <= testq ^ chop_next;
-                        vbe_n1 <= testq & !chop_next;
+                        vbe_p1 <= !testq || swap_next;
+                        vbe_n1 <= testq && swap_next;
                     end
                 end
 
@@ -141,11 +143,13 @@ module tsense_ctrl (
     // s is loaded on the falling edge, so decision n - 1 reaches the phase-2 switches of sample n
     // and the same value is summed at the rising edge that ends the sample.
     //
-    // The two VBE units exchange roles at the chop: before it the N-half unit takes every step in
-    // normal mode, after it the P-half unit, charged on VBE1 in phase 1. In test mode the units
-    // give +VBE and -VBE and swap which gives which. Their mismatch then flips sign at K, like
-    // OTA1's offset. Phase-1 selections change on the rising edge and phase-2 selections on the
-    // falling edge, so neither moves while its phase is open.
+    // In normal mode the P-half VBE unit sits on VBE1 and the N-half unit on VSSA in phase 1, and
+    // for s = 1 they change places in phase 2, so the top plates' common mode does not move. In
+    // test mode both units start on one node, VSSA or VBE1 by the fixed pattern 0, 1, 1, 0 of the
+    // sample number, and phase 2 steps one of them. Each pattern of four samples has equal weights
+    // in D on both nodes, so the units' mismatch cancels whatever s is. Phase-1 selections change
+    // on the rising edge and phase-2 selections on the falling edge, so neither moves while its
+    // phase is open.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             s      <= 1'b0;
@@ -154,8 +158,8 @@ module tsense_ctrl (
         end else begin
             s <= s_next;
             if (state == SAMPLE) begin
-                vbe_p2 <= !s_next && (testq || chop);
-                vbe_n2 <= s_next && (testq || !chop);
+                vbe_p2 <= !s_next;
+                vbe_n2 <= s_next;
             end else begin
                 vbe_p2 <= 1'b0;
                 vbe_n2 <= 1'b0;

@@ -1,6 +1,6 @@
 * First integrator: sampling array, bottom-plate switches, Cint1 and ota1
 .subckt integ1 VDDA VSSA VBE1 VBE2 VCMI VCMO IB OUTP OUTN
-+ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B TP TB
++ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B
 + CHOP CHOPB RST RSTB
 
 * OTA
@@ -59,11 +59,12 @@ xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * LVT transmission gates: at ss_cold and 1.62 V a standard-threshold gate passing 0.8 V is
 * 31 kOhm (220 kOhm at 0.87 V), the LVT one 2.5 kOhm. Off, with 55 mV across at ff_hot, the
 * LVT gate leaks 33 pA. 4/8 um for the 5.6 pF halves, 1/2 um for the 0.4 pF units.
-* BPD rests on VBE2 in normal mode and on VBE1 in test mode.
-xbpd2n BPD TB VBE2 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd2p BPD TP VBE2 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbpd1n BPD TP VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd1p BPD TB VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The two delta-VBE banks share E3 and E4 with their destinations swapped, so they always
+* step in opposite directions and the top plates' common mode stays put.
+xbpd1n BPD E3 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd1p BPD E3B VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbpd2n BPD E4 VBE2 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd2p BPD E4B VBE2 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbnd2n BND E3 VBE2 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbnd2p BND E3B VBE2 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbnd1n BND E4 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,7 +77,8 @@ xbnv1n BNV E8 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 p
 xbnv1p BNV E8B VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATING CAPACITORS
-* Cint1 = 8 units (3.2 pF) a side, top plate on the virtual ground.
+* Cint1 = 16 units (6.4 pF) a side, top plate on the virtual ground. Both halves step in every
+* sample, which doubles the charge, so Cint1 doubles with it.
 xcip1 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip2 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip3 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -85,6 +87,14 @@ xcip5 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip6 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip7 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip8 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip9 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip10 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip11 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip12 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip13 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip14 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip15 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcip16 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin1 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin2 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin3 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -93,6 +103,14 @@ xcin5 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin6 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin7 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin8 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin9 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin10 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin11 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin12 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin13 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin14 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin15 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin16 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * RESET
 * The outputs are shorted together and both inputs go to VCMI, which empties Cint and keeps the

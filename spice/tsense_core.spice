@@ -9,12 +9,12 @@ xfe VDDA VSSA VBPF VBCF VBE1 VBE2 frontend
 
 * CLOCKS AND SWITCH DRIVERS
 xclk CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CMPCLK VDDA VSSA clockgen
-xdrv S TESTQ CHOPI RSTI P1 P2 VP1 VN1 VP2 VN2 E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B TP TB CHOP CHOPB RST RSTB
+xdrv S TESTQ CHOPI RSTI P1 P2 VP1 VN1 VP2 VN2 E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B CHOP CHOPB RST RSTB
 + VDDA VSSA swdrive
 
 * LOOP
 xint1 VDDA VSSA VBE1 VBE2 VCMI VCMO IB1 U1P U1N
-+ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B TP TB
++ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B
 + CHOP CHOPB RST RSTB integ1
 xint2 VDDA VSSA VCMI VCMO IB2 U1P U1N U2P U2N
 + P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB integ2

@@ -95,7 +95,7 @@ def test_node_deck_unknown_node_fails():
 
 # CHARGE TRANSFER
 CAPACITORS = {"c_delta_p": 5.6e-12, "c_delta_n": 5.6e-12, "c_vbe_p": 0.4e-12, "c_vbe_n": 0.4e-12,
-              "c_top_p": 0.16e-12, "c_top_n": 0.16e-12, "c_int1": 3.2e-12}
+              "c_top_p": 0.16e-12, "c_top_n": 0.16e-12, "c_int1": 6.4e-12}
 
 
 def synthetic_u1(selections, eta_delta, eta_vbe, vbe1=0.7, vbe2=0.742, gain1=8000.0):
@@ -104,9 +104,9 @@ def synthetic_u1(selections, eta_delta, eta_vbe, vbe1=0.7, vbe2=0.742, gain1=800
     u1 = {1: 0.0123}
     for sample in range(2, len(selections) + 1):
         if selections[sample - 1]:
-            step = -eta_vbe * CAPACITORS["c_vbe_n"] * vbe1 / c_effective
+            step = -eta_vbe * 2 * CAPACITORS["c_vbe_n"] * vbe1 / c_effective
         else:
-            step = eta_delta * CAPACITORS["c_delta_n"] * (vbe2 - vbe1) / c_effective
+            step = eta_delta * 2 * CAPACITORS["c_delta_n"] * (vbe2 - vbe1) / c_effective
         u1[sample] = u1[sample - 1] + step
     return u1
 

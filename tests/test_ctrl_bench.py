@@ -20,7 +20,8 @@ def test_rtl_matches_reference(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("old, new", [
     ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
     ("assign chop_next   = (count >= chop_at);", "assign chop_next   = (count > chop_at);"),
-    ("vbe_n1 <= testq & !chop_next;", "vbe_n1 <= testq;"),
+    ("vbe_n1 <= testq && swap_next;", "vbe_n1 <= testq;"),
+    ("vbe_n2 <= s_next;", "vbe_n2 <= s_next && chop;"),
 ])
 def test_bench_catches_a_broken_controller(tmp_path, monkeypatch, capsys, old, new):
     source = RTL.read_text()

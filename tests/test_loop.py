@@ -61,8 +61,9 @@ def test_double_sum_weights():
 def test_integrators_stay_in_their_swing():
     for mu in (0.35, 0.6):
         result = loop.run_mu(mu, n=128, vref=1.2)
-        assert max(abs(value) for value in result.u1) <= 2 * loop.C1 * 1.2
-        assert max(abs(value) for value in result.u2) <= 2 * loop.C1 * 1.2
+        # one normal-mode sample moves U1 by at most 2 c1 VREF
+        assert max(abs(value) for value in result.u1) <= 4 * loop.C1 * 1.2
+        assert max(abs(value) for value in result.u2) <= 4 * loop.C1 * 1.2
 
 
 def test_first_ota_offset_sign_and_cancellation():

@@ -7,7 +7,7 @@ from tsense.ksweep import predicted_lsb
 VALUES = {
     "vbe1": 0.6927, "vbe2": 0.7357, "vos1": 0.0, "vos2": 0.0, "vcmp": 0.0,
     "c_delta_p": 5.606e-12, "c_delta_n": 5.606e-12, "c_vbe_p": 0.4004e-12, "c_vbe_n": 0.4004e-12,
-    "c_top_p": 0.159e-12, "c_top_n": 0.159e-12, "c_int1": 3.204e-12, "gain1": 9500.0,
+    "c_top_p": 0.159e-12, "c_top_n": 0.159e-12, "c_int1": 6.408e-12, "gain1": 9500.0,
     "c_s2": 0.2487e-12, "c_top2": 0.022e-12, "c_int2": 0.497e-12, "gain2": 14000.0,
     "eta_delta": 1.0, "eta_vbe": 1.0,
 }
@@ -48,11 +48,21 @@ def test_chopped_offset_follows_the_cancellation_condition(device, vos1, k):
     assert residue == pytest.approx(predicted_lsb(128, k, values), abs=2.0)
 
 
-def test_vbe_unit_mismatch_flips_at_the_chop(device):
-    overrides = {"c_vbe_n": 1.005 * VALUES["c_vbe_n"]}
-    early = device.run(128, 20, 16, True, 30.0, overrides).code - 4128
-    late = device.run(128, 60, 16, True, 30.0, overrides).code - 4128
-    assert early < -2 and late > 2
+@pytest.mark.parametrize("unit", ["c_vbe_p", "c_vbe_n"])
+@pytest.mark.parametrize("k", [20, 38, 60])
+def test_vbe_unit_mismatch_cancels_in_test_mode(device, unit, k):
+    # With the roles of the units fixed, 5 % would move D - W/2 by W/80, about 100 LSB.
+    plain = device.run(128, k, 16, True, 30.0).code
+    for scale in (1.005, 1.05):
+        shifted = device.run(128, k, 16, True, 30.0, {unit: scale * VALUES[unit]}).code
+        assert abs(shifted - plain) <= 1
+
+
+def test_vbe_unit_mismatch_is_a_gain_in_normal_mode(device):
+    # 0.25 % more VBE charge moves D by about -0.0025 mu (1 - mu) W, -5 LSB
+    full = device.run(128, 38, 16, False, 30.0).code
+    larger = device.run(128, 38, 16, False, 30.0, {"c_vbe_n": 1.005 * VALUES["c_vbe_n"]}).code
+    assert -8 <= larger - full <= -3
 
 
 def test_delta_vbe_charge_short_lowers_the_code(device):

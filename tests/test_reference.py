@@ -127,8 +127,8 @@ def test_code_is_held_until_next_done():
 
 
 # VBE UNIT SCHEDULE
-def unit_charges(records, n, k):
-    """Differential VBE charge of each sample in units of Cs.VBE, and which unit gave it.
+def unit_charges(records, n):
+    """Differential VBE charge of each sample in units of Cs.VBE from each unit, with s.
 
     A unit moves charge C.(V2 - V1) into its half, where V is VBE when its selection bit is
     high and VSSA when it is low; the N half counts with a minus sign.
@@ -142,31 +142,67 @@ def unit_charges(records, n, k):
     return charges
 
 
-@pytest.mark.parametrize("test", [0, 1])
-def test_vbe_units_give_the_selected_charge_and_swap_at_k(test):
-    k = 38
-    y = {cycle: (cycle * 7 // 3) % 2 for cycle in range(200)}
-    records = reference.simulate(conversion(k=k, y_by_cycle=y, test=test))
-    charges = unit_charges(records, 128, k)
+def decisions(seed):
+    return {cycle: (cycle * seed // 3) % 2 for cycle in range(600)}
+
+
+def test_unit_swap_pattern():
+    assert [reference.unit_swap(sample) for sample in range(1, 10)] == [0, 1, 1, 0, 0, 1, 1, 0, 0]
+
+
+def test_normal_mode_units_step_together():
+    records = reference.simulate(conversion(y_by_cycle=decisions(7)))
+    for sample in range(1, 129):
+        cycle = FIRST + sample - 1
+        assert (field(records, cycle, "B", "vbe_p1"), field(records, cycle, "B", "vbe_n1")) == (1, 0)
+    charges = unit_charges(records, 128)
     for sample, (from_p, from_n, s) in enumerate(charges, 1):
-        wanted = (1 - 2 * s) if test else -s
-        assert from_p + from_n == wanted, f"sample {sample}"
-        if test:
-            # +VBE and -VBE come from opposite units, exchanged at K
-            positive, negative = (from_n, from_p) if sample <= k else (from_p, from_n)
-            assert (positive, negative) == ((1, 0) if s == 0 else (0, -1)), f"sample {sample}"
-        elif sample <= k:
-            assert from_p == 0, f"sample {sample}"
-        else:
-            assert from_n == 0, f"sample {sample}"
+        assert (from_p, from_n) == ((-1, -1) if s else (0, 0)), f"sample {sample}"
     assert {s for _, _, s in charges} == {0, 1}
 
 
+@pytest.mark.parametrize("n", [128, 512])
+def test_test_mode_units_follow_the_fixed_pattern(n):
+    records = reference.simulate(conversion(n=n, k=38, y_by_cycle=decisions(7), test=1))
+    charges = unit_charges(records, n)
+    for sample, (from_p, from_n, s) in enumerate(charges, 1):
+        cycle = FIRST + sample - 1
+        swap = reference.unit_swap(sample)
+        assert field(records, cycle, "B", "vbe_p1") == swap
+        assert field(records, cycle, "B", "vbe_n1") == swap
+        assert from_p + from_n == 1 - 2 * s, f"sample {sample}"
+        # pattern 0: +VBE from the P unit and -VBE from the N unit; pattern 1 the other way round
+        giver = "p" if (s == 0) == (swap == 0) else "n"
+        assert (from_p != 0, from_n != 0) == (giver == "p", giver == "n"), f"sample {sample}"
+
+
+@pytest.mark.parametrize("n, test", [(128, 1), (512, 1), (128, 0), (512, 0)])
+@pytest.mark.parametrize("seed", [5, 7])
+def test_unit_mismatch_has_no_weight_in_d(n, test, seed):
+    # A unit mismatch eps adds eps.(from_p - from_n)/2 a sample, weighted by N - j + 1 in D.
+    records = reference.simulate(conversion(n=n, y_by_cycle=decisions(seed), test=test))
+    charges = unit_charges(records, n)
+    term = sum((n - sample + 1) * (from_p - from_n) for sample, (from_p, from_n, _) in enumerate(charges, 1))
+    assert term == 0
+
+
+def test_unit_mismatch_weight_without_the_pattern():
+    # The same sum with one unit fixed for the whole conversion is far from zero, so the test
+    # above can fail.
+    n = 128
+    records = reference.simulate(conversion(n=n, y_by_cycle=decisions(7), test=1))
+    charges = unit_charges(records, n)
+    term = sum((n - sample + 1) * abs(from_p + from_n) for sample, (from_p, from_n, _) in enumerate(charges, 1))
+    assert term == n * (n + 1) // 2
+
+
 def test_vbe_units_rest_on_vssa_outside_samples():
-    records = reference.simulate(conversion(test=1))
+    records = reference.simulate(conversion())
     assert field(records, FIRST, "B", "vbe_p1") == 1
-    for cycle in list(range(FIRST)) + [FIRST + 128, FIRST + 129]:
-        for phase in "ABC":
-            assert [field(records, cycle, phase, name) for name in ("vbe_p1", "vbe_n1")] == [0, 0]
+    # The low phase before the edge that ends sample 128 still belongs to that sample.
+    outside = [(cycle, phase) for cycle in range(FIRST) for phase in "ABC"]
+    outside += [(FIRST + 128, "B"), (FIRST + 128, "C")] + [(FIRST + 129, phase) for phase in "ABC"]
+    for cycle, phase in outside:
+        assert [field(records, cycle, phase, name) for name in ("vbe_p1", "vbe_n1")] == [0, 0]
     assert field(records, FIRST + 128, "C", "vbe_p2") == 0
     assert field(records, FIRST + 128, "C", "vbe_n2") == 0

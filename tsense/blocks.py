@@ -471,7 +471,7 @@ def _instance_size(elements, name):
 
 
 # CHARGE TRANSFER
-TRANSFER_SAMPLES = 36  # before the chop at the nominal K, so the N-half VBE unit takes every step
+TRANSFER_SAMPLES = 36  # before the chop at the nominal K, so OTA1's offset adds the same charge to every step
 FIRST_FALL_US = 3.0  # falling CLK edge of sample 1 in the core deck
 
 
@@ -487,9 +487,9 @@ def selection_source(selections, vdd):
     return "vsel sel_src 0 pwl(" + " ".join(points) + ")"
 
 
-def charge_transfer(simulator, selections, capacitors, gain1):
+def charge_transfer(simulator, selections, capacitors, gain1, temp):
     """Charge that integ1 takes in per charge sampled, for delta-VBE and for VBE, with the
-    selections of one conversion forced on the analog core without the controller.
+    selections of one conversion forced on the analog core without the controller, at temp.
 
     The steps of U1 at the end of phase 2 are fitted to the charges that the static VBE1 and
     VBE2 would give on the netlist's capacitors. Sample 1 is left out, because U1 starts there
@@ -500,7 +500,7 @@ def charge_transfer(simulator, selections, capacitors, gain1):
         raise BlockError("the charge-transfer run needs the selections of a whole conversion, starting at 0")
     stop_us = FIRST_FALL_US + TRANSFER_SAMPLES
     body = [selection_source(selections, simulator.vdd), ".control", "save v(U1P) v(U1N) v(VBE1) v(VBE2) i(vdd)"]
-    body += ["alterparam xhigh_temp = $temp", "reset"] + started_op("static") + [
+    body += temperature_step(temp) + started_op("static") + [
         "let vb1 = v(VBE1)", "let vb2 = v(VBE2)", 'echo "core_static $&vb1 $&vb2"',
         f"tran 2n {stop_us:g}u"]
     for sample in range(1, TRANSFER_SAMPLES + 1):
@@ -524,13 +524,14 @@ def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1):
     """Efficiencies from U1 at the end of each sample's phase 2 (u1[sample], sample from 1).
 
     Each step is charge over the finite-gain integrator's capacitance; delta-VBE steps and VBE
-    steps are fitted separately by least squares.
+    steps are fitted separately by least squares. Both halves step in every sample, so each
+    charge comes from the two halves' capacitors together.
     """
     c_sampled = 0.5 * sum(capacitors[name] for name in ("c_delta_p", "c_vbe_p", "c_top_p",
                                                         "c_delta_n", "c_vbe_n", "c_top_n"))
     c_effective = capacitors["c_int1"] * (1.0 + 1.0 / gain1) + c_sampled / gain1
-    expected = {0: capacitors["c_delta_n"] * (vbe2 - vbe1) / c_effective,
-                1: -capacitors["c_vbe_n"] * vbe1 / c_effective}
+    expected = {0: (capacitors["c_delta_p"] + capacitors["c_delta_n"]) * (vbe2 - vbe1) / c_effective,
+                1: -(capacitors["c_vbe_p"] + capacitors["c_vbe_n"]) * vbe1 / c_effective}
     products = {0: 0.0, 1: 0.0}
     squares = {0: 0.0, 1: 0.0}
     for sample in range(2, len(selections) + 1):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 LENGTHS = (128, 512)
 
-C1 = 0.125  # Cs / Cint1
+C1 = 0.0625  # Cs / Cint1
 A2 = 0.5  # Cs2 / Cint2
 ALPHA = 14
 TOP_PLATE = 0.5  # top-plate parasitic of an array half in units of Cs: 150 fF wire, about 50 fF of switches
@@ -56,7 +56,8 @@ def run(vbe, dvbe, n=128, k=38, alpha=ALPHA, test=False, vos1=0.0, vos2=0.0,
     vos1 is chopped at sample K and charges the alpha + 1 units and the top-plate
     parasitic every sample, vos2 is integrated by the second stage every sample,
     vcomp adds to the comparator input and vin is an unchopped offset in series
-    with the sampled charge.
+    with the sampled charge. In normal mode both halves step, so the charge is twice
+    one half's; in test mode one VBE unit steps.
     """
     full_scale(n)
     if not 1 <= k <= n - 1:
@@ -74,7 +75,7 @@ def run(vbe, dvbe, n=128, k=38, alpha=ALPHA, test=False, vos1=0.0, vos2=0.0,
         if test:
             q = (1 - 2 * sel) * vbe
         else:
-            q = (1 - sel) * alpha * dvbe - sel * vbe
+            q = 2 * ((1 - sel) * alpha * dvbe - sel * vbe)
         chop_sign = 1.0 if sample <= k else -1.0
 
         u1_new = u1[-1] + c1 * (q + vin) + c1 * (alpha + 1 + top_plate) * vos1 * chop_sign

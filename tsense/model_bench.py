@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tsense import blocks, measure, model, trim
@@ -54,26 +55,49 @@ def device(simulator, frontend_points):
 
 # CHARGE TRANSFER
 # A diagnostic outside CI (sweeps/transfer.toml, make transfer): the share of each charge that
-# integ1 takes in, from a run of the analog core under the model's own selections. The binding
-# benches run the model with both efficiencies at 1, as the convert bench compares it.
+# integ1 takes in, from a run of the analog core under the model's own selections, at three
+# temperatures side by side. The binding benches run the model with both efficiencies at 1, as
+# the convert bench compares it.
+TRANSFER_TEMPS = (-40.0, 30.0, 125.0)
+
+
+def temperature_tag(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
 def transfer():
     simulator = blocks.Simulator.from_environment()
-    temp = environment_float("SIGNOFF_TEMP")
-    model_device = device(simulator, [(temp, CODE_DEFAULT)])
-    first = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
-    selections = [0] + [int(bit) for bit in first.decisions[1:]]
-    values = model_device.parameters.at(temp, CODE_DEFAULT)
-    model_device.parameters.transfer = blocks.charge_transfer(simulator, selections,
-                                                              model_device.parameters.capacitors,
-                                                              values["gain1"])
-    run = model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp)
-    return {
-        "eta_delta": model_device.parameters.transfer["eta_delta"],
-        "eta_vbe": model_device.parameters.transfer["eta_vbe"],
-        "code_model": first.code,
-        "code_model_transfer": run.code,
-        "bias_restarts": simulator.restarts,
-    }
+    model_device = device(simulator, [(temp, CODE_DEFAULT) for temp in TRANSFER_TEMPS])
+    cores = {temp: simulator.subfolder(f"core_{temperature_tag(temp)}") for temp in TRANSFER_TEMPS}
+    runs = {temp: model_device.run(N, K_DEFAULT, CODE_DEFAULT, False, temp) for temp in TRANSFER_TEMPS}
+
+    def efficiencies(temp):
+        selections = [0] + [int(bit) for bit in runs[temp].decisions[1:]]
+        values = model_device.parameters.at(temp, CODE_DEFAULT)
+        return blocks.charge_transfer(cores[temp], selections, model_device.parameters.capacitors,
+                                      values["gain1"], temp)
+
+    with ThreadPoolExecutor(max_workers=len(TRANSFER_TEMPS)) as pool:
+        futures = {temp: pool.submit(efficiencies, temp) for temp in TRANSFER_TEMPS}
+    failures, found = [], {}
+    for temp, future in futures.items():
+        try:
+            found[temp] = future.result()
+        except blocks.BlockError as error:
+            failures.append(f"{temp:g} C: {error}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+    figures = {}
+    for temp in TRANSFER_TEMPS:
+        tag = temperature_tag(temp)
+        figures[f"eta_delta_{tag}"] = found[temp]["eta_delta"]
+        figures[f"eta_vbe_{tag}"] = found[temp]["eta_vbe"]
+        figures[f"code_model_{tag}"] = runs[temp].code
+    figures["eta_worst_pct"] = 100.0 * max(abs(value - 1.0) for efficiencies in found.values()
+                                           for value in efficiencies.values())
+    figures["bias_restarts"] = simulator.restarts + sum(core.restarts for core in cores.values())
+    return figures
 
 
 # TEST-MODE OFFSET

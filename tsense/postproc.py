@@ -5,7 +5,7 @@ from pathlib import Path
 from tsense import loop, measure
 
 N = 128
-C1 = 0.125  # Cs / Cint1
+C1 = 0.125  # 2 Cs / Cint1, U1 per volt of selected charge with both halves stepping
 A2 = 0.5  # Cs2 / Cint2
 VREF = 1.2  # VBE + alpha dVBE, near enough for the residue diagnostic
 FIRST_SAMPLE_US = 4.5  # rising CLK edge that begins sample 1 in every conversion deck

@@ -14,6 +14,12 @@ class Inputs:
     y: int = 0  # decision latched at this cycle's rising edge
 
 
+def unit_swap(sample):
+    """Test-mode phase-1 node of both VBE units in a sample (1 = VBE1): 0, 1, 1, 0 repeated."""
+    index = sample - 1
+    return (index & 1) ^ ((index >> 1) & 1)
+
+
 class Controller:
     """Cycle model of rtl/tsense_ctrl.sv, stepped edge by edge."""
 
@@ -71,8 +77,8 @@ class Controller:
                 self.state = SAMPLE
                 self.count = 1
                 self.rsti = 0
-                self.vbe_p1 = self.testq
-                self.vbe_n1 = self.testq
+                self.vbe_p1 = 1 - self.testq
+                self.vbe_n1 = 0
             else:
                 self.count += 1
 
@@ -89,10 +95,11 @@ class Controller:
                 self.vbe_p1 = 0
                 self.vbe_n1 = 0
             else:
+                swap = unit_swap(self.count + 1)
                 self.count += 1
                 self.chop = 1 if self.count > self.chop_at else 0
-                self.vbe_p1 = self.testq ^ self.chop
-                self.vbe_n1 = self.testq & (1 - self.chop)
+                self.vbe_p1 = 1 if not self.testq else swap
+                self.vbe_n1 = self.testq & swap
 
     def fall(self, y):
         if self.state == SAMPLE and self.count != 1:
@@ -100,8 +107,8 @@ class Controller:
         else:
             self.s = 0
         if self.state == SAMPLE:
-            self.vbe_p2 = (1 - self.s) & (self.testq | self.chop)
-            self.vbe_n2 = self.s & (self.testq | (1 - self.chop))
+            self.vbe_p2 = 1 - self.s
+            self.vbe_n2 = self.s
         else:
             self.vbe_p2 = 0
             self.vbe_n2 = 0

@@ -27,21 +27,24 @@ rsel sel_src S 1k
 rtest TESTQ 0 1k
 rchop CHOPI 0 1k
 
-* VBE UNITS AS BEFORE THE CHOP IN NORMAL MODE
-* The N-half unit steps from VSSA to VBE1 in phase 2 when S is high, the P-half unit rests.
-rvp1 VP1 0 1k
+* VBE UNITS IN NORMAL MODE
+* In phase 1 the P-half unit sits on VBE1 and the N-half unit on VSSA. When S is high they
+* change places in phase 2.
+vvp1 vp1_src 0 {vdd}
+rvp1 vp1_src VP1 1k
 rvn1 VN1 0 1k
-rvp2 VP2 0 1k
+evp2 vp2_src 0 value={vdd - v(sel_src)}
+rvp2 vp2_src VP2 1k
 rvn2 sel_src VN2 1k
 
 * ANALOG CORE WITHOUT THE CONTROLLER
 xbias VDDA 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBPF VBCF IB1 IB2 VCMI VCMO bias
 xfe VDDA 0 VBPF VBCF VBE1 VBE2 frontend
 xclk CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CMPCLK VDDA 0 clockgen
-xdrv S TESTQ CHOPI RSTI P1 P2 VP1 VN1 VP2 VN2 E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B TP TB CHOP CHOPB RST RSTB
+xdrv S TESTQ CHOPI RSTI P1 P2 VP1 VN1 VP2 VN2 E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B CHOP CHOPB RST RSTB
 + VDDA 0 swdrive
 xint1 VDDA 0 VBE1 VBE2 VCMI VCMO IB1 U1P U1N
-+ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B TP TB
++ P1 P1B P2 P2B P1E P1EB P2E P2EB E3 E3B E4 E4B E5 E6 E6B E7 E8 E8B
 + CHOP CHOPB RST RSTB integ1
 xint2 VDDA 0 VCMI VCMO IB2 U1P U1N U2P U2N
 + P1 P1B P2 P2B P1E P1EB P2E P2EB RST RSTB integ2
