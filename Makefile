@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep transfer datasheet-runs datasheet-plots startpoint interpolation clean
+.PHONY: all cells rtl layout plots test ctrl sweep calibration convert signoff crossings ksweep transfer unit-mismatch datasheet-runs datasheet-plots startpoint interpolation clean
 all: cells rtl layout
 
 # XSCHEM NETLISTS
@@ -99,6 +99,10 @@ CORNER ?= tt
 
 transfer: all
 	signoff sim sweeps/transfer.toml transfer --corner $(CORNER)
+
+# The chop bench's test-mode pair at tt with the N-half VBE unit 0.5 % larger in a copy of integ1.
+unit-mismatch: all
+	signoff sim sweeps/unit_mismatch.toml chop_unit --corner tt
 
 # signoff sim empties its folder on every run, so each corner's samples are copied out.
 # TSENSE_CURVES=1 makes the accuracy bench write trim_transfer.csv, which CI runs leave out.

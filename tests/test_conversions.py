@@ -263,3 +263,31 @@ def test_environment_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(conversions.ConversionError, match="SIGNOFF_DIR"):
         conversions.Environment.from_os()
+
+
+# VBE UNIT MISMATCH COPY
+def test_unit_copy_widens_only_the_n_half_unit(tmp_path):
+    chop_deck = conversions.unit_mismatch_copy(tmp_path / "copy")
+    original = (ROOT / "spice" / "integ1.spice").read_text().splitlines()
+    copied = (tmp_path / "copy" / "integ1.spice").read_text().splitlines()
+    changed = [(old, new) for old, new in zip(original, copied) if old != new]
+    assert len(original) == len(copied)
+    assert changed == [("xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+                        "xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14")]
+    conversion = (tmp_path / "copy" / "conversion.spice").read_text()
+    assert f".include {(tmp_path / 'copy' / 'integ1.spice').resolve()}\n" in conversion
+    assert ".include spice/integ1.spice" not in conversion
+    _, body = conversions.deck(chop_deck, (("kcode", 60),))
+    assert f".include {(tmp_path / 'copy' / 'conversion.spice').resolve()}" in body.splitlines()
+    assert ".param kcode = 60" in body.splitlines()
+
+
+def test_unit_copy_without_the_unit_fails(tmp_path):
+    root = tmp_path / "root"
+    for name in ("spice/integ1.spice", "benches/conversion.spice", "benches/chop.sp"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text((ROOT / name).read_text())
+    integ1 = root / "spice" / "integ1.spice"
+    integ1.write_text(integ1.read_text().replace("xcnv TOPN BNV", "xcnv TOPN BNX"))
+    with pytest.raises(conversions.ConversionError, match="VBE unit"):
+        conversions.unit_mismatch_copy(tmp_path / "copy", root=root)

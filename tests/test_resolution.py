@@ -122,7 +122,8 @@ def test_ktc_of_the_array():
 
 
 def test_reference_voltage():
-    assert res.reference_voltage(0.7, 0.042, alpha=14) == pytest.approx(1.288)
+    # both halves step, so a unit of mu is twice VBE + alpha delta-VBE on one unit
+    assert res.reference_voltage(0.7, 0.042, alpha=14) == pytest.approx(2.576)
 
 
 # NGSPICE OUTPUT

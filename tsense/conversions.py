@@ -196,7 +196,57 @@ def chop(environment):
     return postproc.chop(codes(results, [run.name for run in runs]), first.figures, waves, environment.vddd)
 
 
-BENCH_FUNCTIONS = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop}
+# VBE UNIT MISMATCH
+# Outside CI (sweeps/unit_mismatch.toml, make unit-mismatch): the chop bench's test-mode pair on
+# a copy of integ1 whose N-half VBE unit has 0.5 % more area. The copy lives in the bench's own
+# folder and the product netlist is never changed.
+UNIT_SCALE = 1.005
+UNIT_LINE = re.compile(r"^(xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=)([0-9.]+)( l=[0-9.]+)[ \t]*$", re.MULTILINE)
+
+
+def replace_once(text, old, new, name):
+    if text.count(old) != 1:
+        raise ConversionError(f"{name}: expected one {old!r}, found {text.count(old)}")
+    return text.replace(old, new)
+
+
+def unit_mismatch_copy(folder, root=ROOT, scale=UNIT_SCALE):
+    """Writes integ1 with the N-half VBE unit's width times scale, and the conversion and chop
+    decks that include it, into folder; returns the chop deck's path."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    root = Path(root)
+    integ1 = (root / "spice" / "integ1.spice").read_text()
+    found = UNIT_LINE.findall(integ1)
+    if len(found) != 1:
+        raise ConversionError(f"integ1.spice: expected one N-half VBE unit line, found {len(found)}")
+    integ1 = UNIT_LINE.sub(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.6g}{match.group(3)}",
+                           integ1)
+    (folder / "integ1.spice").write_text(integ1)
+    conversion = replace_once((root / "benches" / "conversion.spice").read_text(), ".include spice/integ1.spice\n",
+                              f".include {folder / 'integ1.spice'}\n", "conversion.spice")
+    (folder / "conversion.spice").write_text(conversion)
+    chop_deck = replace_once((root / "benches" / "chop.sp").read_text(), ".include benches/conversion.spice\n",
+                             f".include {folder / 'conversion.spice'}\n", "chop.sp")
+    path = folder / "chop.sp"
+    path.write_text(chop_deck)
+    return path
+
+
+def chop_unit(environment):
+    """The chop bench's test-mode pair with the N-half VBE unit 0.5 % larger."""
+    template = unit_mismatch_copy(environment.folder / "unit_copy")
+    runs = [Run(f"k{k}", template, (("kcode", k),)) for k in postproc.CHOP_POSITIONS]
+    results = run_conversions(environment, runs)
+    half = N * (N + 1) / 2 / 2
+    figures = {"unit_scale": UNIT_SCALE}
+    for k in postproc.CHOP_POSITIONS:
+        figures[f"k{k}_offset_lsb"] = results[f"k{k}"].code - half
+    return figures
+
+
+BENCH_FUNCTIONS = {"convert": convert, "supply": supply, "aggressor": aggressor, "chop": chop,
+                   "chop_unit": chop_unit}
 
 
 def main(argv):

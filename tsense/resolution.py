@@ -18,7 +18,8 @@ BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 1e6
 SAMPLES = 512
 ARRAY_UNITS = ARRAY_ALPHA + 1  # units a half in integ1
-CINT1_UNITS = 8
+CINT1_UNITS = 16
+STEPPING_HALVES = 2  # both halves of integ1 step in every normal-mode sample
 FREQUENCY_LOW = 1.0  # readings over about a second
 FREQUENCY_HIGH = 1e10
 POINTS_PER_DECADE = 20
@@ -165,8 +166,8 @@ def check_spectrum(frequency, density):
 
 # PROPAGATION
 def reference_voltage(vbe1, dvbe, alpha=ARRAY_ALPHA):
-    """Charge per unit of mu, in volts on one unit capacitor."""
-    return vbe1 + alpha * dvbe
+    """Differential charge per unit of mu, in volts on one unit capacitor."""
+    return STEPPING_HALVES * (vbe1 + alpha * dvbe)
 
 
 def noise_mu(first, second, vref, n=SAMPLES, k=None, clock=CLOCK_HZ):
@@ -318,9 +319,10 @@ xbias vdda 0 trim4 trim3 trim2 trim1 trim0 vbpf vbcf ib1 ib2 vcmi vcmo bias
 xfe vdda 0 vbpf vbcf vbe1 vbe2 frontend
 
 * PHASES, HELD STATIC
-* c2 = 1 holds phase 2 (integ1 integrates, integ2 samples U1), 0 holds phase 1. sel is the
-* selection in phase 2: 0 takes the P half's delta-VBE units from VBE2 to VBE1, 1 takes its
-* VBE unit from VSSA to VBE1. Each control reaches the switches through 1 kOhm like a driver.
+* c2 = 1 holds phase 2 (integ1 integrates, integ2 samples U1), 0 holds phase 1. In phase 1 the
+* P half's delta-VBE bank and VBE unit sit on VBE1, the N half's bank on VBE2 and its unit on
+* VSSA. sel is the selection in phase 2: 0 exchanges the banks' nodes, 1 the units'. Each
+* control reaches the switches through 1 kOhm like a driver.
 vc2 c2 0 {c2}
 vsel sel 0 0
 ep2 p2s 0 value={{vdd*v(c2)}}
@@ -333,23 +335,21 @@ rp2e p2s p2e 1k
 rp2eb p1s p2eb 1k
 rp1e p1s p1e 1k
 rp1eb p2s p1eb 1k
-etp tps 0 value={{vdd*v(c2)*(1 - v(sel))}}
-etb tbs 0 value={{vdd*(1 - v(c2)*(1 - v(sel)))}}
-rtp tps tp 1k
-rtb tbs tb 1k
-ee6 e6s 0 value={{vdd*v(c2)*v(sel)}}
-ee5 e5s 0 value={{vdd*(1 - v(c2)*v(sel))}}
+ee4 e4s 0 value={{vdd*v(c2)*(1 - v(sel))}}
+ee3 e3s 0 value={{vdd*(1 - v(c2)*(1 - v(sel)))}}
+re4 e4s e4 1k
+re4b e3s e4b 1k
+re3 e3s e3 1k
+re3b e4s e3b 1k
+ee8 e8s 0 value={{vdd*v(c2)*v(sel)}}
+ee6 e6s 0 value={{vdd*(1 - v(c2)*v(sel))}}
+re5 e8s e5 1k
 re6 e6s e6 1k
-re5 e5s e5 1k
-re6b e5s e6b 1k
+re6b e8s e6b 1k
+re7 e6s e7 1k
+re8 e8s e8 1k
+re8b e6s e8b 1k
 vhi hi 0 {{vdd}}
-re3 hi e3 1k
-re3b 0 e3b 1k
-re4 0 e4 1k
-re4b hi e4b 1k
-re7 hi e7 1k
-re8 0 e8 1k
-re8b hi e8b 1k
 rch 0 chop 1k
 rchb hi chopb 1k
 rrst 0 rst 1k
@@ -358,7 +358,7 @@ rck 0 cmpclk 1k
 
 * INTEGRATORS AND COMPARATOR
 xint1 vdda 0 vbe1 vbe2 vcmi vcmo ib1 u1p u1n
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb e3 e3b e4 e4b e5 e6 e6b e7 e8 e8b tp tb
++ p1 p1b p2 p2b p1e p1eb p2e p2eb e3 e3b e4 e4b e5 e6 e6b e7 e8 e8b
 + chop chopb rst rstb integ1
 xint2 vdda 0 vcmi vcmo ib2 u1p u1n u2p u2n
 + p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb integ2
@@ -618,7 +618,8 @@ def main():
             text += run_ngspice(workdir, f"resolution_phase{phase}", deck, outputs)
         values = operating_values(text)
         vref = reference_voltage(values["vbe1_v"], values["dvbe_mv"] / 1000)
-        frequency, first, second = load_spectra(workdir, ARRAY_ALPHA * values["dvbe_mv"] / 1000 / vref)
+        mu = ARRAY_ALPHA * values["dvbe_mv"] / 1000 / (vref / STEPPING_HALVES)
+        frequency, first, second = load_spectra(workdir, mu)
         rms, shares = noise_mu({group: (frequency, density) for group, density in first.items()},
                                (frequency, second), vref)
     except (ResolutionError, OSError) as error:
