@@ -184,6 +184,74 @@ Loop loss at ss_cold: the top plates' common mode
    crossover. The other way out is sampling whose common-mode charge is zero, with
    common-mode units on both halves, which changes the arrays and the switch logic.
 
+Common-mode-free sampling
+   The two halves of integ1's array now step in opposite directions in every normal-mode
+   sample, so the top plates' common mode does not move (design review, G2). Every phase-1
+   connection is fixed and only phase 2 follows s:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - s
+        - P half, phase 1 to phase 2
+        - N half, phase 1 to phase 2
+        - Differential charge
+      * - 0
+        - delta-VBE bank, VBE1 to VBE2
+        - delta-VBE bank, VBE2 to VBE1
+        - +2 alpha Cs delta-VBE
+      * - 1
+        - VBE unit, VBE1 to VSSA
+        - VBE unit, VSSA to VBE1
+        - -2 Cs VBE
+
+   The P bank takes the N bank's enables with its destinations swapped (its VBE1 switch on
+   E3, its VBE2 switch on E4), so TP and TB left swdrive, integ1 and tsense_core. E3 and E4
+   now drive both banks, and their gates and inverters are twice as wide. The controller
+   decodes the VBE units: in normal mode vbe_p1 = 1 and vbe_n1 = 0, and in phase 2
+   vbe_p2 = !s and vbe_n2 = s in both modes.
+
+   In test mode both units start each sample on the same node, VSSA for sample j when
+   bit 0 xor bit 1 of j - 1 is 0 and VBE1 otherwise, which gives the pattern 0, 1, 1, 0.
+   Pattern 0 takes +VBE from the P unit and -VBE from the N unit, pattern 1 the other way
+   round, so a unit mismatch adds the same charge to a sample whatever s is, with opposite
+   signs for the two patterns. The weights N - j + 1 of each group of four samples are equal
+   on both patterns, so the term cancels exactly at N = 128 and 512, and the K found in test
+   mode cancels only OTA1's offset. The delta-VBE banks never step in test mode. In normal
+   mode the two units act in series, so their mismatch is a gain on VBE that the trim removes.
+
+   The differential step of U1 doubles for the same units. Cint1 doubled to 16 units
+   (6.4 pF) a side rather than halving the units, because that keeps the units' matching and
+   their kT/C, and the feedback factor rises from 0.32 to 0.44 (tt), 0.49 (ss_cold) and 0.41
+   (ff_hot), so OTA1's and the switches' noise falls against the doubled signal. The heavier
+   load leaves the loop crossover about where it was: 2.52 MHz at ss_cold against 2.34 MHz
+   before, 3.64 and 5.98 MHz at tt and ff_hot (``ota1_loop``). Every ota1_loop row still holds
+   (integrating margin 98.7 / 89.7 / 86.5 deg, hold margin 62.1 / 62.3 / 65.1 deg at
+   ss_cold / tt / ff_hot). U1 peaks at 0.25 V (tt), 0.34 V (ss_cold) and 0.22 V (ff_hot),
+   against 0.5 V.
+
+Loop loss at ss_cold after common-mode-free sampling
+   The conversion at ss_cold read 2978 against W mu = 2988.1 from its own front end (10.1 LSB,
+   row loop_error_lsb) and the model 2988 (0.83 C, row model_agreement), while tt and ff_hot
+   met both rows. So the top plates' common mode was not the main cause of the loss. The U1
+   steps of the conversion, against 2 Cs / Cint1 times the static charges, show the delta-VBE
+   charge 0.3 to 0.55 % short and the VBE charge 0.2 % long, before and after the chop alike.
+   That is a charge of about -1.3 fC added to every sample, which moves D by -11 LSB. Three
+   scratch runs of 40 samples at ss_cold (kept outside the project) located it:
+
+   - With ideal sources in place of VBE1 and VBE2 at the array, the steps of U1 were the same
+     to four digits, so the front end's settling is not the cause.
+   - With 50 pF from VCMI to VSSA inside integ1, the residue of VBE1 at the end of phase 1
+     fell from -110 to -135 uV to -35 to -55 uV, and a whole conversion read 2977. VCMI is
+     not the cause either.
+   - OTA1's virtual grounds still carry +170 to +270 uV (INP - INN) when phase 2 ends, of
+     the same sign for both selections, and the tail decays with about 89 ns against the
+     63 ns of the 2.52 MHz loop crossover. The integrating margin of 98.7 deg suggests a
+     low-frequency pole-zero pair in OTA1, whose slow tail is what is left on the top plates.
+
+   The loss is OTA1's settling at ss_cold (the plan's 10 MHz, listed as ota1_gbw), which a
+   faster OTA1 or a compensation without the slow pair must remove. It is not built yet.
+
 Mismatch samples moved with the bias netlist
    After the VCMI follower and the divider filter were added to the bias cell, the widest 30 C
    error over 30 samples went from -1.12 to +0.86 C to -0.50 to +0.51 C, and the comparator's
@@ -220,6 +288,8 @@ VBE unit mismatch seen only in test mode
    units now exchange roles at the chop. Their mismatch flips with CHOP like OTA1's offset, so
    the K that cancels one cancels the other. A swap every sample was rejected because the
    bitstream near mu = 0.5 alternates in step with it and the normal-mode average is lost.
+   With both halves stepping, normal mode uses both units in every VBE sample, and test mode
+   exchanges them on a fixed pattern instead (see "Common-mode-free sampling").
 
 Benches
 -------

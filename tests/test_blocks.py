@@ -119,6 +119,18 @@ def test_fit_transfer_recovers_known_efficiencies():
     assert fitted["eta_vbe"] == pytest.approx(1.0004, abs=1e-9)
 
 
+def test_fit_transfer_leaves_out_the_early_samples():
+    selections = [0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1]
+    u1 = synthetic_u1(selections, 0.998, 1.001)
+    for sample in range(3, len(selections) + 1):
+        u1[sample] += 0.01  # a reset transient in the step into sample 3
+    fitted = blocks.fit_transfer(u1, selections, 0.7, 0.742, CAPACITORS, 8000.0, first=5)
+    assert fitted["eta_delta"] == pytest.approx(0.998, abs=1e-9)
+    assert fitted["eta_vbe"] == pytest.approx(1.001, abs=1e-9)
+    skewed = blocks.fit_transfer(u1, selections, 0.7, 0.742, CAPACITORS, 8000.0)
+    assert abs(skewed["eta_delta"] - 0.998) > 1e-3
+
+
 def test_fit_transfer_needs_both_selections():
     selections = [0] * 12
     with pytest.raises(blocks.BlockError, match="both selections"):

@@ -472,6 +472,9 @@ def _instance_size(elements, name):
 
 # CHARGE TRANSFER
 TRANSFER_SAMPLES = 36  # before the chop at the nominal K, so OTA1's offset adds the same charge to every step
+# U1's steps recover from the reset over about ten samples (1.04 times the charge in sample 2 at
+# tt, 1.001 by sample 12), so the fit starts after them.
+TRANSFER_FIRST = 12
 FIRST_FALL_US = 3.0  # falling CLK edge of sample 1 in the core deck
 
 
@@ -492,8 +495,7 @@ def charge_transfer(simulator, selections, capacitors, gain1, temp):
     selections of one conversion forced on the analog core without the controller, at temp.
 
     The steps of U1 at the end of phase 2 are fitted to the charges that the static VBE1 and
-    VBE2 would give on the netlist's capacitors. Sample 1 is left out, because U1 starts there
-    from the reset.
+    VBE2 would give on the netlist's capacitors, from sample TRANSFER_FIRST on.
     """
     selections = [int(bit) for bit in selections[:TRANSFER_SAMPLES]]
     if len(selections) < TRANSFER_SAMPLES or selections[0] != 0:
@@ -517,11 +519,12 @@ def charge_transfer(simulator, selections, capacitors, gain1, temp):
     if len(static) != 1 or sorted(steps) != list(range(1, TRANSFER_SAMPLES + 1)):
         raise BlockError("core gave no static front end or not every sample's U1")
     vbe1, vbe2 = static[0]
-    return fit_transfer(steps, selections, vbe1, vbe2, capacitors, gain1)
+    return fit_transfer(steps, selections, vbe1, vbe2, capacitors, gain1, first=TRANSFER_FIRST)
 
 
-def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1):
-    """Efficiencies from U1 at the end of each sample's phase 2 (u1[sample], sample from 1).
+def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1, first=2):
+    """Efficiencies from U1 at the end of each sample's phase 2 (u1[sample], sample from 1),
+    fitted on the steps into samples first and later.
 
     Each step is charge over the finite-gain integrator's capacitance; delta-VBE steps and VBE
     steps are fitted separately by least squares. Both halves step in every sample, so each
@@ -534,7 +537,9 @@ def fit_transfer(u1, selections, vbe1, vbe2, capacitors, gain1):
                 1: -(capacitors["c_vbe_p"] + capacitors["c_vbe_n"]) * vbe1 / c_effective}
     products = {0: 0.0, 1: 0.0}
     squares = {0: 0.0, 1: 0.0}
-    for sample in range(2, len(selections) + 1):
+    if first < 2:
+        raise BlockError("the first step of U1 ends sample 2")
+    for sample in range(first, len(selections) + 1):
         selection = selections[sample - 1]
         step = u1[sample] - u1[sample - 1]
         products[selection] += expected[selection] * step

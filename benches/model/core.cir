@@ -16,12 +16,14 @@ rt1 t1s TRIM1 1k
 rt0 t0s TRIM0 1k
 
 * CLOCK AND CONTROLS
-* Rising CLK edges at 0.5 us + n us. Reset is released at 2.2 us, so sample 1 starts at 2.5 us.
+* Rising CLK edges at 0.5 us + n us. Reset is released 0.3 ns after the rising edge at 2.5 us,
+* which begins sample 1, as the controller releases it. Released in the middle of phase 2, it
+* left a transient in U1 that took ten samples to die out.
 * The caller drives sel_src with the selections of one conversion, each changing 0.3 ns after
 * its falling edge, as the controller's does.
 vclk clk_src 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)
 rclk clk_src CLK 50
-vrst rst_src 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
+vrst rst_src 0 pwl(0 {vdd} 2.5003u {vdd} 2.5013u 0)
 rrst rst_src RSTI 1k
 rsel sel_src S 1k
 rtest TESTQ 0 1k

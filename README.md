@@ -35,7 +35,7 @@ listed in `signoff/pending`.
 | comparator | `cells/comparator.sch` | StrongARM latch with two equal input pairs (U1 + U2), NOR latch |
 | clockgen | `cells/clockgen.sch` | non-overlapping phases with early phases and complements; the comparator strobe follows the end of the late phase 2 |
 | swdrive | `cells/swdrive.sch` | gates the selection and the VBE units' plates with the phases, buffers TEST, CHOP and reset |
-| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.4 pF), switches, Cint, reset |
+| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.4 pF in integ1, both halves stepping), switches, Cint (16 units a side in integ1), reset |
 | tsense_core | `spice/tsense_core.spice` | the macro |
 | tsense_ctrl | `rtl/tsense_ctrl.sv` | controller, which also decodes the VBE units' plates; in transistor runs it acts through ngspice's d_cosim with Icarus (`spice/tsense_ctrl.spice`) |
 | model | `model/tsense_model.sv`, `model/model_tb.sv` | real-number model of the two integrators and the comparator around the unchanged controller RTL, in Icarus |
@@ -62,8 +62,9 @@ corner and sample it is judged at (`tsense/blocks.py`, circuits in `benches/mode
 Every bench runs the model in the same way, with the whole of each sampled charge reaching
 integ1. The `convert` bench runs it beside its whole-circuit conversion at the same corner, K and
 code, and the row model_agreement judges the difference. `make transfer CORNER=ss_cold`
-measures, outside CI, the share of each charge that integ1 takes in, from a run of the analog
-core under the model's own selections.
+measures, outside CI, the share of each charge that integ1 takes in at -40, 30 and 125 C, from
+runs of the analog core under the model's own selections. `make unit-mismatch` runs the chop
+bench's test-mode pair on a copy of integ1 whose N-half VBE unit is 0.5 % larger.
 
 The trim (`tsense/trim.py`) finds K in test mode for N = 128 and 512 inside a window around
 the nominal K, then the bias code whose N = 512 reading at 30 C is nearest 30 C. It runs on any
@@ -220,8 +221,11 @@ samples of the model at each corner and the datasheet curves drawn from them).
   R(T) against the card. This is the coefficient simulated in every figure here.
 - The comparing benches (supply, aggressor) also print `shift_corrected_c`, the shift of the
   readings corrected by the final U1 and U2, as a diagnostic of quantization.
-- The two VBE units of the first integrator exchange roles at the chop, so a mismatch between
-  them flips with CHOP like OTA1's offset, and the K found in test mode cancels both.
+- Both halves of the first integrator's array step in opposite directions in every
+  normal-mode sample, so the top plates' common mode does not move and no charge is lost into
+  VBE1 and VBE2. In test mode the two VBE units start each sample on the same node, VSSA or
+  VBE1 by the fixed pattern 0, 1, 1, 0, so their mismatch cancels within the conversion and
+  the K found in test mode cancels only OTA1's offset.
 - At 30 C the reading rises 2.5 to 2.8 C from code 16 to code 0 and falls 1.75 to 2.2 C to
   code 31 (schematic bias cell, extracted front end). The fall is short of the 2.5 C planned,
   but covers the widest spread of 30 mismatch samples (0.51 C).
