@@ -259,13 +259,13 @@ Open rows
 
 These rows are not met and stay listed in ``signoff/pending``:
 
-- At ss_cold the conversion reads 8.1 LSB below W·μ of its own static front end, against
-  3 LSB (row loop_error_lsb). The arrays sit on one half, and the common-mode motion of their
-  top plates drives current into VBE1 and VBE2, which costs about 1 % of the sampled charge at
-  -40 C. The model leaves that loss out in every bench, so at ss_cold it reads 2988 against the
-  transistors' 2980 (0.66 C against the 0.3 C of model_agreement), and the accuracy figures
-  there lack about -0.4 C at -40 C before the trim. Common-mode-free sampling is the planned
-  fix.
+- At ss_cold the conversion reads 10.1 LSB below W·μ of its own static front end, against
+  3 LSB (row loop_error_lsb). Both halves of the array now step in opposite directions, so the
+  top plates' common mode no longer moves, but OTA1 still settles too slowly there and leaves
+  about -1.3 fC in every sample. The model leaves that loss out in every bench, so at ss_cold
+  it reads 2988 against the transistors' 2978 (0.83 C against the 0.3 C of model_agreement),
+  and the accuracy figures there lack about -0.4 C at -40 C before the trim. A faster OTA1 is
+  the planned fix.
 - The falling trim range is 1.75 to 2.2 C from code 16 against 2.5 C. It covers the widest
   30 C error of the mismatch samples (0.51 C).
 

@@ -230,6 +230,43 @@ Common-mode-free sampling
    ss_cold / tt / ff_hot). U1 peaks at 0.25 V (tt), 0.34 V (ss_cold) and 0.22 V (ff_hot),
    against 0.5 V.
 
+Charge transfer of the two-sided array
+   ``make transfer CORNER=...`` drives the analog core with the model's own selections at
+   -40, 30 and 125 C, three runs side by side, and fits the steps of U1 to the charges of the
+   static front end on the netlist's capacitors. The core deck first released the reset in the
+   middle of phase 2, and U1's steps then took ten samples to settle (1.04 times the charge in
+   sample 2 at tt). It now releases it at the start of phase 1, as the controller does, and the
+   fit starts at sample 12 because a smaller reset transient is left. Efficiencies (delta-VBE /
+   VBE charge, on version 67e41b8):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - -40 C
+        - 30 C
+        - 125 C
+      * - tt
+        - 1.0010 / 1.0005
+        - 1.0009 / 1.0010
+        - 1.0007 / 1.0011
+      * - ss_cold
+        - 0.9962 / 1.0024
+        - 1.0003 / 1.0008
+        - 1.0006 / 1.0011
+      * - ff_hot
+        - 1.0010 / 1.0006
+        - 1.0010 / 1.0009
+        - 1.0005 / 1.0012
+
+   Both charges carry a common excess of 0.05 to 0.1 %, also at tt and ff_hot where the codes
+   agree with the model to the LSB, so it is a gain of the fit against the capacitors as
+   measured rather than a loss. Their ratio, which is what moves mu, lies within 0.07 % of 1
+   everywhere except ss_cold at -40 C, where it is 0.9938: OTA1's settling (see the next note).
+   Against the 0.1 % that the plan asks of each efficiency, every figure at -40 and 30 C lies
+   within 0.10 % of 1 except ss_cold at -40 C, and the VBE charge at 125 C reads 1.0011 to
+   1.0012 at all three corners.
+
 Loop loss at ss_cold after common-mode-free sampling
    The conversion at ss_cold read 2978 against W mu = 2988.1 from its own front end (10.1 LSB,
    row loop_error_lsb) and the model 2988 (0.83 C, row model_agreement), while tt and ff_hot

@@ -160,16 +160,18 @@ not built yet, the row says so.
      - Test mode took its +VBE and -VBE from different units, normal mode from one, so the K
        trim cancelled a term that normal mode lacks.
      - Moderate
-     - The controller decodes the two VBE units' plates. They exchange roles at the chop, so
-       their mismatch flips with CHOP like OTA1's offset and the same K cancels both. In normal
-       mode the N-half unit serves before K and the P-half unit after it, with equal weights.
-     - ``ctrl`` and ``tests/test_reference.py`` check the charge of every sample. Recorded run
-       outside CI (schematic, tt, test mode, no injected offset, made before OTA1's pair bodies
-       moved to the tail): D - W/2 is 0, 0 and 0 LSB at
-       K = 20, 38 and 60. With a copy of integ1 whose N-half unit is 0.5 % larger it is -4, 0
-       and +4 LSB, as the ideal loop predicts for a flipped offset (-4.4, +0.1 and +4.5). The
-       model carries both units' capacitances from the netlist with the sample's mismatch and
-       gives -4, 0 and +4 LSB for the same case (``make ksweep``).
+     - The controller decodes the two VBE units' plates. In normal mode both units take every
+       VBE step together (G2), so their mismatch is a gain on VBE that the trim removes. In test
+       mode both start each sample on the same node by the fixed pattern 0, 1, 1, 0 of the
+       sample number, which exchanges the unit that gives +VBE. The pattern has equal weights in
+       D on both nodes within every four samples, so the mismatch cancels within the conversion.
+     - ``ctrl`` and ``tests/test_reference.py`` check the charge of every sample and that the
+       weighted mismatch term is zero at N = 128 and 512. ``make unit-mismatch`` (outside CI,
+       extracted front end, tt): the chop bench's test-mode pair on a copy of integ1 whose
+       N-half unit is 0.5 % larger gives D - W/2 = +55 and -51 LSB at K = 20 and 60, the same as
+       the chop bench on the product netlist. The model, which carries both units' capacitances
+       from the netlist, moves by at most 1 LSB for 0.5 % and 5 % on either unit
+       (``tests/test_model.py``).
    * - F4
      - The loop benches biased OTA1 from an ideal source and loaded it with guessed
        capacitances.
@@ -208,9 +210,10 @@ not built yet, the row says so.
        row model_agreement judges. No efficiency is fitted to the compared run. The efficiency
        run of the analog core is kept outside CI (``make transfer``). The loss itself is
        removed in the circuit by G2's fix.
-     - Row model_agreement on ``convert`` in the CI run on 8a677d5: 0.083 C at tt (model 3802,
-       transistors 3803), 0.66 C at ss_cold (2988 and 2980, listed in ``signoff/pending`` with
-       G2 as its cause) and 0 C at ff_hot (4989 and 4989).
+     - Row model_agreement on ``convert`` (``signoff sim`` on the two-sided array of G2,
+       extracted front end): 0 C at tt (model 3802, transistors 3802), 0.83 C at ss_cold (2988
+       and 2978, listed in ``signoff/pending``, with OTA1's settling as its cause) and 0 C at
+       ff_hot (4989 and 4989).
    * - G2
      - The charge loss at ss comes from single-sided sampling: every sample moves the top
        plates' common mode by 12 to 18 mV, and its recovery drives current into VBE1 and VBE2.
@@ -218,11 +221,14 @@ not built yet, the row says so.
        at -40 C, and the trim at 30 C leaves about -0.33 C at -40 C and +0.21 C at 125 C.
      - Serious
      - Common-mode-free sampling: in every sample the two halves of the array step in opposite
-       directions, and every phase-1 connection stays fixed. Not built yet; it is the next
-       change of the design, with test mode re-planned so that the K trim does not bring F3 back.
-     - Not covered yet. The next change judges it by loop_error_lsb at every corner and by the
-       efficiencies at -40, 30 and 125 C. loop_error_lsb (7.1 LSB at ss_cold) and
-       model_agreement at ss_cold stay in ``signoff/pending`` until then.
+       directions, and every phase-1 connection stays fixed. Cint1 doubled to 16 units a side.
+       Test mode exchanges the VBE units on a fixed pattern (F3).
+     - ``convert`` (``signoff sim``, extracted front end): loop_error_lsb 0.17 LSB at tt,
+       10.1 LSB at ss_cold and 0.99 LSB at ff_hot. The top plates' common mode no longer moves,
+       but the loss at ss_cold stays: it comes from OTA1's settling (design notes, "Loop loss at
+       ss_cold after common-mode-free sampling"), and loop_error_lsb and model_agreement stay
+       in ``signoff/pending``. ``make transfer`` gives the efficiencies at -40, 30 and 125 C at
+       each corner (design notes, "Charge transfer of the two-sided array").
    * - G3
      - A bias cell that has not started passes the start-up row, which measures only the time
        for VBE1 to settle near its own final value. One mismatch sample at ss_cold, -40 C, has a
