@@ -289,6 +289,14 @@ Loop loss at ss_cold after common-mode-free sampling
    The loss is OTA1's settling at ss_cold (the plan's 10 MHz, listed as ota1_gbw), which a
    faster OTA1 or a compensation without the slow pair must remove. It is not built yet.
 
+   The settling bench, whose forced selections alternate every sample, reads VBE1 1.34 mV
+   (code 16) and 2.90 mV (code 0) from its static value 2 ns before P2E falls at ss_cold,
+   against 107 uV on the single-sided array, and the virtual grounds 1.10 mV apart. The
+   conversion's own waves at code 16 show VBE1 within 35 uV of its static value over the last
+   50 ns of phase 2. The alternating pattern is not the loop's (mu = 0.5 against 0.46), so
+   charge leaves VBE1 on average, twice as much with both halves stepping. This has not been
+   checked by a run of its own.
+
 Mismatch samples moved with the bias netlist
    After the VCMI follower and the divider filter were added to the bias cell, the widest 30 C
    error over 30 samples went from -1.12 to +0.86 C to -0.50 to +0.51 C, and the comparator's

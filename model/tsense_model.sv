@@ -148,8 +148,7 @@ module tsense_model (
 
     // PHASE 2: INTEG1 INTEGRATES, INTEG2 SAMPLES U1
     // A bottom plate stepping by dV puts C*dV on its half; U1 follows the P half less the N half.
-    // In normal mode both halves step in opposite directions, so every charge comes from two
-    // capacitors in series.
+    // In normal mode both halves step in opposite directions, so every charge comes from both.
     always @(negedge clk) begin
         #1;
         if (!rsti) begin

@@ -146,8 +146,8 @@ module tsense_ctrl (
     // In normal mode the P-half VBE unit sits on VBE1 and the N-half unit on VSSA in phase 1, and
     // for s = 1 they change places in phase 2, so the top plates' common mode does not move. In
     // test mode both units start on one node, VSSA or VBE1 by the fixed pattern 0, 1, 1, 0 of the
-    // sample number, and phase 2 steps one of them. Each pattern of four samples has equal weights
-    // in D on both nodes, so the units' mismatch cancels whatever s is. Phase-1 selections change
+    // sample number, and phase 2 steps one of them. In every four samples the two nodes carry
+    // equal weights in D, so the units' mismatch cancels whatever s is. Phase-1 selections change
     // on the rising edge and phase-2 selections on the falling edge, so neither moves while its
     // phase is open.
     always_ff @(negedge clk or negedge rst_n) begin

@@ -174,3 +174,57 @@ def test_cubic_miss_needs_every_knot_and_five_of_them():
         blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS)
     with pytest.raises(blocks.BlockError, match="five"):
         blocks.cubic_miss(runs, 19, model_bench.FRONTEND_TEMPS[1:5])
+
+
+# CHARGE-TRANSFER BENCH AROUND STAND-INS
+def test_temperature_tags():
+    assert [model_bench.temperature_tag(t) for t in model_bench.TRANSFER_TEMPS] == ["m40", "30", "125"]
+
+
+class TransferDevice:
+    def __init__(self):
+        self.parameters = SimpleNamespace(capacitors={"c_int1": 6.4e-12})
+
+    def run(self, n, k, code, test, temp):
+        return SimpleNamespace(code=int(3000 + 10 * temp), decisions=[1, 0, 1] + [0] * (n - 3))
+
+
+def transfer_bench(tmp_path, monkeypatch, efficiencies):
+    simulator = blocks.Simulator(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.8, ("true",))
+    monkeypatch.setattr(blocks.Simulator, "from_environment", classmethod(lambda cls: simulator))
+    device = TransferDevice()
+    device.parameters.at = lambda temp, code: {"gain1": 9000.0}
+    monkeypatch.setattr(model_bench, "device", lambda simulator, points: device)
+    monkeypatch.setattr(blocks, "charge_transfer", efficiencies)
+
+
+def test_transfer_names_every_temperature_and_the_worst(tmp_path, monkeypatch):
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "n.spice").write_text("")
+    seen = []
+
+    def efficiencies(simulator, selections, capacitors, gain1, temp):
+        seen.append((temp, selections[:3]))
+        return {"eta_delta": 1.0 - 1e-4 * (temp + 40.0) / 165.0, "eta_vbe": 1.0 + (0.004 if temp < 0 else 0.0)}
+
+    transfer_bench(tmp_path, monkeypatch, efficiencies)
+    figures = model_bench.transfer()
+    assert sorted(seen) == [(-40.0, [0, 0, 1]), (30.0, [0, 0, 1]), (125.0, [0, 0, 1])]
+    assert figures["eta_vbe_m40"] == pytest.approx(1.004)
+    assert figures["eta_delta_125"] == pytest.approx(0.9999)
+    assert figures["eta_worst_pct"] == pytest.approx(0.4)
+    assert figures["code_model_30"] == 3300
+
+
+def test_transfer_fails_when_one_temperature_fails(tmp_path, monkeypatch):
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "n.spice").write_text("")
+
+    def efficiencies(simulator, selections, capacitors, gain1, temp):
+        if temp > 100:
+            raise blocks.BlockError("core gave no static front end")
+        return {"eta_delta": 1.0, "eta_vbe": 1.0}
+
+    transfer_bench(tmp_path, monkeypatch, efficiencies)
+    with pytest.raises(model_bench.BenchError, match="125 C"):
+        model_bench.transfer()
