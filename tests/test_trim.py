@@ -494,8 +494,8 @@ def test_averaging_rule_known_answers():
     assert trim.conversions_for(1.0, 1.0) == 9
     assert trim.conversions_for(0.746, 0.915) == 6
     assert trim.conversions_for(0.0, 1.0) == 1
-    assert trim.k_step_lsb(128) == pytest.approx(15.5 * 0.45e-3 * 90.5 / 0.69)
-    assert trim.k_step_lsb(512) == pytest.approx(15.5 * 0.45e-3 * 362.5 / 0.69)
+    assert trim.k_step_lsb(128) == pytest.approx(7.75 * 0.45e-3 * 90.5 / 0.69)
+    assert trim.k_step_lsb(512) == pytest.approx(7.75 * 0.45e-3 * 362.5 / 0.69)
     assert trim.code_step_lsb(512, a=700.0) == pytest.approx(0.07 / 700.0 * 131328)
 
 
@@ -612,7 +612,11 @@ def test_flat_residue_under_noise_keeps_the_nominal_k(n):
         found = trim.find_k(NoisyDevice(quiet, noise, seed=draw), n, count=count, tie=averaging.tie_lsb(n))
         landed.append(found.k)
     assert sum(abs(k - trim.nominal_k(n)) <= 2 for k in landed) >= 16, landed
-    assert all(WINDOWS[n][0] < k < WINDOWS[n][1] for k in landed), landed
+    # edges closer than two sigmas of their difference count as flat, so about one draw in 22
+    # reaches an edge; those draws are listed
+    edges = [(draw, k) for draw, k in enumerate(landed) if not WINDOWS[n][0] < k < WINDOWS[n][1]]
+    print(f"N = {n}: draws at a window edge (draw, K): {edges}")
+    assert len(edges) <= 3, landed
 
 
 def test_tie_follows_the_noise_of_two_means():

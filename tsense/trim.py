@@ -46,11 +46,11 @@ class Device(Protocol):
 # Each point of a search is the mean of M conversions, with M set so that the noise of the mean
 # is at most a third of one step of that search. A K step is taken for a one-sigma OTA1 offset
 # (ota_offset, 0.45 mV): the residue moves by OFFSET_UNITS * vos1 * (N - K + 1/2) / VBE1 per step,
-# 0.90 LSB at N = 128 and 3.6 LSB at N = 512. A code step is the smallest that the trim_step row
+# 0.45 LSB at N = 128 and 1.8 LSB at N = 512. A code step is the smallest that the trim_step row
 # allows. These follow the array and OTA1, and must be redone when either changes.
 STEP_SHARE = 3.0
 OTA1_SIGMA_V = 0.45e-3
-OFFSET_UNITS = 15.5  # alpha + 1 units and the top-plate parasitic, in units of Cs
+OFFSET_UNITS = 15.5 / 2  # a half's alpha + 1 units and top plate, over the two units of a test step
 TEST_VBE_V = 0.69  # VBE1 at 30 C
 CODE_STEP_C = 0.07
 
