@@ -117,9 +117,10 @@ def records(output, tag, fields, deck):
     return rows
 
 
-# A deck with the bias cell can converge to a state where the beta multiplier has not started,
-# with a few uA of supply current, which a supply ramp never leaves (seen at ss_cold, -40 C, with
-# mismatch). Such a point is solved again by a transient from a 2 us supply ramp.
+# The operating point can land on a false solution of the res_xhigh_po model far outside its
+# range, held there by gmin, with the beta multiplier carrying a few uA (seen at ss_cold, -40 C,
+# with mismatch; design notes). The cell has no such state in a transient, so such a point is
+# solved again by a transient from a 2 us supply ramp.
 STARTED_UA = 10.0
 
 
