@@ -91,38 +91,38 @@ xtn2n tpn p2e inn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8
 xtn2p tpn p2eb inn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * delta-VBE units
-xcpd1 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd2 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd3 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd4 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd5 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd6 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd7 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd8 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd9 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd10 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd11 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd12 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd13 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcpd14 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd1 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd2 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd3 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd4 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd5 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd6 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd7 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd8 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd9 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd10 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd11 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd12 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd13 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnd14 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcpd1 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd2 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd3 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd4 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd5 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd6 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd7 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd8 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd9 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd10 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd11 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd12 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd13 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcpd14 tpp bpd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd1 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd2 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd3 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd4 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd5 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd6 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd7 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd8 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd9 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd10 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd11 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd12 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd13 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnd14 tpn bnd sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
 
 * VBE units
-xcpv tpp bpv sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcnv tpn bnv sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+xcpv tpp bpv sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
+xcnv tpn bnv sky130_fd_pr__cap_mim_m3_1 W=9.9 L=9.9 MF=1 m=1
 
 * bottom plates
 xbpd1n bpd e3 vbe1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -149,14 +149,6 @@ xcip5 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcip6 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcip7 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcip8 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip9 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip10 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip11 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip12 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip13 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip14 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip15 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcip16 inp un sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin1 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin2 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin3 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
@@ -165,14 +157,6 @@ xcin5 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin6 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin7 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcin8 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin9 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin10 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin11 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin12 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin13 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin14 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin15 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
-xcin16 inn up sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 
 * reset
 xrpn inp rst vcmi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

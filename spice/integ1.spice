@@ -19,46 +19,48 @@ xtn2n TOPN P2E INN VSSA sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.
 xtn2p TOPN P2EB INN VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DELTA-VBE UNITS, P HALF
-* 14 units of 0.4 pF (alpha); separate instances so that their mismatch acts.
-xcpd1 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd2 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd3 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd4 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd5 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd6 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd7 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd8 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd9 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd10 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd11 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd12 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd13 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcpd14 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 14 units of 0.2 pF (alpha); separate instances so that their mismatch acts. Both halves step in
+* every sample, which doubles the charge, so the units are half of Cint1's 0.4 pF and U1 steps as
+* before. Full-size units over a doubled Cint1 loaded OTA1 twice as much and lost 10 LSB at ss_cold.
+xcpd1 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd2 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd3 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd4 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd5 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd6 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd7 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd8 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd9 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd10 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd11 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd12 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd13 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcpd14 TOPP BPD sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * DELTA-VBE UNITS, N HALF
-xcnd1 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd2 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd3 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd4 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd5 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd6 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd7 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd8 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd9 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd10 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd11 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd12 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd13 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnd14 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcnd1 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd2 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd3 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd4 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd5 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd6 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd7 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd8 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd9 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd10 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd11 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd12 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd13 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnd14 TOPN BND sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * VBE UNITS
-xcpv TOPP BPV sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcpv TOPP BPV sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * BOTTOM-PLATE SWITCHES
 * LVT transmission gates: at ss_cold and 1.62 V a standard-threshold gate passing 0.8 V is
 * 31 kOhm (220 kOhm at 0.87 V), the LVT one 2.5 kOhm. Off, with 55 mV across at ff_hot, the
-* LVT gate leaks 33 pA. 4/8 um for the 5.6 pF halves, 1/2 um for the 0.4 pF units.
+* LVT gate leaks 33 pA. 4/8 um for the 2.8 pF banks, 1/2 um for the 0.2 pF units.
 * The two delta-VBE banks share E3 and E4 with their destinations swapped, so they always
 * step in opposite directions and the top plates' common mode stays put.
 xbpd1n BPD E3 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,8 +79,7 @@ xbnv1n BNV E8 VBE1 VSSA sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 p
 xbnv1p BNV E8B VBE1 VDDA sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATING CAPACITORS
-* Cint1 = 16 units (6.4 pF) a side, top plate on the virtual ground. Both halves step in every
-* sample, which doubles the charge, so Cint1 doubles with it.
+* Cint1 = 8 units of 14 x 14 um (3.2 pF) a side, top plate on the virtual ground.
 xcip1 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip2 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip3 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -87,14 +88,6 @@ xcip5 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip6 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip7 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcip8 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip9 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip10 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip11 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip12 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip13 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip14 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip15 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcip16 INP OUTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin1 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin2 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin3 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -103,14 +96,6 @@ xcin5 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin6 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin7 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin8 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin9 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin10 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin11 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin12 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin13 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin14 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin15 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin16 INN OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * RESET
 * The outputs are shorted together and both inputs go to VCMI, which empties Cint and keeps the

@@ -94,8 +94,8 @@ def test_node_deck_unknown_node_fails():
 
 
 # CHARGE TRANSFER
-CAPACITORS = {"c_delta_p": 5.6e-12, "c_delta_n": 5.6e-12, "c_vbe_p": 0.4e-12, "c_vbe_n": 0.4e-12,
-              "c_top_p": 0.16e-12, "c_top_n": 0.16e-12, "c_int1": 6.4e-12}
+CAPACITORS = {"c_delta_p": 2.8e-12, "c_delta_n": 2.8e-12, "c_vbe_p": 0.2e-12, "c_vbe_n": 0.2e-12,
+              "c_top_p": 0.16e-12, "c_top_n": 0.16e-12, "c_int1": 3.2e-12}
 
 
 def synthetic_u1(selections, eta_delta, eta_vbe, vbe1=0.7, vbe2=0.742, gain1=8000.0):

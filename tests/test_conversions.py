@@ -284,8 +284,8 @@ def test_unit_copy_widens_only_the_n_half_unit(tmp_path):
     copied = (tmp_path / "copy" / "integ1.spice").read_text().splitlines()
     changed = [(old, new) for old, new in zip(original, copied) if old != new]
     assert len(original) == len(copied)
-    assert changed == [("xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
-                        "xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14")]
+    assert changed == [("xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9",
+                        "xcnv TOPN BNV sky130_fd_pr__cap_mim_m3_1 w=9.9495 l=9.9")]
     conversion = (tmp_path / "copy" / "conversion.spice").read_text()
     assert f".include {(tmp_path / 'copy' / 'integ1.spice').resolve()}\n" in conversion
     assert ".include spice/integ1.spice" not in conversion

@@ -8,8 +8,8 @@ from tsense.ksweep import predicted_lsb
 # Values near the front end at 30 C and the integrators' netlists; every offset zero.
 VALUES = {
     "vbe1": 0.6927, "vbe2": 0.7357, "vos1": 0.0, "vos2": 0.0, "vcmp": 0.0,
-    "c_delta_p": 5.606e-12, "c_delta_n": 5.606e-12, "c_vbe_p": 0.4004e-12, "c_vbe_n": 0.4004e-12,
-    "c_top_p": 0.159e-12, "c_top_n": 0.159e-12, "c_int1": 6.408e-12, "gain1": 9500.0,
+    "c_delta_p": 2.803e-12, "c_delta_n": 2.803e-12, "c_vbe_p": 0.2002e-12, "c_vbe_n": 0.2002e-12,
+    "c_top_p": 0.159e-12, "c_top_n": 0.159e-12, "c_int1": 3.204e-12, "gain1": 9500.0,
     "c_s2": 0.2487e-12, "c_top2": 0.022e-12, "c_int2": 0.497e-12, "gain2": 14000.0,
     "eta_delta": 1.0, "eta_vbe": 1.0,
 }

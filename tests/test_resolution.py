@@ -115,7 +115,7 @@ def test_second_integrator_is_shaped_once_more():
 
 
 def test_ktc_of_the_array():
-    # both halves, both phases, 15 units of 0.4 pF a half
+    # both halves, both phases, 15 units of one capacitance a half (0.4 pF here)
     expected = math.sqrt(4 * 15 * KT_300 / 0.4e-12)
     assert res.ktc_sample_noise(0.4e-12, 27.0) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(788e-6, rel=1e-3)

@@ -19,7 +19,7 @@ BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 1e6
 SAMPLES = 512
 ARRAY_UNITS = ARRAY_ALPHA + 1  # units a half in integ1
-CINT1_UNITS = 16
+CINT1_UNITS = 16  # Cint1 in sampling units
 STEPPING_HALVES = 2  # both halves of integ1 step in every normal-mode sample
 FREQUENCY_LOW = 1.0  # readings over about a second
 FREQUENCY_HIGH = 1e10
@@ -443,7 +443,7 @@ vnin nin 0 dc 0 ac 1
 {poly_noise}
 * UNIT CAPACITANCES
 vcu cu 0 dc 0 ac 1
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 vc2u c2u 0 dc 0 ac 1
 xc2u c2u 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
@@ -607,7 +607,7 @@ def operating_values(text):
         raise ResolutionError(f"the log lacks {', '.join(missing)}")
     if not (0.3 < values["vbe1_v"] < 1.0 and 20.0 < values["dvbe_mv"] < 80.0):
         raise ResolutionError(f"implausible front end: VBE1 {values['vbe1_v']} V, delta-VBE {values['dvbe_mv']} mV")
-    if not (300.0 < values["cu_ff"] < 500.0 and 150.0 < values["cs2_ff"] < 350.0):
+    if not (150.0 < values["cu_ff"] < 250.0 and 150.0 < values["cs2_ff"] < 350.0):
         raise ResolutionError(f"implausible unit capacitances {values['cu_ff']} fF and {values['cs2_ff']} fF")
     for name in ("u1_p1_mv", "u1_p2_mv", "u2_p1_mv", "u2_p2_mv"):
         if abs(values[name]) > 50.0:
