@@ -220,15 +220,18 @@ Common-mode-free sampling
    mode cancels only OTA1's offset. The delta-VBE banks never step in test mode. In normal
    mode the two units act in series, so their mismatch is a gain on VBE that the trim removes.
 
-   The differential step of U1 doubles for the same units. Cint1 doubled to 16 units
-   (6.4 pF) a side rather than halving the units, because that keeps the units' matching and
-   their kT/C, and the feedback factor rises from 0.32 to 0.44 (tt), 0.49 (ss_cold) and 0.41
-   (ff_hot), so OTA1's and the switches' noise falls against the doubled signal. The heavier
-   load leaves the loop crossover about where it was: 2.52 MHz at ss_cold against 2.34 MHz
-   before, 3.64 and 5.98 MHz at tt and ff_hot (``ota1_loop``). Every ota1_loop row still holds
-   (integrating margin 98.7 / 89.7 / 86.5 deg, hold margin 62.1 / 62.3 / 65.1 deg at
-   ss_cold / tt / ff_hot). U1 peaks at 0.25 V (tt), 0.34 V (ss_cold) and 0.22 V (ff_hot),
-   against 0.5 V.
+   The differential step of U1 doubles for the same units. The first cut doubled Cint1 to
+   16 units (6.4 pF) a side and kept the units at 0.4 pF, for their matching and kT/C. That
+   loaded OTA1 with twice the capacitance, its loop crossover stayed at 2.52 MHz at ss_cold,
+   and the conversion lost 10.1 LSB there (next notes). The units are now 0.2 pF (9.9 um
+   square) under Cint1 of 8 units of 0.4 pF (3.2 pF), so U1 steps as on the single-sided
+   array and OTA1 carries half the load. ``ota1_loop`` on version 43e8cb3
+   (schematic): loop crossover 3.29 / 4.82 / 7.55 MHz, integrating margin
+   87.7 / 81.4 / 78.9 deg and hold margin 63.3 / 63.4 / 66.2 deg at ss_cold / tt / ff_hot,
+   OTA1's own GBW 8.15 MHz at ss_cold. U1 peaks at 0.18 V (tt), 0.24 V (ss_cold) and
+   0.16 V (ff_hot) in ``convert``, against 0.5 V. The price is the units' kT/C, twice in
+   power, and their matching, whose sigma grows by the square root of two (Noise in the
+   datasheet, and the accuracy rows).
 
 Charge transfer of the two-sided array
    ``make transfer CORNER=...`` drives the analog core with the model's own selections at
@@ -237,7 +240,8 @@ Charge transfer of the two-sided array
    middle of phase 2, and U1's steps then took ten samples to settle (1.04 times the charge in
    sample 2 at tt). It now releases it at the start of phase 1, as the controller does, and the
    fit starts at sample 12 because a smaller reset transient is left. Efficiencies (delta-VBE /
-   VBE charge, on version 67e41b8):
+   VBE charge; ``make transfer`` on the 0.2 pF units, version 43e8cb3, schematic blocks
+   and extracted front end):
 
    .. list-table::
       :header-rows: 1
@@ -247,25 +251,23 @@ Charge transfer of the two-sided array
         - 30 C
         - 125 C
       * - tt
-        - 1.0010 / 1.0005
-        - 1.0009 / 1.0010
-        - 1.0007 / 1.0011
+        - 1.0008 / 1.0005
+        - 1.0006 / 1.0006
+        - 1.0005 / 1.0008
       * - ss_cold
-        - 0.9962 / 1.0024
-        - 1.0003 / 1.0008
-        - 1.0006 / 1.0011
+        - 1.0005 / 1.0004
+        - 1.0006 / 1.0005
+        - 1.0004 / 1.0007
       * - ff_hot
-        - 1.0010 / 1.0006
-        - 1.0010 / 1.0009
-        - 1.0005 / 1.0012
+        - 1.0008 / 1.0005
+        - 1.0007 / 1.0004
+        - 1.0001 / 1.0008
 
-   Both charges carry a common excess of 0.05 to 0.1 %, also at tt and ff_hot where the codes
-   agree with the model to the LSB, so it is a gain of the fit against the capacitors as
-   measured rather than a loss. Their ratio, which is what moves mu, lies within 0.07 % of 1
-   everywhere except ss_cold at -40 C, where it is 0.9938: OTA1's settling (see the next note).
-   Against the 0.1 % that the plan asks of each efficiency, every figure at -40 and 30 C lies
-   within 0.10 % of 1 except ss_cold at -40 C, and the VBE charge at 125 C reads 1.0011 to
-   1.0012 at all three corners.
+   Every figure lies within 0.1 % of 1 (the worst 0.083 %, tt at -40 C). Both charges carry
+   a common excess of 0.04 to 0.08 %, a gain of the fit against the capacitors as measured
+   rather than a loss, and their ratio, which is what moves mu, lies within 0.07 % of 1.
+   With full-size units over the doubled Cint1 the same run read 0.9962 / 1.0024 at ss_cold
+   and -40 C, a ratio of 0.9938, and 1.0011 to 1.0012 for the VBE charge at 125 C.
 
 Loop loss at ss_cold after common-mode-free sampling
    The conversion at ss_cold read 2978 against W mu = 2988.1 from its own front end (10.1 LSB,
@@ -286,8 +288,19 @@ Loop loss at ss_cold after common-mode-free sampling
      63 ns of the 2.52 MHz loop crossover. The integrating margin of 98.7 deg suggests a
      low-frequency pole-zero pair in OTA1, whose slow tail is what is left on the top plates.
 
-   The loss is OTA1's settling at ss_cold (the plan's 10 MHz, listed as ota1_gbw), which a
-   faster OTA1 or a compensation without the slow pair must remove. It is not built yet.
+   Four more scratch runs of ``make transfer`` at ss_cold (copies of the project, kept
+   outside it) gave the ratio of the two efficiencies at -40 C against 0.9938:
+
+   - integ2 reading U1 through ideal buffers: 0.9948, so integ2's sampling load is a small
+     part;
+   - the comparator reading U1 through ideal buffers: 0.9934, no part;
+   - the top-plate switches as LVT devices (4 / 8 um): 0.9940, and four times as wide as
+     regular devices: 0.9943, so the top-plate switches' resistance is no part.
+
+   What was left was OTA1's load. With the units halved and Cint1 back at 8 units of 0.4 pF,
+   ``convert`` at ss_cold reads 2989 against W mu = 2989.9 (0.89 LSB) and the model 2988
+   (0.08 C), and ``make transfer`` gives efficiencies within 0.1 % of 1 at every corner and
+   temperature (previous note). loop_error_lsb and model_agreement hold at every corner.
 
    The settling bench, whose forced selections alternate every sample, reads VBE1 1.34 mV
    (code 16) and 2.90 mV (code 0) from its static value 2 ns before P2E falls at ss_cold,
