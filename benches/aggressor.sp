@@ -4,7 +4,8 @@ Temperature sensor, digital aggressor: one conversion, quiet or with 50 mVpp at 
 .param aggressor = 0
 .param kcode = 38
 .param test = 0
-.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"] delay=100p
+* ngspice lowers the case of this line, so the controller image is linked into the run folder.
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["tsense_ctrl.vvp"] delay=100p
 
 * SUPPLIES
 * VDDA comes through 10 ohm in both runs. With the aggressor on, a square wave of 50 mVpp, 1 ns

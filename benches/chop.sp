@@ -4,7 +4,8 @@ Temperature sensor, test mode with a known OTA1 offset: one conversion at K = .p
 .param kcode = 20
 .param test = 1
 .param inject = 300n
-.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"] delay=100p
+* ngspice lowers the case of this line, so the controller image is linked into the run folder.
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["tsense_ctrl.vvp"] delay=100p
 
 * SUPPLIES
 vvdda vdda_src 0 {vdd}

@@ -2,7 +2,8 @@ Temperature sensor, one conversion at N = 128, K = 38, trim code 16
 * Run by python3 -m tsense.conversions convert, which adds the corner's header and cells.
 .param kcode = 38
 .param test = 0
-.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"] delay=100p
+* ngspice lowers the case of this line, so the controller image is linked into the run folder.
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["tsense_ctrl.vvp"] delay=100p
 
 * SUPPLIES
 vvdda vdda_src 0 {vdd}

@@ -4,7 +4,8 @@ Temperature sensor, supply sensitivity: one conversion with VDDA held at .param 
 .param vdda = {vdd}
 .param kcode = 38
 .param test = 0
-.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"] delay=100p
+* ngspice lowers the case of this line, so the controller image is linked into the run folder.
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["tsense_ctrl.vvp"] delay=100p
 
 * SUPPLIES
 vvdda vdda_src 0 {vdda}

@@ -364,6 +364,17 @@ Supply deck stopped after 30 minutes
    sign-off's default run limit. The comparing benches now set their own ``minutes``, and
    since each conversion became a process of its own, the bench takes one conversion's time.
 
+Conversions waited forever in a clone whose path has capitals
+   A CI run in a clone under a folder named with a capital stopped for half an hour: every
+   whole-circuit conversion's ngspice sat in a futex wait with 1 to 4 s of CPU, and its log
+   ended with vvp unable to open ``/work/ci-a/build/rtl/tsense_ctrl.vvp``. ngspice lowers the
+   case of a ``.model`` line, the quoted ``sim_args`` of d_cosim included, so the controller
+   image's absolute path lost its capital, and d_cosim waits without end for a vvp that has
+   exited. The decks now name the image ``tsense_ctrl.vvp`` without a path, and the bench links
+   the built image into each run folder before ngspice starts, failing at once when the image
+   is missing. A chop run from a copy under ``/tmp/CaseCheck`` got past the controller's start.
+   A run that still waits is stopped by the bench's time limit in ``signoff/tsense.toml``.
+
 Sign-off too slow to land
    A clean-clone CI run took 6064 s on 8 cores, and 906 CPU minutes on a loaded machine. It ran
    22 whole-circuit conversions: the agreement bench repeated convert's, and the supply bench's
@@ -491,9 +502,9 @@ Bias cell at a point that a supply ramp never reaches
    change of the start-up would not remove a solution that rests on the resistor model far
    outside its range, so the start-up is left as it is.
 
-   Held to physical voltages, the cell has one operating point. We broke the loop with a
-   source on PB, swept it from ground to the supply in 10 mV steps, and counted the zero
-   crossings of the current that the source delivers (scratch decks on the sign-off header and
+   Held to physical voltages, the cell has one operating point. With the loop broken by a
+   source on PB, swept from ground to the supply in 10 mV steps, the current that the source
+   delivers was counted for zero crossings (scratch decks on the sign-off header and
    netlist of each of the 30 samples at tt, ss_cold and ff_hot, reltol = 1e-4, not part of
    CI). Every sample crosses once, at the started point. Above it, and until the start-up
    turns on, the loop's own gain keeps at least 153, 89.5 and 248 nA (tt, ss_cold, ff_hot)

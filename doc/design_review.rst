@@ -210,10 +210,9 @@ not built yet, the row says so.
        row model_agreement judges. No efficiency is fitted to the compared run. The efficiency
        run of the analog core is kept outside CI (``make transfer``). The loss itself is
        removed in the circuit by G2's fix.
-     - Row model_agreement on ``convert`` (``signoff sim`` on the two-sided array of G2,
-       extracted front end): 0 C at tt (model 3802, transistors 3802), 0.83 C at ss_cold (2988
-       and 2978, listed in ``signoff/pending``, with OTA1's settling as its cause) and 0 C at
-       ff_hot (4989 and 4989).
+     - Row model_agreement on ``convert`` in run C (extracted front end, schematic of the rest):
+       0.083 C at tt (model 3802, transistors 3801), 0.083 C at ss_cold (2988 and 2989) and
+       0.084 C at ff_hot (4989 and 4988), against 0.3 C.
    * - G2
      - The charge loss at ss comes from single-sided sampling: every sample moves the top
        plates' common mode by 12 to 18 mV, and its recovery drives current into VBE1 and VBE2.
@@ -221,24 +220,34 @@ not built yet, the row says so.
        at -40 C, and the trim at 30 C leaves about -0.33 C at -40 C and +0.21 C at 125 C.
      - Serious
      - Common-mode-free sampling: in every sample the two halves of the array step in opposite
-       directions, and every phase-1 connection stays fixed. Cint1 doubled to 16 units a side.
-       Test mode exchanges the VBE units on a fixed pattern (F3).
-     - ``convert`` (``signoff sim``, extracted front end): loop_error_lsb 0.17 LSB at tt,
-       10.1 LSB at ss_cold and 0.99 LSB at ff_hot. The top plates' common mode no longer moves,
-       but the loss at ss_cold stays: it comes from OTA1's settling (design notes, "Loop loss at
-       ss_cold after common-mode-free sampling"), and loop_error_lsb and model_agreement stay
-       in ``signoff/pending``. ``make transfer`` gives the efficiencies at -40, 30 and 125 C at
-       each corner (design notes, "Charge transfer of the two-sided array").
+       directions, and every phase-1 connection stays fixed. The units are halved to 0.2 pF
+       under Cint1 of 8 units of 0.4 pF, so U1 steps as before and OTA1 carries half the load;
+       the first cut, full-size units over a doubled Cint1, still lost 10.1 LSB at ss_cold
+       (design notes, "Loop loss at ss_cold after common-mode-free sampling"). Test mode
+       exchanges the VBE units on a fixed pattern (F3).
+     - Row loop_error_lsb on ``convert`` in run C: 1.17 LSB at tt, 0.89 LSB at ss_cold and
+       1.99 LSB at ff_hot, against 3 LSB. ``make transfer`` on version 43e8cb3 gives every
+       efficiency at -40, 30 and 125 C at each corner within 0.083 % of 1 (design notes,
+       "Charge transfer of the two-sided array").
    * - G3
      - A bias cell that has not started passes the start-up row, which measures only the time
        for VBE1 to settle near its own final value. One mismatch sample at ss_cold, -40 C, has a
        DC operating point with 2.6 uA of supply current and VBE1 58 mV low.
      - Serious
-     - The start-up circuit must remove the point, or a transient begun there must leave it;
-       the start-up bench then judges the final current and VBE1 from several starting states
-       and ramps, over mismatch samples. Not built yet; it is the next change of the design.
-     - Not covered yet. Until then the block decks check the supply current after every
-       operating point and solve a non-started point again from a supply ramp.
+     - The point is a false solution of the res_xhigh_po model beyond its range (NR at 2.4e9 V,
+       where the body term's coefficient changes sign), held by gmin; held to physical
+       voltages the cell has one operating point in every sample, so the start-up is left as
+       it is (design notes, "Bias cell at a point that a supply ramp never reaches"). The
+       start-up bench judges the final supply current and VBE1 after 1 us, 1 ms and 10 ms
+       ramps, from the zero-current state held at full supply and from the solver's own
+       operating point against the started state, over 30 samples at tt, ss_cold and ff_hot.
+       Every whole-circuit bench counts conversions whose bias had not started before the first
+       sample, from the transient's supply current.
+     - Rows startup_reference_current, startup_state_deviation and startup_time_mismatch on
+       ``startup`` and bias_started_convert, bias_started_supply, bias_started_aggressor and
+       bias_started_chop in run C. The planted fault bias_startup_gate_grounded (the start-up
+       pull-down's gate on VSSA) fails startup_reference_current. A sweep of a source on PB in
+       all 30 samples at each corner found one crossing (scratch decks, outside CI).
    * - G4
      - The trim works only on a device without noise. It bisects on single conversions, while
        one test-mode conversion at N = 128 carries about 0.9 LSB rms of noise, one K step for a
@@ -253,8 +262,10 @@ not built yet, the row says so.
      - test_mode_offset and inaccuracy on the noisy model at tt, ss_cold and ff_hot (datasheet,
        Trim and Results). pytest trims synthetic devices with seeded noise at three levels and
        lists the searches that land more than one step from the noiseless answer: none of 120
-       at each level with a one-sigma OTA1 offset, and 4, 1 and 5 of 120 with half a sigma,
-       each a K two or three steps off, all at N = 128 but one at N = 512.
+       at each level with a one-sigma OTA1 offset, and 1 of 120 at each level with half a sigma,
+       each a K at N = 128 two steps off. With no OTA1 offset at all, 2 of 20 draws at N = 512
+       reach an edge of the K window (the tie rule keeps about one in 22 draws from the
+       nominal K by design); none at N = 128.
    * - G5
      - The sign-off did not fit a landing: the last CI run took 6064 s on 8 cores, and a run
        on a loaded machine used 906 CPU minutes, so nothing would land on a two-core machine.

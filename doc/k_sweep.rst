@@ -3,7 +3,7 @@ K sweep of the test-mode offset
 
 OTA1 is chopped once, after sample K, so its offset charge carries the weight S(K) =
 K·N − K(K − 1)/2 before the chop and W − S(K) after it. The offset cancels where
-S(K) = W/2, at K = 37.6 for N = 128 and K = 150.1 for N = 512. We swept K in test mode on the
+S(K) = W/2, at K = 37.6 for N = 128 and K = 150.1 for N = 512. K was swept in test mode on the
 real-number model to compare its residue with that condition.
 
 The sweep ran with ``make ksweep`` (configuration ``sweeps/ksweep.toml``, bench ``ksweep``) on

@@ -19,7 +19,7 @@ the lines named below, plus ``rusage all`` and a ``wrdata`` of the accepted time
 ``run``. Code, power and final residues come from the deck's own measures. The peaks come from
 ``tsense.postproc.loop_checks`` on its wave file, and the decisions are y read 50 ns before the
 falling CLK edge of the following sample. The default tt run is the same, figure for figure, as
-the lead's run of the unmodified deck (``build/signoff/tsense.sim.convert/spec/convert/tt``).
+a run of the unmodified deck (``build/signoff/tsense.sim.convert/spec/convert/tt``).
 Every run repeats its figures exactly when run again.
 
 Reference

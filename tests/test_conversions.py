@@ -27,7 +27,7 @@ def test_deck_sets_the_param_and_resolves_root(tmp_path):
     assert lines.count(".param vdda = 1.62") == 1
     assert not [line for line in lines if re.match(r"\.param vdda\s*=\s*\{vdd\}", line)]
     assert "$ROOT" not in body
-    assert f'sim_args=["{tmp_path.resolve()}/build/rtl/tsense_ctrl.vvp"]' in body
+    assert 'sim_args=["tsense_ctrl.vvp"]' in body
     assert ".end" not in [line.strip().lower() for line in lines]
 
 
@@ -303,3 +303,24 @@ def test_unit_copy_without_the_unit_fails(tmp_path):
     integ1.write_text(integ1.read_text().replace("xcnv TOPN BNV", "xcnv TOPN BNX"))
     with pytest.raises(conversions.ConversionError, match="VBE unit"):
         conversions.unit_mismatch_copy(tmp_path / "copy", root=root)
+
+
+def test_controller_image_is_linked_under_a_lowercase_name(tmp_path):
+    # ngspice lowers the case of the .model line, so a root with capitals must not reach it
+    root = tmp_path / "Clone"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "tsense_ctrl.vvp").write_text("image")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    link = blocks.link_controller(folder, root)
+    assert link.name == "tsense_ctrl.vvp" and link.read_text() == "image"
+    blocks.link_controller(folder, root)
+    assert link.read_text() == "image"
+    _, body = conversions.deck(BENCHES / "convert.sp", root=root)
+    model = [line for line in body.splitlines() if line.lower().startswith(".model ctrl_cosim")]
+    assert model == [line.lower() for line in model]
+
+
+def test_controller_link_fails_without_the_image(tmp_path):
+    with pytest.raises(blocks.BlockError, match="make rtl"):
+        blocks.link_controller(tmp_path, tmp_path / "empty")

@@ -376,7 +376,7 @@ def test_deck_includes_and_temperature(tmp_path):
     for piece in ("tsense_ctrl", "integ1", "integ2", "tsense_core"):
         assert f".include {ROOT / 'spice' / piece}.spice" in lines
     assert "$ROOT" not in text
-    assert f'sim_args=["{ROOT}/build/rtl/tsense_ctrl.vvp"]' in text
+    assert 'sim_args=["tsense_ctrl.vvp"]' in text
     assert lines.index(".temp -40") > 2
     assert ".param xhigh_temp = -40" in lines
     assert "tsense_core" in text and "xdut " in text

@@ -117,6 +117,23 @@ def records(output, tag, fields, deck):
     return rows
 
 
+# The conversion decks name the controller's image without a path: ngspice lowers the case of
+# the .model line, and a path with capitals then leaves vvp without its file and the run waiting.
+CONTROLLER_IMAGE = "tsense_ctrl.vvp"
+
+
+def link_controller(folder, root=ROOT):
+    """Links the built controller image into folder under the name that the decks use."""
+    image = (Path(root) / "build" / "rtl" / CONTROLLER_IMAGE).resolve()
+    if not image.is_file():
+        raise BlockError(f"{image} does not exist (make rtl)")
+    link = Path(folder) / CONTROLLER_IMAGE
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    return link
+
+
 # The operating point can land on a false solution of the res_xhigh_po model far outside its
 # range, held there by gmin, with the beta multiplier carrying a few uA (seen at ss_cold, -40 C,
 # with mismatch; design notes). The cell has no such state in a transient, so such a point is

@@ -111,6 +111,7 @@ def convert_one(simulator, run, vddd, root=ROOT):
     """One conversion in its own folder under the simulator's; fails on an ngspice error or a
     missing or garbled figure."""
     own = simulator.subfolder(run.name)
+    blocks.link_controller(own.folder, root)
     title, body = deck(run.template, run.settings, root)
     output = own.run(run.name, title, body)
     figures = measure.parse_figures(output)

@@ -437,7 +437,7 @@ def cosim_model(root=ROOT):
     lines = [line for line in path.read_text().splitlines() if line.lower().startswith(".model ctrl_cosim")]
     if len(lines) != 1:
         raise TrimError(f"{path}: expected one .model ctrl_cosim line, found {len(lines)}")
-    return lines[0].replace("$ROOT", str(root))
+    return lines[0]
 
 
 def conversion_deck(header, netlist, n, k, code, test, temp, root=ROOT):
@@ -524,6 +524,7 @@ class NgspiceDevice:
         deck_path = self.work / f"{name}.sp"
         log_path = self.work / f"{name}.log"
         deck_path.write_text(deck)
+        blocks.link_controller(self.work, self.root)
 
         # The work folder's .spiceinit is read first, and SPICE_USERINIT_DIR keeps a home one out.
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.work.resolve()))
