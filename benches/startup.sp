@@ -60,6 +60,18 @@ set ref_supply = $&ref_ua
 set ref_vbe1 = $&ref_v
 set vdd_final = $&vdd_v
 
+* A CELL THAT DID NOT START
+* Below the 20 uA of the start-up rows no started state exists to compare the other starts
+* with, so only the reference figures are printed, and the rows that need the rest find them
+* missing and fail.
+if ref_ua < 20
+  let ref_supply_ua = ref_ua
+  let ref_vbe1_v = ref_v
+  echo "startup: the 1 us ramp did not start the bias cell; the other starts are not run"
+  print fast_us ref_supply_ua ref_vbe1_v
+  quit
+end
+
 * 1 MS RAMP
 * The bias follows a slow ramp, so the step is limited only where the start-up moves it.
 alterparam tramp = 1m

@@ -372,11 +372,9 @@ Noise
 
 ngspice has no periodic noise analysis, so the ``resolution`` bench holds each phase static,
 takes the ``.noise`` density of the sampled charges and passes it through the weights of D.
-The figures below are estimates made that way, by ``make noise`` on version 1bc00f0 (schematic
-blocks and extracted front end). They are those of the array in that run, whose halves each
-sample on their own with Cint1 = 8 Cs. Common-mode-free sampling doubles the differential
-signal and is expected to halve the OTA and switch shares, so the figures must be taken again
-for that array.
+The figures below are estimates made that way, by ``make noise`` on version 43e8cb3 (schematic
+blocks and extracted front end), on the array whose halves step in opposite directions in
+every sample, 0.2 pF units under a Cint1 of 3.2 pF.
 
 .. list-table:: Noise of one reading at N = 512, C rms
    :header-rows: 1
@@ -386,33 +384,39 @@ for that array.
      - ss_cold
      - ff_hot
    * - Front end (PNP flicker noise in the base current)
-     - 0.0252
-     - 0.0300
-     - 0.0185
+     - 0.0251
+     - 0.0269
+     - 0.0219
    * - OTA1 (folding and CMFB sinks)
-     - 0.0239
-     - 0.0196
-     - 0.0273
+     - 0.0147
+     - 0.0120
+     - 0.0169
    * - Switches of both integrators
-     - 0.0149
-     - 0.0121
-     - 0.0181
+     - 0.0075
+     - 0.0073
+     - 0.0096
    * - Bias cell
-     - 0.0051
-     - 0.0035
-     - 0.0062
+     - 0.0046
+     - 0.0033
+     - 0.0057
    * - OTA2
      - 0.0001
-     - 0.00002
+     - 0.0001
      - 0.0001
    * - Total
-     - 0.0382
-     - 0.0380
-     - 0.0382
+     - 0.0304
+     - 0.0305
+     - 0.0298
+
+On the single-sided array with 0.4 pF units the same estimate was 0.0382 C at tt, with OTA1 at
+0.0239 C and the switches at 0.0149 C (``make noise`` on version 1bc00f0). Both halves now
+step, so the signal charge doubles for the same Cint1. The switches' kT/C on the halved units
+doubles in power, which leaves their share at half; OTA1's share falls by 40 %. The front end's
+share is noise of VBE itself and does not move. It is now the largest share at every corner.
 
 The front end's noise lies mostly below the conversion rate, so the chop of OTA1 does not touch
-it and a longer conversion does not average it. One conversion at N = 128 carries 0.75, 0.66
-and 0.82 LSB rms at tt, ss_cold and ff_hot.
+it and a longer conversion does not average it. One conversion at N = 128 carries 0.54, 0.50
+and 0.58 LSB rms at tt, ss_cold and ff_hot, and one at N = 512 5.8, 5.9 and 5.7 LSB.
 
 The model adds this noise to every conversion as three terms, fitted so that it gives the
 estimate at both N = 128 and N = 512:
@@ -425,17 +429,17 @@ estimate at both N = 128 and N = 512:
      - ss_cold
      - ff_hot
    * - White, on integ1's sampled charge, per sample (uV on one unit)
-     - 1042
-     - 829
-     - 1242
+     - 1407
+     - 1161
+     - 1660
    * - Held for one conversion, on the same charge (uV)
-     - 48.8
-     - 57.1
-     - 37.6
+     - 89.8
+     - 97.6
+     - 77.9
    * - White, at integ2's input referred to U1, per sample (uV)
-     - 444
-     - 390
-     - 493
+     - 377
+     - 329
+     - 439
 
 Each bench run seeds the model from the bench, the corner and the sample, so a run repeats and
 no two samples share draws. The noise at the corner's own temperature also serves the test

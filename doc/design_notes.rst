@@ -364,6 +364,21 @@ Supply deck stopped after 30 minutes
    sign-off's default run limit. The comparing benches now set their own ``minutes``, and
    since each conversion became a process of its own, the bench takes one conversion's time.
 
+Sign-off over its budget after the start-up bench and the noisy trim
+   The CI run on version 4bd8d5b took 2003 s and 225 CPU minutes against 30 minutes and 200.
+   Two things had grown. A conversion now takes about 410 s of CPU alone on this machine: the
+   convert bench at tt on the earlier version c1e8f57 and on 4bd8d5b, run side by side, took
+   1258 and 1300 s of user time for three conversions each, against 306 to 314 s a conversion
+   in the run that set the budget. In the sign-off the first eight jobs are the three corners of
+   supply and the five conversions of convert, and supply ran its three conversions side by
+   side, which put 14 ngspice runs on 8 cores for 17 minutes; each of the 18 conversions then
+   took 515 to 530 s. And the new start-up rows and the averaged trim added about 15 and 16 CPU
+   minutes, the start-up's planted fault 7 more. supply now runs its conversions one after the
+   other, so the first wave holds one run a core. A start-up sample whose 1 us ramp leaves the
+   cell below 20 uA now stops after that ramp and prints the reference figures alone, so the
+   rows that need the other starts fail as not measured: the planted fault's 90 samples took 8 s
+   of wall time at tt against about 70 s.
+
 Conversions waited forever in a clone whose path has capitals
    A CI run in a clone under a folder named with a capital stopped for half an hour: every
    whole-circuit conversion's ngspice sat in a futex wait with 1 to 4 s of CPU, and its log

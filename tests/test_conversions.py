@@ -170,7 +170,7 @@ def environment(tmp_path, monkeypatch):
                                    (sys.executable, str(fake)))
 
 
-def test_supply_runs_its_three_decks_side_by_side(environment, monkeypatch):
+def test_supply_runs_its_three_decks_one_after_the_other(environment, monkeypatch):
     monkeypatch.setenv("FAKE_SLEEP", "0.3")
     figures = conversions.supply(environment)
     assert (figures["code_low"], figures["code_nominal"], figures["code_high"]) == (3782, 3800, 3818)
@@ -181,8 +181,29 @@ def test_supply_runs_its_three_decks_side_by_side(environment, monkeypatch):
         assert f".param vdda = {volts}" in (folder / f"{name}.sp").read_text().splitlines()
         assert "d17" in (folder / f"{name}.log").read_text()
         spans.append([float(value) for value in (folder / "times.txt").read_text().split()])
-    # every run started before any ended
+    # each run started after the one before it ended
+    spans.sort()
+    assert all(earlier[1] <= later[0] for earlier, later in zip(spans, spans[1:]))
+
+
+def test_aggressor_runs_its_two_decks_side_by_side(environment, monkeypatch):
+    monkeypatch.setenv("FAKE_SLEEP", "0.3")
+    conversions.aggressor(environment)
+    spans = [[float(value) for value in (environment.folder / name / "times.txt").read_text().split()]
+             for name in ("quiet", "noisy")]
     assert max(start for start, _ in spans) < min(end for _, end in spans)
+
+
+def test_in_turn_runs_every_task_and_names_each_failure():
+    ran = []
+
+    def fails(name):
+        ran.append(name)
+        raise conversions.ConversionError(f"{name} broke")
+
+    with pytest.raises(conversions.ConversionError, match="a: a broke; c: c broke"):
+        conversions.in_turn({"a": lambda: fails("a"), "b": lambda: ran.append("b"), "c": lambda: fails("c")})
+    assert ran == ["a", "b", "c"]
 
 
 def test_a_conversion_whose_bias_had_not_started_is_counted(environment, monkeypatch):

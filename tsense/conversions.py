@@ -119,6 +119,22 @@ def convert_one(simulator, run, vddd, root=ROOT):
     return Result(own.folder, figures, code, corrected)
 
 
+def in_turn(tasks):
+    """Runs the callables of tasks (name: callable) one after the other.
+
+    Returns name: result. Every task runs; if any raised, the whole fails with every failure named.
+    """
+    results, failures = {}, []
+    for name, task in tasks.items():
+        try:
+            results[name] = task()
+        except BENCH_ERRORS as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise ConversionError("; ".join(failures))
+    return results
+
+
 def side_by_side(tasks):
     """Runs the callables of tasks (name: callable) in threads at once and waits for all.
 
@@ -137,14 +153,17 @@ def side_by_side(tasks):
     return results
 
 
-def run_conversions(environment, runs, beside=None):
-    """The runs' conversions side by side, with any other tasks (name: callable) beside them."""
+def run_conversions(environment, runs, beside=None, one_at_a_time=False):
+    """The runs' conversions side by side, with any other tasks (name: callable) beside them, or
+    one after the other."""
     simulator = environment.simulator()
     tasks = {run.name: (lambda run=run: convert_one(simulator, run, environment.vddd)) for run in runs}
     for name, task in (beside or {}).items():
         if name in tasks:
             raise ConversionError(f"task {name} is also a conversion")
         tasks[name] = task
+    if one_at_a_time:
+        return in_turn(tasks)
     return side_by_side(tasks)
 
 
@@ -179,9 +198,14 @@ def convert(environment):
 
 
 def supply(environment):
-    """Conversions with VDDA held at 1.62, 1.80 and 1.98 V."""
+    """Conversions with VDDA held at 1.62, 1.80 and 1.98 V.
+
+    They run one after the other: the sign-off starts this bench's three corners together with
+    the five conversions of convert, one core each, and three conversions side by side in each
+    corner left 14 ngspice runs on 8 cores and cost each conversion a quarter more CPU time.
+    """
     runs = [Run(name, BENCHES / "supply.sp", (("vdda", volts),)) for name, volts in SUPPLY_VOLTS.items()]
-    results = run_conversions(environment, runs)
+    results = run_conversions(environment, runs, one_at_a_time=True)
     figures = postproc.supply(codes(results, SUPPLY_VOLTS))
     figures.update(bias_start(results, SUPPLY_VOLTS))
     return figures
