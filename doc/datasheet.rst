@@ -94,11 +94,12 @@ the noise of the mean is at most a third of one step of that search:
 
     M = ceil((3·σ / step)²)
 
-Here σ is the rms of one conversion from the resolution estimate (0.75 / 0.66 / 0.82 LSB at
-N = 128 and 7.3 / 7.3 / 7.3 LSB at N = 512 at tt / ss_cold / ff_hot). A K step is taken for a
-one-sigma OTA1 offset (0.45 mV), which moves the test-mode residue by 0.91 LSB a step at
-N = 128 and 3.7 LSB at N = 512. A code step is the smallest that the trim_step row allows,
-0.07 C or 13.4 LSB at N = 512.
+Here σ is the rms of one conversion from the resolution estimate (0.54 / 0.50 / 0.58 LSB at
+N = 128 and 5.8 / 5.9 / 5.7 LSB at N = 512 at tt / ss_cold / ff_hot). A K step is taken for a
+one-sigma OTA1 offset (0.45 mV), which moves the test-mode residue by 0.46 LSB a step at
+N = 128 and 1.8 LSB at N = 512: a test-mode sample moves both VBE units, so the offset weighs
+half as much against it as on the single-sided array. A code step is the smallest that the
+trim_step row allows, 0.07 C or 13.4 LSB at N = 512.
 
 .. list-table::
    :header-rows: 1
@@ -110,27 +111,29 @@ N = 128 and 3.7 LSB at N = 512. A code step is the smallest that the trim_step r
      - Conversions a trim
      - Trim time at 1 MHz
    * - tt
-     - 6
-     - 36
-     - 3
-     - 324 to 384
-     - 160 to 181 ms
+     - 13
+     - 92
+     - 2
+     - 353 to 931
+     - 156 to 444 ms
    * - ss_cold
-     - 5
-     - 37
-     - 3
-     - 339 to 386
-     - 164 to 185 ms
+     - 11
+     - 94
+     - 2
+     - 360 to 935
+     - 160 to 451 ms
    * - ff_hot
-     - 8
-     - 36
-     - 3
-     - 343 to 398
-     - 161 to 183 ms
+     - 15
+     - 87
+     - 2
+     - 346 to 900
+     - 149 to 422 ms
 
 The conversion counts and times are those of the 20 mismatch samples of the ``accuracy`` bench
-at each corner (model), with 130 us a conversion at N = 128 and 514 us at N = 512. The K search
-at N = 512 takes about 90 % of the time. No conversion is reused: every point is converted anew
+at each corner in run C, the CI run on version f9e94e0 (model), with 130 us a conversion at
+N = 128 and 514 us at N = 512. The K search at N = 512 takes about 90 % of the time. At each
+corner one sample of 20 (sample 2) ends the N = 512 search on the window's lower edge, K = 118,
+with a residue of one sign across the window; its worst error is 0.30 to 0.47 C. No conversion is reused: every point is converted anew
 when a search asks for it, so a table of measured codes needs one record a conversion.
 
 The host stores the two values of K and the code, and loads the K of the N in use with each
@@ -144,11 +147,8 @@ Every row of the specification is listed at each corner it is judged at. "Transi
 means every analog block from its schematic and the front end from its extracted layout, with
 the controller RTL in Icarus through ngspice's d_cosim. "Model" means the real-number model
 fed by block runs of the same netlists at the corner and mismatch sample, with the noise of
-the resolution estimate added to every conversion. The inaccuracy and test_mode_offset figures
-come from ``signoff sim signoff/tsense.toml accuracy --corner tt,ss_cold,ff_hot`` and the same
-for ``offset``, run on version 3837135, which added the noise, the averaged trim and the
-second-order reading. Every other figure comes from one run, ``.ci/run`` on a clean clone of
-version 8a677d5, whose circuits are unchanged since.
+the resolution estimate added to every conversion. Every figure comes from run C, ``.ci/run``
+on a clean clone of version f9e94e0.
 
 .. list-table::
    :header-rows: 1
@@ -161,32 +161,32 @@ version 8a677d5, whose circuits are unchanged since.
      - Source
    * - inaccuracy
      - within ±3.0 C
-     - 0.55 / 0.82 / 0.53 C
-     - 2.45 / 2.18 / 2.47 C
+     - 0.50 / 0.89 / 0.55 C
+     - 2.50 / 2.11 / 2.45 C
      - tt / ss_cold / ff_hot, 20 samples each
      - model with noise
    * - inaccuracy_stretch (stretch)
      - within ±1.5 C
-     - 0.55 / 0.82 / 0.53 C
-     - 0.95 / 0.68 / 0.97 C
+     - 0.50 / 0.89 / 0.55 C
+     - 1.00 / 0.61 / 0.95 C
      - tt / ss_cold / ff_hot, 20 samples each
      - model with noise
    * - supply_sensitivity
      - at most 0.5 C
-     - 0.083 / 0.17 / 0 C
-     - 0.42 / 0.33 / 0.50 C
+     - 0.17 / 0.083 / 0.083 C
+     - 0.33 / 0.42 / 0.42 C
      - tt / ss_cold / ff_hot at 30 C
      - transistors
    * - digital_aggressor
      - at most 0.3 C
-     - 0.083 C (3802 against 3803)
+     - 0.083 C (3802 against 3801)
      - 0.217 C
      - tt
      - transistors
    * - test_mode_offset
      - within ±4 LSB, 3 sigma
-     - -1.57 to +1.63, -1.06 to +1.17, -1.71 to +1.99 LSB
-     - 2.01 LSB (ff_hot)
+     - -1.21 to +1.21, -1.24 to +1.32, -2.01 to +1.99 LSB
+     - 1.99 LSB (ff_hot)
      - tt / ss_cold / ff_hot, 30 samples each
      - model with noise
    * - current_ratio
@@ -197,38 +197,38 @@ version 8a677d5, whose circuits are unchanged since.
      - extracted layout
    * - analog_power
      - at most 300 uW
-     - 274.1 uW
-     - 25.9 uW
+     - 274.2 uW
+     - 25.8 uW
      - tt, 1.8 V, 27 C
      - transistors
    * - model_agreement
      - at most 0.3 C
-     - 0.083 / 0.66 / 0 C (unmet at ss_cold, listed)
-     - -0.36 C (ss_cold)
+     - 0.083 / 0.082 / 0.084 C
+     - 0.216 C (ff_hot)
      - tt / ss_cold / ff_hot
      - model against transistors
    * - conversion_typical
      - at most 1.5 C
-     - 0.26 C at -40 C, 0.26 C at 125 C
-     - 1.24 C
+     - 0.11 C at -40 C, 0.12 C at 125 C
+     - 1.38 C
      - tt
      - transistors
    * - conversion_corners
      - at most 5.0 C
-     - 0.18 / 1.09 / 0.57 C
-     - 3.91 C (ss_cold)
+     - 0.10 / 0.11 / 0.72 C
+     - 4.28 C (ff_hot)
      - tt / ss_cold / ff_hot
      - transistors
    * - ota1_phase_margin
      - at least 60 deg
-     - 90.0 / 98.7 / 87.0 deg
-     - 27.0 deg (ff_hot)
+     - 81.4 / 87.7 / 78.9 deg
+     - 18.9 deg (ff_hot)
      - tt / ss_cold / ff_hot
      - transistors
    * - ota1_cm_phase_margin
      - at least 45 deg
-     - 89.5 / 89.3 / 90.4 deg
-     - 44.3 deg (ss_cold)
+     - 89.1 / 88.6 / 90.4 deg
+     - 43.6 deg (ss_cold)
      - tt / ss_cold / ff_hot
      - transistors
    * - ota2_phase_margin
@@ -245,7 +245,7 @@ version 8a677d5, whose circuits are unchanged since.
      - transistors
    * - bias_startup
      - at most 20 us
-     - 7.6 / 11.5 / 5.1 us
+     - 7.7 / 11.5 / 5.3 us
      - 8.5 us (ss_cold)
      - tt / ss_cold / ff_hot
      - transistors
@@ -263,14 +263,14 @@ version 8a677d5, whose circuits are unchanged since.
      - logic
    * - controller_setup_slack
      - at least 0 ns
-     - 290.3 ns
-     - 290.3 ns
+     - 290.2 ns
+     - 290.2 ns
      - ss, -40 C, 1.28 V and ff, -40 C, 1.95 V, 5 % derate
      - logic, routed
    * - controller_hold_slack
      - at least 0 ns
-     - 0.28 ns
-     - 0.28 ns
+     - 0.27 ns
+     - 0.27 ns
      - ss, -40 C, 1.28 V and ff, -40 C, 1.95 V, 5 % derate
      - logic, routed
    * - controller_route
@@ -281,8 +281,8 @@ version 8a677d5, whose circuits are unchanged since.
      - logic, routed
    * - resolution_512 (stretch)
      - at most 0.02 C rms
-     - 0.038 / 0.038 / 0.038 C (missed)
-     - -0.018 C
+     - 0.030 / 0.031 / 0.030 C (missed)
+     - -0.011 C
      - tt / ss_cold / ff_hot
      - estimate from .noise
 
@@ -291,8 +291,9 @@ Accuracy
 
 The inaccuracy rows judge the second-order reading. The straight line was run for comparison
 with ``TSENSE_READING=line``, which makes the ``accuracy`` bench trim and read with A·μ + B,
-on the same version, corners, samples and noise seeds. Each figure is the worst reading
-error from -40 to 125 C after the trim at 30 C, one noisy conversion a temperature (model).
+by ``signoff sim -j 2 signoff/tsense.toml accuracy`` on version f9e94e0 at each corner, with
+the same samples and noise seeds as run C. Each figure is the worst reading error from -40 to
+125 C after the trim at 30 C, one noisy conversion a temperature (model).
 
 .. list-table:: Worst error after the trim, C
    :header-rows: 1
@@ -301,44 +302,43 @@ error from -40 to 125 C after the trim at 30 C, one noisy conversion a temperatu
      - tt
      - ss_cold
      - ff_hot
-   * - Second order, 20 mismatch samples
+   * - Second order, 20 mismatch samples (run C)
+     - 0.50
+     - 0.89
      - 0.55
-     - 0.82
-     - 0.53
-   * - Second order, no mismatch
-     - 0.16
+   * - Second order, no mismatch (run C)
+     - 0.14
      - 0.28
      - 0.27
    * - Straight line, 20 mismatch samples
      - 0.93
-     - 1.07
-     - 0.76
+     - 1.09
+     - 0.75
    * - Straight line, no mismatch
-     - 0.49
+     - 0.51
      - 0.74
-     - 0.39
+     - 0.30
 
-Without the model's noise the same trims and sweeps give 0.55, 0.79 and 0.55 C with mismatch
+Without the model's noise the same trims and sweeps give 0.55, 0.80 and 0.55 C with mismatch
 (the bench's ``error_quiet_c``), so the noise of single readings adds little to the worst case.
-The ±0.5 C that the curvature term aims at is reached without mismatch at every corner, and
-missed with mismatch at every corner, by 0.32 C at ss_cold. At ss_cold the model also leaves
-out the charge loss of single-sided sampling (see Open rows).
+The ±0.5 C that the curvature term aims at is reached without mismatch at every corner and with
+mismatch at tt (0.50 C), and missed with mismatch at ss_cold by 0.39 C and at ff_hot by
+0.05 C. At ss_cold the worst sample (sample 1) reads 0.89 C low at its worst temperature; how much
+of that is slope and how much curvature has not been separated.
 
 The test_mode_offset figure is the mean of M new conversions at the K that the search found,
 so the noise of that mean is part of it. One conversion without noise at the same K gives a
-3 sigma of -1.37 to +1.37 LSB at tt, -0.93 to +0.99 LSB at ss_cold and -1.50 to +1.63 LSB at
-ff_hot.
+3 sigma of -0.69 to +0.83 LSB at tt, -1.11 to +1.31 LSB at ss_cold and -1.17 to +1.44 LSB at
+ff_hot (run C).
 
 Curves
 ------
 
 The curves are drawn by ``doc/plots.py``. The first two come from ``make datasheet-plots``,
-which ran the ``accuracy`` bench with 20 mismatch samples at each corner on version d6194df
-(model fed by schematic blocks and the extracted front end). Its worst error at each corner
-is the same as in the CI run on 8a677d5. Each line is one sample, trimmed at 30 C by
-``tsense/trim.py``. Both curves predate the model's noise, the averaged trim and the
-second-order reading, and were not drawn again because matplotlib is not installed on the
-machine that ran version 3837135.
+which ran the ``accuracy`` bench with 20 mismatch samples at each corner on version f9e94e0
+(model with noise, fed by schematic blocks and the extracted front end). Its worst error at
+each corner is the same as in run C. Each line is one sample, trimmed at 30 C by
+``tsense/trim.py`` and read with the second-order reading.
 
 .. image:: accuracy.png
 
@@ -354,17 +354,13 @@ Open rows
 
 These rows are not met and stay listed in ``signoff/pending``:
 
-- At ss_cold the conversion reads 10.1 LSB below W·μ of its own static front end, against
-  3 LSB (row loop_error_lsb). Both halves of the array now step in opposite directions, so the
-  top plates' common mode no longer moves, but OTA1 still settles too slowly there and leaves
-  about -1.3 fC in every sample. The model leaves that loss out in every bench, so at ss_cold
-  it reads 2988 against the transistors' 2978 (0.83 C against the 0.3 C of model_agreement),
-  and the accuracy figures there lack about -0.4 C at -40 C before the trim. A faster OTA1 is
-  the planned fix.
 - The falling trim range is 1.75 to 2.2 C from code 16 against 2.5 C. It covers the widest
   30 C error of the mismatch samples (0.51 C).
+- OTA1 reaches 8.15 MHz of GBW at ss_cold against the plan's 10 MHz. The first integrator
+  settles there all the same (loop_error_lsb 0.89 LSB, charge-transfer efficiencies within
+  0.1 % of 1), so the row stands as the plan's budget, not as a loss.
 
-The resolution at N = 512 is estimated at 0.038 C rms against the 0.02 C stretch goal (see
+The resolution at N = 512 is estimated at 0.030 C rms against the 0.02 C stretch goal (see
 Noise).
 
 Noise

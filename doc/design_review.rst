@@ -7,7 +7,8 @@ it. A second set of cases (C1 to C3) was found later by reading the plan against
 specification. A review of the first cut on transistors (F1 to F6) ran short decks against the
 landed netlists. A review of the built specification (G1 to G8) read the netlists, model, trim,
 layout script and faults and ran scratch benches beside a clean-clone CI run. Where a test is
-not built yet, the row says so.
+not built yet, the row says so. Run C is ``.ci/run`` on a clean clone of version f9e94e0, the
+run that the README's results and CPU table come from.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +168,9 @@ not built yet, the row says so.
        D on both nodes within every four samples, so the mismatch cancels within the conversion.
      - ``ctrl`` and ``tests/test_reference.py`` check the charge of every sample and that the
        weighted mismatch term is zero at N = 128 and 512. ``make unit-mismatch`` (outside CI,
-       extracted front end, tt): the chop bench's test-mode pair on a copy of integ1 whose
-       N-half unit is 0.5 % larger gives D - W/2 = +55 and -51 LSB at K = 20 and 60, the same as
-       the chop bench on the product netlist. The model, which carries both units' capacitances
+       extracted front end, tt, on version 43e8cb3 with 0.2 pF units): the chop bench's
+       test-mode pair on a copy of integ1 whose N-half unit is 0.5 % larger gives D - W/2 = +56
+       and -52 LSB at K = 20 and 60, the same as the chop bench on the product netlist. The model, which carries both units' capacitances
        from the netlist, moves by at most 1 LSB for 0.5 % and 5 % on either unit
        (``tests/test_model.py``).
    * - F4
@@ -178,8 +179,8 @@ not built yet, the row says so.
      - Moderate
      - ``ota1_loop`` and ``ota2_loop`` take bias, VCMI and VCMO from the bias cell and carry
        copies of the integ1 and integ2 networks and the comparator.
-     - All margins at tt, ss_cold and ff_hot in the CI run: OTA1 integrating 90.0 / 98.7 /
-       87.0 deg, hold 63.4 / 63.3 / 66.2 deg, gain 78.9 / 77.0 / 75.7 dB; OTA2 integrating
+     - All margins at tt, ss_cold and ff_hot in run C: OTA1 integrating 81.4 / 87.7 /
+       78.9 deg, hold 63.4 / 63.3 / 66.2 deg, gain 78.9 / 77.0 / 75.7 dB; OTA2 integrating
        67.2 / 67.6 / 68.0 deg, hold 63.1 / 62.6 / 64.6 deg (schematic OTAs).
    * - F5
      - OTA1 offset sigma of 1.25 mV against 0.7 mV.
@@ -243,11 +244,14 @@ not built yet, the row says so.
        operating point against the started state, over 30 samples at tt, ss_cold and ff_hot.
        Every whole-circuit bench counts conversions whose bias had not started before the first
        sample, from the transient's supply current.
-     - Rows startup_reference_current, startup_state_deviation and startup_time_mismatch on
-       ``startup`` and bias_started_convert, bias_started_supply, bias_started_aggressor and
-       bias_started_chop in run C. The planted fault bias_startup_gate_grounded (the start-up
-       pull-down's gate on VSSA) fails startup_reference_current. A sweep of a source on PB in
-       all 30 samples at each corner found one crossing (scratch decks, outside CI).
+     - Run C: startup_reference_current 47.7 uA or more (ss_cold sample 24) against 20 uA,
+       startup_state_deviation 0.0032 % at most (ss_cold sample 3) against 0.1 %, and
+       startup_time_mismatch 12.2 us at most (ss_cold sample 6) against 20 us, over 30 samples
+       at each corner; bias_started_convert, bias_started_supply, bias_started_aggressor and
+       bias_started_chop count no unstarted bias in the 18 conversions. The planted fault
+       bias_startup_gate_grounded (the start-up pull-down's gate on VSSA) fails
+       startup_reference_current. A sweep of a source on PB in all 30 samples at each corner
+       found one crossing (scratch decks, outside CI).
    * - G4
      - The trim works only on a device without noise. It bisects on single conversions, while
        one test-mode conversion at N = 128 carries about 0.9 LSB rms of noise, one K step for a
@@ -270,16 +274,18 @@ not built yet, the row says so.
      - The sign-off did not fit a landing: the last CI run took 6064 s on 8 cores, and a run
        on a loaded machine used 906 CPU minutes, so nothing would land on a two-core machine.
      - Serious
-     - One conversion a corner serves the convert rows and model_agreement. Benches that need
-       several conversions run them side by side as one-thread ngspice runs. The conversions
-       take a 50 ns largest step, chosen against a reference at reltol = 1e-4 at tt, ss_cold
-       and ff_hot (doc/transient_settings.rst). The model and mismatch benches start their
-       operating points next to the corner's solution and read the comparator's decision as
-       soon as it has settled. The accuracy sweep simulates the front end at 8 of its 34
-       temperatures. The planted array fault is judged on a nominal accuracy row.
-     - The README's CPU table, from the CI run on 8a677d5: 1478 s of wall time and 144 CPU
-       minutes in all on 8 cores, against 30 minutes and 200 CPU minutes.
-       doc/transient_settings.rst holds the settings' comparison.
+     - One conversion a corner serves the convert rows and model_agreement. aggressor and chop
+       run their two conversions side by side as one-thread ngspice runs; supply runs its three
+       one after the other, so that the sign-off's first jobs hold one run a core. The
+       conversions take a 50 ns largest step, chosen against a reference at reltol = 1e-4 at tt,
+       ss_cold and ff_hot (doc/transient_settings.rst). The model and mismatch benches start
+       their operating points next to the corner's solution and read the comparator's decision
+       as soon as it has settled. The accuracy sweep simulates the front end at 8 of its 34
+       temperatures. The planted array fault is judged on a nominal accuracy row, and a
+       start-up sample that never started stops after its reference ramp.
+     - Run C (README, CPU time): 1392 s of wall time and 170.5 CPU minutes in all on 8 cores,
+       against 30 minutes and 200 CPU minutes. doc/transient_settings.rst holds the settings'
+       comparison, repeated at ss_cold on the two-sided array.
    * - G6
      - The noise is not where the datasheet says. At tt and N = 512 the front end gives
        0.0253 C rms, OTA1 0.0239 C and the switches 0.0148 C of the 0.0382 C, and the datasheet
@@ -287,14 +293,17 @@ not built yet, the row says so.
      - Moderate
      - The resolution bench prints the share of the front end, the bias, OTA1, OTA2 and the
        switches, both integrators' paths summed, and the datasheet gives the breakdown.
-     - ``resolution`` at tt, ss_cold and ff_hot (datasheet, Noise). resolution_512 is a stretch
+     - ``resolution`` at tt, ss_cold and ff_hot in run C (datasheet, Noise): 0.030, 0.031 and
+       0.030 C rms at N = 512, of which the front end 0.025, 0.027 and 0.022 C, OTA1 0.015,
+       0.012 and 0.017 C and the switches 0.008, 0.007 and 0.010 C. resolution_512 is a stretch
        row and stays unmet.
    * - G7
      - The test-mode offset row was judged at tt only.
      - Moderate
      - The row test_mode_offset is judged at tt, ss_cold and ff_hot.
-     - ``offset``, 30 samples a corner in the CI run on 8a677d5: 3 sigma about the mean of
-       -0.69 to +0.83 LSB at tt and ss_cold and -1.11 to +1.11 LSB at ff_hot, against 4 LSB.
+     - ``offset``, 30 samples a corner in run C, on the model with noise: 3 sigma about the
+       mean of -1.21 to +1.21 LSB at tt, -1.24 to +1.32 LSB at ss_cold and -2.01 to +1.99 LSB at
+       ff_hot, against 4 LSB.
    * - G8
      - The README counted 20 devices in LVS, the layout script said that every active unit has
        dummies on all four sides, and the resistor bench types the card's tc1 on both sides of

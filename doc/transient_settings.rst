@@ -422,5 +422,67 @@ and the wave file keep their 5 ns grid. ``set xtrtol`` must not be added. ``rusa
 not be added to the benches either: ``tsense.measure.parse_figures`` stops at its line
 ``Stack = 0 bytes.``.
 
-The ss_cold comparison is repeated after the charge loss in integ1 is removed. Setting (f)
-could be measured again then, at more temperatures.
+ss_cold on the two-sided array
+------------------------------
+
+The ss_cold comparison was repeated after the charge loss in integ1 was removed (0.2 pF units,
+both halves stepping). The reference, (a) and (f) are scratch copies of run C's convert deck at
+ss_cold (version f9e94e0), which differ only in ``benches/transient.spice`` and, for (f),
+``set xtrtol=2`` before ``run``; they ran side by side, kept outside the project. Setting (g) is
+run C's own conversion. Decisions are y read 50 ns before the falling CLK edge of the following
+sample against U1 + 0.85 U2 2 ns before that sample begins; the decision of sample 128 selects
+no sample and is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Code
+     - D + residue
+     - Power
+     - U1 / U2 peak
+     - First differing decision (its input)
+     - Wrong side by more than 10 mV
+     - User CPU
+   * - Reference
+     - 2989
+     - 2988.33
+     - 140.865 uW
+     - 241.1 / 79.5 mV
+     - -
+     - 0
+     - 822 s
+   * - (a) default
+     - 2988 (-1)
+     - -0.18 LSB
+     - -0.002 %
+     - -0.6 / +2.0 mV
+     - sample 42 (+6.8 mV)
+     - 0
+     - 444 s
+   * - (g) tmax 50 ns, adopted
+     - 2989 (0)
+     - +0.13 LSB
+     - +0.001 %
+     - -0.3 / -12.4 mV
+     - sample 122 (+2.3 mV)
+     - 0
+     - 369 s a conversion in run C
+   * - (f) xtrtol = 2, tmax 50 ns
+     - 2989 (0)
+     - +0.13 LSB
+     - +0.004 %
+     - -0.2 / -12.5 mV
+     - sample 103 (+4.1 mV)
+     - 0 (sample 95 at +10.1 mV, see below)
+     - 293 s
+
+Setting (g) meets every criterion at ss_cold on the two-sided array, with the code of the
+reference and D + residue 0.13 LSB off; its U2 peak is 12.4 mV below the reference's, within
+the 25 mV. Setting (f) reads one decision 10.1 mV on the far side of U1 + 0.85 U2, at sample
+95, which every run decided the same way (the reference at +5.1 mV, (g) at +9.3 mV, (a) at
+-4.1 mV), so the line as read here is some millivolts off and that decision is not counted as
+wrong. (f) meets the criteria here as well. It stays rejected for the reason above, that its
+steps across the strobe leave no margin; this comparison did not measure those steps. The CPU
+times of the three scratch runs come from one run each beside the other two and are not
+comparable with run C's.

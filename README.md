@@ -35,7 +35,7 @@ listed in `signoff/pending`.
 | comparator | `cells/comparator.sch` | StrongARM latch with two equal input pairs (U1 + U2), NOR latch |
 | clockgen | `cells/clockgen.sch` | non-overlapping phases with early phases and complements; the comparator strobe follows the end of the late phase 2 |
 | swdrive | `cells/swdrive.sch` | gates the selection and the VBE units' plates with the phases, buffers TEST, CHOP and reset |
-| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.4 pF in integ1, both halves stepping), switches, Cint (16 units a side in integ1), reset |
+| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | sampling arrays (15 + 15 units of 0.2 pF in integ1, both halves stepping), switches, Cint (8 units of 0.4 pF a side in integ1), reset |
 | tsense_core | `spice/tsense_core.spice` | the macro |
 | tsense_ctrl | `rtl/tsense_ctrl.sv` | controller, which also decodes the VBE units' plates; in transistor runs it acts through ngspice's d_cosim with Icarus (`spice/tsense_ctrl.spice`) |
 | model | `model/tsense_model.sv`, `model/model_tb.sv` | real-number model of the two integrators and the comparator around the unchanged controller RTL, in Icarus |
@@ -110,42 +110,43 @@ judge differences of readings. Both are in `tsense/calibration.py`, written by
 
 Every bench simulates the front end from its extracted layout and every other block from its
 schematic; the source column says which of the two a figure depends on, and "model" marks a
-figure of the real-number model fed by such block runs. The rows marked with version 3837135
-come from `signoff sim` runs of the accuracy and offset benches on that version, which added
-the model's noise, the averaged trim and the second-order reading. The conversions were not
-run again on it, so their readings in the table are those of the straight line. Every other
-figure comes from run A,
-`.ci/run` on a clean clone of version 8a677d5 with an empty HOME; run B, the same on version
-08bc15a, gave the same value in every row below. The ideal-loop sweep comes from the Python ideal loop
-(`make sweep`). Rows that are still open are listed in `signoff/pending`.
+figure of the real-number model fed by such block runs, with the noise of the resolution
+estimate in every conversion. Every figure comes from run C, `.ci/run` on a clean clone of
+version f9e94e0 with an empty HOME, whose circuits, benches and model are those of this
+version. The ideal-loop sweep comes from the Python ideal loop (`make sweep`). Rows that are
+still open are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Source, bench |
 |---|---|---|---|---|
-| Untrimmed reading error, -40 / 27 / 125 C | 0.26 / 0.18 / 0.26 C | 1.5 C at the ends | tt | extracted front end, `convert` |
-| Untrimmed reading error at the corner's temperature | 1.09 C (ss_cold, -40 C), 0.57 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
-| Model against transistors, untrimmed, K = 38, code 16 | 0.083 C (model 3802, transistors 3803, tt), 0.66 C (2988 and 2980, ss_cold, listed), 0 C (4989 and 4989, ff_hot) | 0.3 C | all | model and extracted front end, `convert` |
-| Code against W mu of the static front end | 0.82 LSB (tt), 8.1 LSB (ss_cold, listed), 0.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
-| Analog power during conversion, code 16 | 274.1 uW | 300 uW | tt, 27 C | extracted front end, `convert` |
-| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.083 C (tt), 0.17 C (ss_cold), 0 C (ff_hot); codes 3838 / 3839 / 3839, 3831 / 3832 / 3833, 3844 / 3844 / 3844 | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
-| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (code 3802 against 3803 quiet) | 0.3 C | tt | extracted front end, `aggressor` |
+| Untrimmed reading error, -40 / 27 / 125 C | 0.11 / 0.10 / 0.12 C | 1.5 C at the ends | tt | extracted front end, `convert` |
+| Untrimmed reading error at the corner's temperature | 0.11 C (ss_cold, -40 C), 0.72 C (ff_hot, 125 C) | 5 C | ss_cold, ff_hot | extracted front end, `convert` |
+| Model against transistors, untrimmed, K = 38, code 16 | 0.083 C (model 3802, transistors 3801, tt), 0.082 C (2988 and 2989, ss_cold), 0.084 C (4989 and 4988, ff_hot) | 0.3 C | all | model and extracted front end, `convert` |
+| Code against W mu of the static front end | 1.17 LSB (tt), 0.89 LSB (ss_cold), 1.99 LSB (ff_hot) | 3 LSB (own row) | all | extracted front end, `convert` |
+| Analog power during conversion, code 16 | 274.2 uW | 300 uW | tt, 27 C | extracted front end, `convert` |
+| Supply sensitivity, VDDA 1.62 to 1.98 V at 30 C | 0.17 C (tt), 0.083 C (ss_cold), 0.083 C (ff_hot); codes 3839 / 3837 / 3837, 3833 / 3834 / 3834, 3844 / 3843 / 3843 | 0.5 C | tt, ss_cold, ff_hot | extracted front end, `supply` |
+| Digital aggressor, 50 mVpp at 3.3 MHz through 10 ohm | 0.083 C (code 3802 against 3801 quiet) | 0.3 C | tt | extracted front end, `aggressor` |
+| Bias started before the first sample, conversions that had not | 0 of 18 | 0 (own rows) | all | extracted front end, `convert`, `supply`, `aggressor`, `chop` |
 | Front-end 1:5 ratio error, 3 sigma of 30 samples | -0.36 / +0.39 % (tt), -0.52 / +0.57 % (ss_cold), -0.24 / +0.23 % (ff_hot) | 1.0 % | tt, ss_cold, ff_hot | extracted layout, `ratio` in `signoff/frontend.toml` |
 | Front-end DRC, LVS, area | 0 errors; netgen matches 12 MOSFETs, two merged groups of four PNPs and 6 ports; 23 742 um2 | 0 errors, match | - | layout, `signoff/frontend.toml` |
-| OTA1 phase margin, integrating / holding | 90.0 / 63.4 (tt), 98.7 / 63.3 (ss_cold), 87.0 / 66.2 deg (ff_hot) | 60 deg | all | `ota1_loop` |
+| OTA1 phase margin, integrating / holding | 81.4 / 63.4 (tt), 87.7 / 63.3 (ss_cold), 78.9 / 66.2 deg (ff_hot) | 60 deg | all | `ota1_loop` |
+| OTA1 loop crossover and GBW | 4.82 and 13.2 MHz (tt), 3.29 and 8.15 MHz (ss_cold), 7.55 and 23.1 MHz (ff_hot) | 10 MHz GBW in the plan (listed) | all | `ota1_loop` |
 | OTA1 DC gain over +/- 0.5 V | 78.9 / 77.0 / 75.7 dB | 75 dB (own row) | tt / ss_cold / ff_hot | `ota1_loop` |
 | OTA2 phase margin, integrating / holding | 67.2 / 63.1 (tt), 67.6 / 62.6 (ss_cold), 68.0 / 64.6 deg (ff_hot) | 60 deg | all | `ota2_loop` |
 | OTA1 / OTA2 offset, sigma of 30 samples | 0.45 / 0.46 / 0.43 mV and 0.53 / 0.56 / 0.51 mV | 0.7 / 1.0 mV (own rows) | tt / ss_cold / ff_hot | `ota_offset` |
 | Comparator trip point, sigma of 30 samples | 5.8 / 6.1 / 5.6 mV | 10 mV (own row) | all | `comparator_offset` |
-| Bias start-up after a 1 us or 1 ms ramp | 7.6 / 11.5 / 5.1 us | 20 us | all | `startup` |
+| Bias start-up, longest of five starts (1 us, 1 ms and 10 ms ramps, zero-current state, solver's point) | 7.7 / 11.5 / 5.3 us nominal; 7.9 / 12.2 / 5.4 us over 30 samples | 20 us | tt / ss_cold / ff_hot | `startup` |
+| Bias start-up, reference supply current and worst deviation of the final state, 30 samples | 84 to 96 uA, 48 to 57 uA, 172 to 189 uA; 0.0012 / 0.0032 / 0.0005 % | 20 uA, 0.1 % (own rows) | tt / ss_cold / ff_hot | `startup` |
 | Largest trim step, rise to code 0, fall to code 31, at 30 C | 0.19 / 0.19 / 0.18 C, 2.70 / 2.82 / 2.54 C, 2.01 / 2.21 / 1.75 C | 0.2 C, 2.5 C, 2.5 C (own rows, fall listed) | all | extracted front end, `frontend` |
-| 30 C reading at code 16 over 30 samples, against the corner's nominal | -0.49 to +0.47 C (tt), -0.50 to +0.44 C (ss_cold), -0.47 to +0.51 C (ff_hot) | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
-| Leakage of the open array switches out of VBE1 and VBE2 | 0.001 / 0.0003 / 0.91 nA | 10 nA (own row) | all | extracted front end, `leakage` |
-| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 0 LSB; -1.002 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
-| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples | 0.55 C (tt), 0.82 C (ss_cold), 0.53 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model with noise, `accuracy` (version 3837135) |
-| The same without mismatch | 0.16 / 0.28 / 0.27 C | 3.0 C (own row) | tt / ss_cold / ff_hot | model with noise, `accuracy` (version 3837135) |
-| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -1.57 to +1.63 LSB (tt), -1.06 to +1.17 LSB (ss_cold), -1.71 to +1.99 LSB (ff_hot) | 4 LSB | all | model with noise, `offset` (version 3837135) |
-| Resolution at N = 512, estimate from .noise | 0.038 / 0.038 / 0.038 C rms | 0.02 C (stretch, missed) | all | estimate from .noise of the schematic blocks and extracted front end, `resolution` |
+| 30 C reading at code 16 over 30 samples, against the corner's nominal | -0.50 to +0.51 C | 2.0 C (own row) | all | extracted front end, `frontend_mismatch` |
+| Leakage of the open array switches out of VBE1 and VBE2 | 0.003 / 0.001 / 0.70 nA | 10 nA (own row) | tt / ss_cold / ff_hot | extracted front end, `leakage` |
+| Test mode, known OTA1 offset, K = 20 to 60 against the ideal loop; offset flip | 3 LSB (D - W/2 = +56 and -52 against the model's +52 and -53); -1.000 | 4 LSB; -1.5 to -0.5 (own rows) | tt | `chop` and the ideal loop |
+| Inaccuracy after the trim at 30 C, -40 to 125 C, worst of 20 samples, second-order reading | 0.50 C (tt), 0.89 C (ss_cold), 0.55 C (ff_hot) | 3.0 C (stretch 1.5 C) | all | model with noise, `accuracy` |
+| The same without mismatch | 0.14 / 0.28 / 0.27 C | 3.0 C (own row) | tt / ss_cold / ff_hot | model with noise, `accuracy` |
+| Test-mode residue after the K trim, mean +/- 3 sigma of 30 samples | -1.21 to +1.21 LSB (tt), -1.24 to +1.32 LSB (ss_cold), -2.01 to +1.99 LSB (ff_hot) | 4 LSB | all | model with noise, `offset` |
+| Conversions a trim and its time at 1 MHz, 20 samples | 353 to 931 (156 to 444 ms), 360 to 935 (160 to 451 ms), 346 to 900 (149 to 422 ms) | - | tt / ss_cold / ff_hot | model with noise, `accuracy` |
+| Resolution at N = 512, estimate from .noise | 0.030 / 0.031 / 0.030 C rms | 0.02 C (stretch, missed) | tt / ss_cold / ff_hot | estimate from .noise of the schematic blocks and extracted front end, `resolution` |
 | Controller against its reference, unknown outputs after reset | 0 and 0 | 0 | - | logic, `ctrl` |
-| Controller setup and hold slack with 5 % derate, route violations | 290.3 ns, 0.28 ns, 0 | 0 ns, 0 ns, 0 | ss -40 C 1.28 V and ff -40 C 1.95 V | logic, `ctrl_flow` |
+| Controller setup and hold slack with 5 % derate, route violations | 290.2 ns, 0.27 ns, 0 | 0 ns, 0 ns, 0 | ss -40 C 1.28 V and ff -40 C 1.95 V | logic, `ctrl_flow` |
 | Largest abs(D - mu W) of the ideal loop, N = 128 | 1.18 LSB | - | - | Python ideal loop, `make sweep` |
 
 In reset the integrators short their outputs and tie their inputs to VCMI, so no differential
@@ -155,54 +156,58 @@ common-mode margins in reset are 90.9 and 89.0 deg or more.
 The whole-circuit conversions take a 50 ns largest step and keep ngspice's trtol of 1. The
 choice was made against a reference at reltol = 1e-4 at tt, ss_cold and ff_hot, and a looser
 trtol made the comparator decide wrongly in simulation (`doc/transient_settings.rst`). The
-convert deck of run A reads 3803, 2980 and 4989 against the reference's 3802, 2981 and 4989.
+comparison was made on the single-sided array and repeated at ss_cold on the two-sided one:
+run C's conversion there reads 2989, the code of a scratch reference at reltol = 1e-4, with
+D + residue 0.13 LSB off.
 
 ## CPU time
 
-Run B, `.ci/run` on a clean clone of version 08bc15a with an empty HOME on this project's
-8-core machine, took 1242 s of wall time and 143 CPU minutes (8554 s of user and system time,
-children included, by GNU time). `make signoff` took 1231 s and 8504 s of it. The budget is 30
-minutes and 200 CPU minutes on 8 cores, so by the same count a two-core machine needs about 75
-minutes, within the 7200 s of a landing. Run A took 1478 s and 143 CPU minutes.
+Run C, `.ci/run` on a clean clone of version f9e94e0 with an empty HOME on this project's
+8-core machine, took 1392 s of wall time and 170.5 CPU minutes (10 230 s of user and system
+time, children included, by GNU time). `make signoff` took 1370 s and 10 164 s of it. The
+budget is 30 minutes and 200 CPU minutes on 8 cores, so by the same count a two-core machine
+needs about 85 minutes, within the 7200 s of a landing.
 
-The table gives each bench's CPU time in run B, all corners and samples together, from the CI's
-CPU record (`.ci/cpu_record.py`), which attributes all but 201 s (2.4 %) of GNU time's total
-for `make signoff`. Conversions that share the cores take more CPU time than one alone: about
-378 s each in the supply bench against 306 to 314 s alone.
+The table gives each bench's CPU time in run C, all corners and samples together, from the CI's
+CPU record (`.ci/cpu_record.py`), which attributes all but 358 s (3.5 %) of GNU time's total
+for `make signoff`. A whole-circuit conversion takes 360 to 390 s. The supply bench runs its
+three conversions one after the other, so that the first jobs of the sign-off, the three
+corners of supply and the five conversions of convert, hold one ngspice run a core; with the
+three side by side a CI run on 4bd8d5b put 14 runs on 8 cores, each conversion took 515 to
+530 s, and the run took 2003 s and 225 CPU minutes (doc/design_notes.rst, "Sign-off over its
+budget after the start-up bench and the noisy trim").
 
 | Configuration | Bench | Runs | CPU (s) |
 |---|---|---|---|
-| tsense | supply (9 conversions) | 3 | 3398 |
-| tsense | convert (5 conversions and the model beside each) | 5 | 1842 |
-| tsense | aggressor (2 conversions) | 1 | 760 |
-| tsense | chop (2 conversions) | 1 | 610 |
-| tsense | comparator_offset | 90 | 343 |
-| tsense | accuracy | 63 | 275 |
-| tsense | offset | 90 | 249 |
-| tsense | ctrl_flow | 1 | 149 |
-| tsense | ota1_loop | 3 | 130 |
-| tsense | ota2_loop | 3 | 114 |
-| tsense | ota_offset | 90 | 112 |
-| tsense | frontend_mismatch | 90 | 64 |
-| tsense | frontend | 3 | 42 |
-| tsense | startup | 3 | 35 |
-| tsense | resolution | 3 | 19 |
-| tsense | fault integ1_delta_unit_missing | 3 | 19 |
-| tsense | ratio | 30 | 12 |
+| tsense | supply (9 conversions) | 3 | 3353 |
+| tsense | convert (5 conversions and the model beside each) | 5 | 1844 |
+| tsense | accuracy | 63 | 875 |
+| tsense | aggressor (2 conversions) | 1 | 774 |
+| tsense | chop (2 conversions) | 1 | 719 |
+| tsense | startup | 93 | 487 |
+| tsense | comparator_offset | 90 | 394 |
+| tsense | offset | 90 | 276 |
+| tsense | ctrl_flow | 1 | 178 |
+| tsense | ota1_loop | 3 | 163 |
+| tsense | ota2_loop | 3 | 139 |
+| tsense | ota_offset | 90 | 129 |
+| tsense | fault bias_startup_gate_grounded | 93 | 101 |
+| tsense | frontend_mismatch | 90 | 70 |
+| tsense | frontend | 3 | 45 |
+| tsense | fault integ1_delta_unit_missing | 3 | 40 |
+| tsense | resolution | 3 | 20 |
+| tsense | ratio | 30 | 17 |
 | tsense | leakage | 3 | 6 |
-| tsense | fault ctrl_chop_late, resistor | - | 1 |
-| frontend | ratio | 90 | 39 |
-| frontend | fault frontend_cascode_to_vbe1 | 90 | 38 |
-| frontend | fault frontend_pnp_to_vbe1 | - | 3 |
-| - | signoff itself, DRC, extraction, LVS and the rest | - | 44 |
-| - | not attributed | - | 201 |
+| tsense | fault ctrl_chop_late, resistor, ctrl | - | 2 |
+| frontend | ratio | 90 | 49 |
+| frontend | fault frontend_cascode_to_vbe1 | 90 | 54 |
+| frontend | fault frontend_pnp_to_vbe1 | - | 5 |
+| - | signoff itself, DRC, extraction, LVS and the rest | - | 64 |
+| - | not attributed | - | 358 |
 
-With the model's noise and the averaged trim (version 3837135), `signoff sim -j 2` of the
-accuracy bench at tt, ss_cold and ff_hot (63 runs) took 597 s of CPU (552 s user, 45 s system)
-and of the offset bench (90 runs) 315 s, against 275 s and 249 s in run B. Both ran on the
-shared 8-core machine at a load of 3 to 6, so the figures are upper bounds. The K search at
-N = 512 is most of the increase: about 300 model conversions of 512 samples a trim, run 36 or
-37 at a time in one Icarus process.
+The accuracy and offset benches run the model's trim with M conversions a point (Model and
+trim); the K search at N = 512 takes most of it, about 90 model conversions of 512 samples a
+point, run in one Icarus process.
 
 ## Tools and set-up
 
