@@ -166,7 +166,10 @@ Run C, `.ci/run` on a clean clone of version f9e94e0 with an empty HOME on this 
 8-core machine, took 1392 s of wall time and 170.5 CPU minutes (10 230 s of user and system
 time, children included, by GNU time). `make signoff` took 1370 s and 10 164 s of it. The
 budget is 30 minutes and 200 CPU minutes on 8 cores, so by the same count a two-core machine
-needs about 85 minutes, within the 7200 s of a landing.
+needs about 85 minutes, within the 7200 s of a landing. Run D, the same on version 9bae1d3,
+which changed documents and plots alone, gave the same figure in every row in 1522 s and
+188.8 CPU minutes: its conversions took 410 to 420 s each against 360 to 390 s in run C, so
+the margin to the 200 CPU minutes depends on the machine's speed on the day.
 
 The table gives each bench's CPU time in run C, all corners and samples together, from the CI's
 CPU record (`.ci/cpu_record.py`), which attributes all but 358 s (3.5 %) of GNU time's total
