@@ -194,7 +194,7 @@ def test_aggressor_runs_its_two_decks_side_by_side(environment, monkeypatch):
     assert max(start for start, _ in spans) < min(end for _, end in spans)
 
 
-def test_in_turn_runs_every_task_and_names_each_failure():
+def test_one_at_a_time_runs_every_task_in_order_and_names_each_failure():
     ran = []
 
     def fails(name):
@@ -202,7 +202,8 @@ def test_in_turn_runs_every_task_and_names_each_failure():
         raise conversions.ConversionError(f"{name} broke")
 
     with pytest.raises(conversions.ConversionError, match="a: a broke; c: c broke"):
-        conversions.in_turn({"a": lambda: fails("a"), "b": lambda: ran.append("b"), "c": lambda: fails("c")})
+        conversions.side_by_side({"a": lambda: fails("a"), "b": lambda: ran.append("b"), "c": lambda: fails("c")},
+                                 at_once=1)
     assert ran == ["a", "b", "c"]
 
 

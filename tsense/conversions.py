@@ -119,28 +119,13 @@ def convert_one(simulator, run, vddd, root=ROOT):
     return Result(own.folder, figures, code, corrected)
 
 
-def in_turn(tasks):
-    """Runs the callables of tasks (name: callable) one after the other.
+def side_by_side(tasks, at_once=None):
+    """Runs the callables of tasks (name: callable) in threads, at_once of them at a time (all
+    by default, 1 for one after the other in their order), and waits for all.
 
     Returns name: result. Every task runs; if any raised, the whole fails with every failure named.
     """
-    results, failures = {}, []
-    for name, task in tasks.items():
-        try:
-            results[name] = task()
-        except BENCH_ERRORS as error:
-            failures.append(f"{name}: {error}")
-    if failures:
-        raise ConversionError("; ".join(failures))
-    return results
-
-
-def side_by_side(tasks):
-    """Runs the callables of tasks (name: callable) in threads at once and waits for all.
-
-    Returns name: result. If any raised, the whole fails with every failure named.
-    """
-    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, at_once or len(tasks))) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
     results, failures = {}, []
     for name, future in futures.items():
@@ -162,9 +147,7 @@ def run_conversions(environment, runs, beside=None, one_at_a_time=False):
         if name in tasks:
             raise ConversionError(f"task {name} is also a conversion")
         tasks[name] = task
-    if one_at_a_time:
-        return in_turn(tasks)
-    return side_by_side(tasks)
+    return side_by_side(tasks, at_once=1 if one_at_a_time else None)
 
 
 def codes(results, names):

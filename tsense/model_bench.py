@@ -172,7 +172,6 @@ def accuracy():
     codes = range(32)
     model_device, averaging = noisy_device(simulator, [(TRIM_TEMP, code) for code in codes], "accuracy")
     result = trim.trim(model_device, temp=TRIM_TEMP, averaging=averaging, curvature=curvature)
-    trim_conversions = model_device.conversions
 
     # The sweep needs the trimmed code at every temperature, which only the trim tells.
     # The trim's own run gives 30 C; the other temperatures come from runs at FRONTEND_TEMPS.
@@ -220,7 +219,7 @@ def accuracy():
         "averaged_k128": averaging.k128,
         "averaged_k512": averaging.k512,
         "averaged_code": averaging.code,
-        "trim_conversions": trim_conversions,
+        "trim_conversions": result.conversions,
         "trim_conversions_128": result.k128.conversions,
         "trim_time_ms": trim.time_ms(result),
         "conversions": model_device.conversions + quiet_device.conversions,
