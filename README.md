@@ -169,7 +169,11 @@ budget is 30 minutes and 200 CPU minutes on 8 cores, so by the same count a two-
 needs about 85 minutes, within the 7200 s of a landing. Run D, the same on version 9bae1d3,
 which changed documents and plots alone, gave the same figure in every row in 1522 s and
 188.8 CPU minutes: its conversions took 410 to 420 s each against 360 to 390 s in run C, so
-the margin to the 200 CPU minutes depends on the machine's speed on the day.
+the margin to the 200 CPU minutes depends on the machine's speed on the day. Run E, the same
+on version 20a0c3b (the last change to code: a tidier runner for the supply bench's
+conversions and the trim's conversion count, no change of behaviour), gave the same figure in
+every row in 1413 s of wall time and 172.1 CPU minutes, SIGNOFF PASS for frontend and SIGNOFF
+OPEN for tsense with trim_range_down alone failing, as listed.
 
 The table gives each bench's CPU time in run C, all corners and samples together, from the CI's
 CPU record (`.ci/cpu_record.py`), which attributes all but 358 s (3.5 %) of GNU time's total
@@ -262,7 +266,8 @@ samples of the model at each corner and the datasheet curves drawn from them).
   VBE1 by the fixed pattern 0, 1, 1, 0, so their mismatch cancels within the conversion and
   the K found in test mode cancels only OTA1's offset.
 - At 30 C the reading rises 2.5 to 2.8 C from code 16 to code 0 and falls 1.75 to 2.2 C to
-  code 31 (schematic bias cell, extracted front end). The fall is short of the 2.5 C planned,
-  but covers the widest spread of 30 mismatch samples (0.51 C).
+  code 31 (schematic bias cell, extracted front end; `frontend` and `frontend_mismatch` in
+  run C). The fall is short of the 2.5 C planned, but covers the widest spread of 30 mismatch
+  samples (0.51 C).
 - Design failures met on the way are in `doc/design_notes.rst`, the design review in
   `doc/design_review.rst`.
