@@ -38,7 +38,10 @@ Pins
      - Asynchronous reset, active low
    * - START
      - in
-     - A rising edge starts one conversion; ignored while one runs
+     - A rising edge starts one conversion; ignored while one runs. Sampled at the rising edge
+       of CLK, so it must be synchronous to CLK and change away from that edge (the controller
+       is timed for inputs 200 ns after it). A START edge on a rising CLK edge can be missed,
+       and then no conversion starts.
    * - NSEL
      - in
      - 0: N = 128, 1: N = 512
@@ -64,6 +67,7 @@ Pins
 Conversion
 ----------
 
+START, NSEL, K and TEST are sampled at the rising edge of CLK and must change away from it.
 A rising edge on START loads NSEL, K and TEST. The controller then holds the integrators in
 reset for two clocks and takes N samples, one a clock, so a conversion lasts 130 us at
 N = 128 and 514 us at N = 512. DONE rises with the clock edge that ends the last sample and

@@ -314,3 +314,9 @@ run that the README's results and CPU table come from.
        say that they check the length scaling against the typed coefficient. Reading the
        coefficient from the card itself is left open.
      - Reading of the files; ``signoff/frontend.toml`` LVS.
+   * - S1
+     - START rising on a rising CLK edge can set start_last while the state stays IDLE, so no
+       conversion starts.
+     - Minor
+     - Datasheet and README: START, NSEL, K and TEST are synchronous to CLK.
+     - Reading of the documents.

@@ -90,7 +90,7 @@ ngspice run, or a table of measured codes with one record a conversion.
 | VDDD | supply | controller supply |
 | CLK | in | 1 MHz, 50 % duty |
 | RST_N | in | asynchronous reset, active low |
-| START | in | a rising edge starts a conversion; ignored while one runs |
+| START | in | a rising edge starts a conversion; ignored while one runs; synchronous to CLK, sampled at its rising edge, so change it away from that edge |
 | NSEL | in | 0: N = 128, 1: N = 512 |
 | K[8:0] | in | chop position for the N in use, loaded at START |
 | TEST | in | offset test mode |
