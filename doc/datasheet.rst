@@ -364,6 +364,13 @@ These rows are not met and stay listed in ``signoff/pending``:
   settles there all the same (loop_error_lsb 0.89 LSB, charge-transfer efficiencies within
   0.1 % of 1), so the row stands as the plan's budget, not as a loss.
 
+Also listed there, with their failing cases in doc/design_review.rst (G9 to G13), and not
+mended yet: every transistor conversion starts before the integrators' common mode has
+settled; the bias cell's loop has no stability bench; the trim takes its K step over two
+units and its averaging from the normal-mode noise, and the Trim section above repeats the
+two-unit statement; the settling bench has no row; and the crossings record predates the
+two-sided array.
+
 The resolution at N = 512 is estimated at 0.030 C rms against the 0.02 C stretch goal (see
 Noise).
 

@@ -6,8 +6,11 @@ has a failing case, a severity, the fix taken into the design, and the test or r
 it. A second set of cases (C1 to C3) was found later by reading the plan against the
 specification. A review of the first cut on transistors (F1 to F6) ran short decks against the
 landed netlists. A review of the built specification (G1 to G8) read the netlists, model, trim,
-layout script and faults and ran scratch benches beside a clean-clone CI run. Where a test is
-not built yet, the row says so. Run C is ``.ci/run`` on a clean clone of version f9e94e0, the
+layout script and faults and ran scratch benches beside a clean-clone CI run. A review of the
+common-mode-free design (G9 to G13) read the netlists, controller, model, trim, benches and
+pending list and ran scratch decks; none of its fixes is built yet. S1 came from a
+whole-circuit run with START on a rising CLK edge. Where a test is not built yet, the row says
+so. Run C is ``.ci/run`` on a clean clone of version f9e94e0, the
 run that the README's results and CPU table come from.
 
 .. list-table::
@@ -314,6 +317,52 @@ run that the README's results and CPU table come from.
        say that they check the length scaling against the typed coefficient. Reading the
        coefficient from the card itself is left open.
      - Reading of the files; ``signoff/frontend.toml`` LVS.
+   * - G9
+     - Every transistor conversion starts while both integrators' common mode is settling: at
+       sample 1 the output common mode of integ1 is 0.64 V at tt against 0.90 V settled (0.77
+       against 0.955 V at ss_cold), and U2 overshoots to 1.15 V at ss_cold. The transient starts
+       from an operating point whose CMFB capacitors hold no settled charge, and the heaviest
+       samples come first. A scratch copy of the convert deck with START 20 clocks later moved
+       D by at most 1 LSB at tt and ss_cold.
+     - Serious
+     - Not built yet. Planned: the whole-circuit benches start from the settled idle state, the
+       datasheet gives the time from power-up and RST_N to the first valid START, and convert
+       prints the common-mode error of U1 and U2 at sample 1.
+     - Not covered yet; signoff/pending, settled_start.
+   * - G10
+     - The bias cell's loop from D to VBPF has 35 to 45 degrees of phase margin (scratch loop
+       gain at MF's gate with the front end as load, codes 0 / 16 / 31, every corner) and no
+       bench, although it sets every front-end current and is kicked by the VBE nodes every
+       clock.
+     - Serious
+     - Not built yet. Planned: a loop bench at every corner and codes 0, 16 and 31, the
+       compensation raised to at least 60 degrees, and a step on VBE1 that shows no ringing.
+     - Not covered yet; signoff/pending, bias_loop_stability.
+   * - G11
+     - The trim takes the K step over two units where test mode moves one unit a sample, and
+       takes the normal-mode noise where test mode is noisier (0.99 against 0.63 LSB rms in 300
+       model conversions). The two errors nearly cancel (M = 13 where about 11 is needed). The
+       datasheet says that a test-mode sample moves both VBE units.
+     - Serious
+     - Not built yet. Planned: the step from one unit, the noise of the K search from test mode,
+       the datasheet sentence corrected, and a pytest case whose test-mode noise differs from
+       its normal-mode noise.
+     - Not covered yet; signoff/pending, trim_test_step.
+   * - G12
+     - The settling bench of R5 has no row, so the sign-off skips it. Run at ss_cold it reads
+       VBE1 611, 339 and 191 uV off at codes 0, 16 and 31, a drift over samples 6 to 10 with a
+       time constant of 3 to 4 us that G9's late START removes in a whole-circuit conversion.
+     - Moderate
+     - Not built yet. Planned: the settling bench starts settled as in G9 and gets a row that
+       reads late samples, and a conversion at ss_cold at the lowest code a trim chooses.
+     - Not covered yet; signoff/pending, settling.
+   * - G13
+     - doc/crossings.rst was run before the two-sided array and the 0.2 pF units, and integ1,
+       integ2, clockgen and swdrive were never run at the crossings.
+     - Moderate
+     - Not built yet. Planned: the crossings run again on the current design with the settling
+       bench and one conversion at ff, 125 C, 1.62 V.
+     - Not covered yet; signoff/pending, crossings.
    * - S1
      - START rising on a rising CLK edge can set start_last while the state stays IDLE, so no
        conversion starts.
