@@ -173,7 +173,10 @@ the margin to the 200 CPU minutes depends on the machine's speed on the day. Run
 on version 20a0c3b (the last change to code: a tidier runner for the supply bench's
 conversions and the trim's conversion count, no change of behaviour), gave the same figure in
 every row in 1413 s of wall time and 172.1 CPU minutes, SIGNOFF PASS for frontend and SIGNOFF
-OPEN for tsense with trim_range_down alone failing, as listed.
+OPEN for tsense with trim_range_down alone failing, as listed. Run F, the same on version
+394f509 (documents and the pending list only changed since run E), took 1239 s of wall time
+and 153.4 CPU minutes (9207 s of user and system time by GNU time over the whole `.ci/run`),
+with the same verdicts and trim_range_down alone failing.
 
 The table gives each bench's CPU time in run C, all corners and samples together, from the CI's
 CPU record (`.ci/cpu_record.py`), which attributes all but 358 s (3.5 %) of GNU time's total
